@@ -1,0 +1,48 @@
+# wharfrect
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+
+.PHONY: all sensitivity gmid benches rtl logic test check signoff clean
+
+all: sensitivity
+
+# main job: the sensitivity bench at the typical corner
+sensitivity: rtl
+	$(SIGNOFF) sim signoff/wharfrect.toml sensitivity --corner tt
+
+gmid:
+	$(PYTHON) tools/gmid.py
+
+benches:
+	$(PYTHON) tools/make_benches.py
+
+rtl: build/rtl/sequencer.spice
+
+build/rtl/sequencer.spice: rtl/sequencer.sv tools/synth_sequencer.sh tools/verilog2spice.py
+	bash tools/synth_sequencer.sh
+
+logic:
+	bash bench/logic
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(RUN_CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# build from source, run the tests, then sign-off on every configuration
+check: benches-fresh rtl test signoff
+
+benches-fresh:
+	$(PYTHON) tools/make_benches.py
+	git diff --exit-code -- bench/*.sp || { echo "make: committed decks differ from tools/make_benches.py"; exit 1; }
+
+clean:
+	rm -rf build .pytest_cache

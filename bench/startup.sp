@@ -1,0 +1,40 @@
+* startup: -12 dBm from all nodes at zero, stopped at READY
+
+.include $ROOT/spice/board.spice
+.include $ROOT/spice/wharfrect_analog.spice
+
+* field: test supply and sequencer lines dead
+vvddt vddt 0 0
+rdead0 sel_s1 0 10meg
+rdead1 sel_s2 0 10meg
+rdead2 sel_vout 0 10meg
+rdead3 sel_vref 0 10meg
+rdead4 code0 0 10meg
+rdead5 code1 0 10meg
+rdead6 code2 0 10meg
+rdead7 code3 0 10meg
+rdead8 code4 0 10meg
+rdead9 dis 0 10meg
+
+xboard rfp rfn board dbm=-12 lser=72.5n cshunt=0.566p
+xdut rfp rfn vout ready atest vddt sel_s1 sel_s2 sel_vout sel_vref code0 code1 code2 code3 code4 dis 0 wharfrect_analog
+cstore vout 0 10p
+rload vout 0 500k
+cready ready 0 20f
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(xdut.vref)
+
+* stop once READY has risen, or at 20 us
+stop when v(ready) > 0.5
+tran 50p 20u 0 25p uic
+meas tran t_ready when v(ready)=0.5 rise=1
+
+* lowest VOUT while READY is high
+let ready_high = v(ready) gt 0.5
+let v_ready_start = vecmin(v(vout) + 10*(1 - ready_high))
+let t_ready_us = t_ready*1e6
+print t_ready_us v_ready_start
+.endc
+.end

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan of wharfrect was reviewed before any design work by reviewers who had
+no part in it. They worked concrete cases through the plan and reported the
+faults below, each with its failing case. A second reading of the plan found
+five more cases (S1 to S5). Each row gives the fix as built and the bench
+figure or test that covers it. Where the row is not yet met, its entry in
+``signoff/pending`` is named. The figures are from the schematic at the
+typical corner unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - R1
+     - high
+     - A diode stack fed from VOUT through res_high_po moves with temperature,
+       process and VOUT, so the READY trip and the limiter level leave their
+       windows at the corners.
+     - vref is a subthreshold PTAT core (8:1 pair) whose current feeds a
+       res_high_po resistor in parallel with a resistor and a diode-connected
+       nfet. The resistor ratio cancels the diode's slope. Cascodes hold the
+       mirrors against VOUT, and a start-up kick runs from leakage.
+     - ``vref`` bench (``vref_spread`` row over the corner, 0 and 70 C and
+       VOUT of 0.85 and 1.9 V); ``detector`` at every corner and with 30
+       samples (``ready_threshold_mismatch`` is pending).
+   * - R2
+     - high
+     - The IPVM's winding loss grows with the secondary's load and the gain,
+       and takes a fifth to a third of the port power at 50 fF.
+     - The secondary drives six gates through 25 fF couplers, with the
+       centre tap grounded for RF by 0.46 pF so that both ends swing alike.
+       L1 is 150 nH to keep the magnetising current small.
+     - ``sensitivity.loss_ipvm_pct`` (``field_loss_ipvm`` row, at most 12%).
+   * - R3
+     - high
+     - A megohm of poly is an RC line at 915 MHz and loads the gates.
+     - Each gate is biased to its own source through one back-to-back pair
+       of minimum pfets (gigaohms near 0 V, 0.6 fF). The pair conducts
+       symmetrically above about 1 V, so the gate level recovers at
+       start-up and does not shift at +10 dBm.
+     - ``sensitivity.loss_bias_pct`` (``field_loss_bias`` row, at most 2%);
+       the overload bench's stress on the gate nets.
+   * - R4
+     - high
+     - With each well on its source, the inner drain junctions forward-bias
+       in the reverse half-cycle and return half the output.
+     - Each nfet's p-well is on its anode and its deep n-well on its
+       cathode. The top pfet's n-well is on VOUT.
+     - ``sensitivity.reverse_xm1_ua`` to ``reverse_xm6_ua``.
+   * - R5
+     - high
+     - An n-well inside one shared deep n-well shorts the top pfet to VOUT.
+     - Every nfet has its own deep n-well on its cathode. The pfet stands
+       outside any deep n-well.
+     - The schematic's well diodes; netgen LVS of igr_core is pending with
+       its layout (``igr_core_layout``).
+   * - R6
+     - high
+     - At +10 dBm the shunt current arrives in RF-rate bursts and the shunt
+       gate cannot slew from its idle bias, so VOUT overshoots.
+     - 60 pF of MOS decoupling on VOUT. A 0.8 pF capacitor from VOUT to the
+       shunt gate gives a fast path that needs neither VREF nor NBIAS.
+     - ``overload`` bench, envelope from off to +10 dBm in 1 us, from just
+       under onset and from every node at zero (``overload_vout``).
+   * - R7
+     - medium
+     - The stress list left out the well junctions.
+     - The chain's schematic carries each p-well, deep n-well and n-well
+       junction as a kit diode. The stress figure takes every terminal pair
+       of every kit device under the macro.
+     - ``overload.stress_max`` with the worst device named in its log.
+   * - R8
+     - medium
+     - An L-section to a high R_p allows little port capacitance, and the
+       single match loses several decibels at -5 dBm.
+     - One board match (series 72.5 nH at Q 40, shunt 0.566 pF) chosen at
+       the -12 dBm operating point. The IPVM primary is inductive and
+       absorbs part of the port capacitance.
+     - ``sensitivity`` and ``efficiency`` print R_p, C_p, the inductor loss
+       and the mismatch loss.
+   * - R9
+     - medium
+     - A slow chain from a poor precharge needs more than a fixed run to
+       settle, and a fixed 3 us run prints nothing.
+     - Field benches run windows of 400 cycles, take the next precharge from
+       a bracketed secant on the measured VOUT and its slope, stop once the
+       drift is under 0.1% per 200 cycles and fail after eight windows.
+     - ``tests/test_measure.py`` (1.7 us time constant, 0.1 V offset,
+       refused at 3 us); the ``windows`` and ``drift_pct`` figures.
+   * - R10
+     - medium
+     - A 20 us start-up of the whole macro costs about half an hour of CPU.
+     - The start-up bench stops at READY. Each bench's ``minutes`` is set
+       from its measured CPU time, which the README records.
+     - README, bench CPU table.
+   * - R11
+     - medium
+     - The tester's load on ATEST would land on VREF.
+     - vref_buffer, a follower from VDDT, copies VREF to the mux and sets
+       the sink's unit current.
+     - ``testmode`` bench, ATEST settling in step 4.
+   * - S1
+     - high
+     - At start-up VOUT outruns VREF, so the divider tap lies above VREF and
+       READY asserts near 0.6 V.
+     - vref raises REF_OK once VREF has settled, and ready_det holds READY
+       low until then.
+     - ``ready_no_early_ramp`` (70 ns and 1 us ramps), ``ready_no_early_startup``
+       (-12 dBm) and ``ready_no_early_overload`` (+10 dBm).
+   * - S2
+     - high
+     - The limiter is never shown entering +10 dBm from a dead macro, where
+       the reference and the idle bias are not yet running.
+     - The overload bench also starts from every node at zero and takes both
+       maxima over both runs. The fast path is the capacitor of R6.
+     - ``overload_vout`` and ``overload_stress`` over both runs.
+   * - S3
+     - high
+     - The limiter's phase margin falls with a 1 nF storage capacitor,
+       which users will fit.
+     - The port table allows 10 pF to 1 nF. ``limiter_loop`` sweeps it with
+       the shunt current and the chain impedance.
+     - ``limiter_phase_margin``, pending at 28.6 degrees.
+   * - S4
+     - medium
+     - No bench checks that the mux and sink do what the sequencer selects.
+     - ``testmode`` steps the synthesised sequencer through the sequence and
+       checks ATEST against the selected node and the sink current against
+       its code.
+     - ``testmode`` bench at every corner.
+   * - S5
+     - medium
+     - The edge into the leakage screen removes the load and the limiter
+       while RF may still be on, so VOUT passes 1.95 V.
+     - Step 36 parks the mux and the sink with DIS low. The tester removes RF
+       and forces 1.2 V there, and the leakage screen is step 37.
+     - ``logic`` bench and the ``leakage`` bench, which run to step 37.

@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""Field bench decks of wharfrect, written from one window loop"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# match: series inductor (split over both legs) and shunt capacitor, one
+# board for every field bench; the diode-connected chain has its own
+MATCH_IGR = {"lser": "72.5n", "cshunt": "0.566p"}
+MATCH_DIODE = {"lser": "140n", "cshunt": "0.186p"}
+
+# slow nodes of each chain and their share of VOUT for the first window
+IGR_NODES = {
+    "xcore.n1": 0.1, "s1": 0.3, "mid": 0.5, "s2": 0.7, "xcore.n5": 0.9,
+}
+IGR_FOLLOWERS = {
+    "xcore.g1": "xcore.n1", "xcore.g2": "s1", "xcore.g3": "mid", "xcore.g4": "s2",
+    "xcore.g5": "xcore.n5", "xcore.g6": "xcore.n5",
+    "gp": "mid", "gn": "mid", "ct": "mid",
+}
+# slow nodes carried as levels, not shares: the limiter's shunt gate, which its
+# driver slews over microseconds
+IGR_LEVELS = {"xlimit.gate": 0.3}
+DIODE_NODES = {"n1": 0.1, "n2": 0.3, "n3": 0.5, "n4": 0.7, "n5": 0.9}
+
+DEAD_LINES = ["sel_s1", "sel_s2", "sel_vout", "sel_vref", "code0", "code1", "code2", "code3", "code4", "dis"]
+
+RECTIFIERS = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6"]
+
+
+class Channel:
+    """One chain on its own board, with its own VOUT and precharge state"""
+
+    def __init__(self, tag, lines, dut, nodes, followers, port, vpre, levels=None):
+        self.levels = levels or {}
+        self.tag = tag
+        self.lines = lines
+        self.dut = dut
+        self.nodes = nodes
+        self.followers = followers
+        self.port = port
+        self.vpre = vpre
+
+    def node(self, name):
+        return f"{self.dut}.{name}"
+
+    def param(self, name):
+        return f"p_{self.tag}_{name.replace('.', '_')}"
+
+
+def detail_saves(tag):
+    dut = f"xdut{tag}"
+    saves = [f"@r.xboard{tag}.rserp[i]", f"@r.xboard{tag}.rsern[i]", f"v(xboard{tag}.bp)", f"v(xboard{tag}.bn)",
+             f"@r.{dut}.xipvm.rpri[i]", f"@r.{dut}.xipvm.rsecp[i]", f"@r.{dut}.xipvm.rsecn[i]",
+             f"v({dut}.xipvm.r1)", f"v({dut}.xipvm.p2)", f"v({dut}.xipvm.r2)", f"v({dut}.xipvm.r3)",
+             f"v({dut}.gp)", f"v({dut}.gn)", f"v({dut}.ct)", f"v({dut}.mid)", f"v({dut}.s1)", f"v({dut}.s2)"]
+    saves += [f"v({dut}.xcore.{node})" for node in ("n1", "n5", "g1", "g2", "g3", "g4", "g5", "g6")]
+    for stack in ("xb1", "xb2", "xb3", "xb4", "xb5", "xb6", "xbp", "xbn", "xbct"):
+        for device in ("xp1", "xp2"):
+            saves.append(f"@m.{dut}.xcore.{stack}.{device}.msky130_fd_pr__pfet_01v8[id]")
+    return saves
+
+
+def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False):
+    dut = f"xdut{tag}"
+    if bare:
+        instance = f"{dut} rfp{tag} rfn{tag} vout{tag} 0 igr_chain"
+    else:
+        instance = (f"{dut} rfp{tag} rfn{tag} vout{tag} ready{tag} atest{tag} vddt sel_s1 sel_s2 sel_vout sel_vref"
+                    f" code0 code1 code2 code3 code4 dis 0 wharfrect_analog")
+    lines = [
+        f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={MATCH_IGR['lser']} cshunt={MATCH_IGR['cshunt']}",
+        instance,
+        f"cstore{tag} vout{tag} 0 10p",
+        load(f"vout{tag}", tag),
+    ]
+    if not bare:
+        lines.insert(3, f"cready{tag} ready{tag} 0 20f")
+    channel = Channel(tag, lines, dut, IGR_NODES, IGR_FOLLOWERS, (f"rfp{tag}", f"rfn{tag}"), vpre,
+                      {} if bare else IGR_LEVELS)
+    channel.saves = ([f"v(vout{tag})"] + ([] if bare else [f"v(ready{tag})"])
+                     + [f"v(rfp{tag})", f"v(rfn{tag})"] + list(extra_saves))
+    return channel
+
+
+def diode_channel(tag, dbm, load, vpre):
+    dut = f"xdiode{tag}"
+    lines = [
+        f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={MATCH_DIODE['lser']} cshunt={MATCH_DIODE['cshunt']}",
+        f"{dut} rfp{tag} rfn{tag} vout{tag} 0 diode_chain",
+        f"cstore{tag} vout{tag} 0 10p",
+        load(f"vout{tag}", tag),
+    ]
+    channel = Channel(tag, lines, dut, DIODE_NODES, {}, (f"rfp{tag}", f"rfn{tag}"), vpre)
+    channel.saves = [f"v(vout{tag})", f"v(rfp{tag})", f"v(rfn{tag})"]
+    return channel
+
+
+def current_load(amps):
+    return lambda node, tag: f"iload{tag} {node} 0 {amps}"
+
+
+def resistor_load(ohms):
+    return lambda node, tag: f"rload{tag} {node} 0 {ohms}"
+
+
+def ic_lines(channel):
+    entries = [f"v(vout{channel.tag})={{vpre_{channel.tag}}}"]
+    for name in channel.nodes:
+        entries.append(f"v({channel.node(name)})={{vpre_{channel.tag}*{channel.param(name)}}}")
+    for name, source in channel.followers.items():
+        entries.append(f"v({channel.node(name)})={{vpre_{channel.tag}*{channel.param(source)}}}")
+    for name in channel.levels:
+        entries.append(f"v({channel.node(name)})={{{channel.param(name)}}}")
+    rf_source = "mid" if "mid" in channel.nodes else "n3"
+    for port in channel.port:
+        entries.append(f"v({port})={{vpre_{channel.tag}*{channel.param(rf_source)}}}")
+    return [".ic " + " ".join(entries[i:i + 4]) if i == 0 else "+ " + " ".join(entries[i:i + 4])
+            for i in range(0, len(entries), 4)]
+
+
+def control(channels, first_step_tau, ceiling):
+    out = [
+        ".control",
+        "set num_threads=1",
+        "let period = 1/915e6",
+        "let tstop = 400*period",
+        "let t1 = 200*period",
+        "let t2 = 300*period",
+        "let window = 0",
+        "let settled = 0",
+    ]
+    for channel in channels:
+        tag = channel.tag
+        out += [f"let vp_{tag} = {channel.vpre}", f"let vprev_{tag} = 0", f"let sprev_{tag} = 0",
+                f"let lo_{tag} = 0.05", f"let hi_{tag} = {ceiling}"]
+
+    saves = []
+    for channel in channels:
+        saves += channel.saves + [f"v({channel.node(name)})" for name in list(channel.nodes) + list(channel.levels)]
+    out += ["", "* run windows until every VOUT drifts under 0.1% per 200 cycles",
+            "* (save again after each reset, which drops saved device currents)",
+            "while window < 8",
+            "  save " + " ".join(dict.fromkeys(saves)),
+            "  tran 20p $&tstop 0 20p",
+            "  let settled = 1"]
+    for channel in channels:
+        tag = channel.tag
+        out += [
+            f"  meas tran va_{tag} avg v(vout{tag}) from=$&t1 to=$&tstop",
+            f"  meas tran vb_{tag} avg v(vout{tag}) from=$&t1 to=$&t2",
+            f"  meas tran vc_{tag} avg v(vout{tag}) from=$&t2 to=$&tstop",
+            f"  let slope_{tag} = (vc_{tag} - vb_{tag})/(100*period)",
+            f"  let drift_{tag} = slope_{tag}*200*period/va_{tag}",
+            f"  echo \"window $&window {tag}: precharge $&vp_{tag} vout $&va_{tag} drift $&drift_{tag}\"",
+            f"  if abs(drift_{tag}) > 1e-3",
+            "    let settled = 0",
+            "  end",
+        ]
+        for name in list(channel.nodes) + list(channel.levels):
+            out.append(f"  meas tran avg_{tag}_{name.replace('.', '_')} avg v({channel.node(name)}) from=$&t1 to=$&tstop")
+    out += ["  if settled = 1", "    break", "  end"]
+
+    for channel in channels:
+        tag = channel.tag
+        out += [
+            "",
+            f"  * next precharge of {tag}: secant on the measured VOUT and slope, kept inside the bracket",
+            f"  if slope_{tag} > 0",
+            f"    if va_{tag} > lo_{tag}",
+            f"      let lo_{tag} = va_{tag}",
+            "    end",
+            "  else",
+            f"    if va_{tag} < hi_{tag}",
+            f"      let hi_{tag} = va_{tag}",
+            "    end",
+            "  end",
+            "  if window = 0",
+            f"    let step_{tag} = slope_{tag}*{first_step_tau}",
+            f"    if step_{tag} > 0.5",
+            f"      let step_{tag} = 0.5",
+            "    end",
+            f"    if step_{tag} < -0.5",
+            f"      let step_{tag} = -0.5",
+            "    end",
+            f"    let vnext_{tag} = va_{tag} + step_{tag}",
+            "  else",
+            f"    let vnext_{tag} = va_{tag} - slope_{tag}*(va_{tag} - vprev_{tag})/(slope_{tag} - sprev_{tag} + 1e-30)",
+            "  end",
+            f"  if vnext_{tag} >= hi_{tag}",
+            f"    let vnext_{tag} = 0.5*(lo_{tag} + hi_{tag})",
+            "  end",
+            f"  if vnext_{tag} <= lo_{tag}",
+            f"    let vnext_{tag} = 0.5*(lo_{tag} + hi_{tag})",
+            "  end",
+            f"  let vprev_{tag} = va_{tag}",
+            f"  let sprev_{tag} = slope_{tag}",
+            f"  let vp_{tag} = vnext_{tag}",
+            f"  alterparam vpre_{tag}=$&vp_{tag}",
+        ]
+        for name in channel.nodes:
+            out += [f"  let share = avg_{tag}_{name.replace('.', '_')}/va_{tag}",
+                    f"  alterparam {channel.param(name)}=$&share"]
+        for name in channel.levels:
+            out += [f"  let level = avg_{tag}_{name.replace('.', '_')}",
+                    f"  alterparam {channel.param(name)}=$&level"]
+    out += ["  reset", "  let window = window + 1", "end", ""]
+
+    saves = []
+    for channel in channels:
+        saves += channel.saves
+    out += [
+        "let windows = window + 1",
+        "echo \"windows = $&windows\"",
+        "echo \"settled = $&settled\"",
+        "",
+        "* keep the last window for the measurement script",
+        "write field.raw " + " ".join(saves),
+        ".endc",
+    ]
+    return out
+
+
+BARE_CHAIN = """
+* the chain alone: IPVM and rectifiers, no reference, detector or limiter
+.subckt igr_chain RFP RFN VOUT VSS
+xipvm RFP RFN GP GN CT VSS ipvm
+xcore RFP RFN GP GN CT MID S1 S2 VOUT VSS igr_core
+.ends igr_chain"""
+
+
+def deck(title, channels, includes, first_step_tau="2e-6", bare=False, ceiling=1.9):
+    lines = [f"* {title}", "* generated by tools/make_benches.py; edit the generator, not this file", ""]
+    lines += [f".include $ROOT/spice/{name}" for name in includes]
+    if bare:
+        lines.append(BARE_CHAIN)
+    lines += ["", ".param " + " ".join(f"vpre_{c.tag}={c.vpre}" for c in channels)]
+    for channel in channels:
+        values = dict(channel.nodes)
+        values.update(channel.levels)
+        lines.append(".param " + " ".join(f"{channel.param(n)}={value}" for n, value in values.items()))
+    lines += ["", "* field: test supply and sequencer lines dead",
+              "vvddt vddt 0 0"]
+    lines += [f"rdead{index} {line} 0 10meg" for index, line in enumerate(DEAD_LINES)]
+    lines.append("")
+    for channel in channels:
+        lines += channel.lines
+        lines += ic_lines(channel)
+        lines.append("")
+    lines += control(channels, first_step_tau, ceiling)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def rectifier_saves(tag):
+    saves = []
+    for device in RECTIFIERS:
+        kind = "pfet_01v8" if device == "xm6" else "nfet_01v8_lvt"
+        saves.append(f"@m.xdut{tag}.xcore.{device}.msky130_fd_pr__{kind}[id]")
+    return saves
+
+
+def main():
+    top = ["board.spice", "wharfrect_analog.spice"]
+    benches = {
+        "sensitivity": deck("sensitivity: -12 dBm into 2 uA",
+                            [igr_channel("a", -12, current_load("2u"), 1.6,
+                                         detail_saves("a") + rectifier_saves("a"))], top),
+        "sensitivity15": deck("sensitivity15: -15 dBm into 2 uA",
+                              [igr_channel("a", -15, current_load("2u"), 1.2)], top),
+        "efficiency": deck("efficiency: -5 dBm into 20 kohm",
+                           [igr_channel("a", -5, resistor_load("20k"), 1.5, detail_saves("a"))], top),
+        "boost": deck("boost: gate-boosted and diode-connected chains at -12 dBm into 2 uA",
+                      [igr_channel("a", -12, current_load("2u"), 2.0, bare=True),
+                       diode_channel("b", -12, current_load("2u"), 0.6)],
+                      ["board.spice", "diode_chain.spice"], bare=True, ceiling=3.0),
+    }
+    for name, text in benches.items():
+        path = ROOT / "bench" / f"{name}.sp"
+        path.write_text(text)
+        print(f"make_benches: wrote {path.relative_to(ROOT)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""wharfrect: measurement and model code for the 915 MHz harvester"""
