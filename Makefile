@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sensitivity gmid benches rtl logic test check signoff clean
+.PHONY: all sensitivity gmid benches benches-fresh rtl logic flow test check signoff clean
 
 all: sensitivity
 
@@ -22,11 +22,14 @@ benches:
 
 rtl: build/rtl/sequencer.spice
 
-build/rtl/sequencer.spice: rtl/sequencer.sv tools/synth_sequencer.sh tools/verilog2spice.py
-	bash tools/synth_sequencer.sh
+build/rtl/sequencer.spice: rtl/sequencer.sv tools/synth_sequencer.py tools/verilog2spice.py
+	$(PYTHON) tools/synth_sequencer.py
 
 logic:
-	bash bench/logic
+	$(PYTHON) bench/logic
+
+flow:
+	bash tools/flow_sequencer.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

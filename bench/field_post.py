@@ -88,8 +88,9 @@ class Channel:
         peaks = {}
         for device, kind in RECTIFIERS.items():
             drain_current = self.waves[f"@m.{self.dut}.xcore.{device}.msky130_fd_pr__{kind}[id]"][keep]
-            # nfet drains sit on the anode, the pfet's on the cathode
-            peaks[device] = float(-drain_current.min() if kind.startswith("nfet") else drain_current.max())
+            # ngspice signs the channel current the same way for both types,
+            # positive in conduction, so the reverse peak is the most negative
+            peaks[device] = float(max(0.0, -drain_current.min()))
         return peaks
 
 

@@ -37,18 +37,19 @@ set num_threads=1
 * step from just under the limiter's onset
 tran 40p 3u 0 40p
 meas tran vmax_warm max v(vout)
+let vout_max = vmax_warm
+print vout_max
 write overload_warm.raw all
 
-* step into a dead macro: every node at zero
+* step into a dead macro: every node at zero; each run prints its own vout_max
 reset
 tran 40p 3u 0 40p uic
 meas tran vmax_cold max v(vout)
 * lowest VOUT while READY is high, 10 V if READY never rises
 let ready_high = v(ready) gt 0.5
 let v_ready_cold = vecmin(v(vout) + 10*(1 - ready_high))
+let vout_max = vmax_cold
+print vout_max v_ready_cold
 write overload_cold.raw all
-
-let vout_max = max(vmax_warm, vmax_cold)
-print vmax_warm vmax_cold vout_max v_ready_cold
 .endc
 .end

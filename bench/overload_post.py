@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Worst device stress over both overload runs"""
 
+# Only the kit's devices are judged. The plain capacitors in the schematic are
+# wire estimates over field oxide, and the transformer belongs to the IPVM model.
+
 import os
 import sys
 from pathlib import Path
@@ -17,7 +20,7 @@ def main():
     for run in ("warm", "cold"):
         path = folder / f"overload_{run}.raw"
         print(f"overload_post: reading {path}", flush=True)
-        result = measure.stress(measure.read_raw(path), netlists, prefix="xdut")
+        result = measure.stress(measure.read_raw(path), netlists, prefix="xdut", plain=False)
         print(f"{run}: worst {result.device} {'-'.join(result.terminals)} at {result.volts:.4f} V", flush=True)
         if worst is None or result.volts > worst.volts:
             worst = result

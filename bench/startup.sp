@@ -28,7 +28,7 @@ save v(vout) v(ready) v(xdut.vref)
 
 * stop once READY has risen, or at 20 us
 stop when v(ready) > 0.5
-tran 50p 20u 0 25p uic
+tran 50p 20u 0 50p uic
 meas tran t_ready when v(ready)=0.5 rise=1
 
 * lowest VOUT while READY is high

@@ -24,14 +24,16 @@ xr1 src2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1293
 xmpb pcas pcas VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnb pcas NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output: PTAT current into res_high_po beside a diode-connected nfet on res_high_po
+* output: PTAT current into res_high_po beside a diode-connected nfet on res_high_po,
+* mirrored at four times the core's current so that the VREF node settles within
+* a microsecond of the core
 * r2 and r3 set the level and cancel the diode's slope of -1 mV/K
-xmp3 cas3 pgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc3 VREF pcas cas3 VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr2 VREF diode VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+xmp3 cas3 pgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmc3 VREF pcas cas3 VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xr2 VREF diode VSS sky130_fd_pr__res_high_po w=0.35 l=950
 * diode: 2 nA/um, gm/ID 26 (nfet_01v8 tt table, L 1), small gate to keep VREF settling fast
-xmd diode diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr3 VREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11900
+xmd diode diode VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr3 VREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2975
 
 * start-up
 * kick is pulled up by the off-state leakage of a short lvt pfet, which exceeds
@@ -47,12 +49,12 @@ xmnsu4 pcas kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd
 xmnsu5 pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * settling timer for REF_OK
-* ramp node charged at half an NBIAS unit into 0.2 pF, cleared while kick is high.
-* REF_OK follows 15 to 60 us after the step, because the inverter trip scales with VOUT
+* ramp node charged at half an NBIAS unit into 60 fF, cleared while kick is high.
+* REF_OK follows a few microseconds after the core starts, the inverter trip scaling with VOUT
 xmnt ptime NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpt ptime ptime VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr ramp ptime VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcr ramp VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+xcr ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
 xmnrk ramp kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * inverters: long channels limit the crowbar current while ramp crosses the trip
 xmpi1 rampb ramp VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

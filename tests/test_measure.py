@@ -359,6 +359,13 @@ def test_stress_without_prefix_judges_the_board(stress_runs):
     assert (device, volts) == ("rboard", pytest.approx(5.0, abs=1e-9))
 
 
+def test_stress_of_kit_devices_leaves_out_plain_elements(stress_runs):
+    waveforms = read_raw(stress_runs / "stress_first.raw")
+    volts, device, _, table = stress(waveforms, stress_runs / "stress_first.cir", plain=False)
+    assert "rboard" not in table
+    assert (device, volts) == ("xdut.xc1", pytest.approx(1.7, abs=5e-3))
+
+
 def test_stress_missing_node_fails(stress_runs):
     partial = read_raw(stress_runs / "stress_partial.raw")
     with pytest.raises(MeasureError, match="xdut.n"):

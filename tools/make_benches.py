@@ -12,14 +12,15 @@ MATCH_IGR = {"lser": "72.5n", "cshunt": "0.566p"}
 MATCH_DIODE = {"lser": "140n", "cshunt": "0.186p"}
 
 # slow nodes of each chain and their share of VOUT for the first window
+# each gate, the secondary's ends and its centre tap are carried as measured,
+# because the gate bias pairs conduct at large swings and leave a gate a little
+# off its source's level
 IGR_NODES = {
     "xcore.n1": 0.1, "s1": 0.3, "mid": 0.5, "s2": 0.7, "xcore.n5": 0.9,
+    "xcore.g1": 0.1, "xcore.g2": 0.3, "xcore.g3": 0.5, "xcore.g4": 0.7, "xcore.g5": 0.9, "xcore.g6": 0.9,
+    "gp": 0.5, "gn": 0.5, "ct": 0.5,
 }
-IGR_FOLLOWERS = {
-    "xcore.g1": "xcore.n1", "xcore.g2": "s1", "xcore.g3": "mid", "xcore.g4": "s2",
-    "xcore.g5": "xcore.n5", "xcore.g6": "xcore.n5",
-    "gp": "mid", "gn": "mid", "ct": "mid",
-}
+IGR_FOLLOWERS = {}
 # slow nodes carried as levels, not shares: the limiter's shunt gate, which its
 # driver slews over microseconds
 IGR_LEVELS = {"xlimit.gate": 0.3}
@@ -27,13 +28,20 @@ DIODE_NODES = {"n1": 0.1, "n2": 0.3, "n3": 0.5, "n4": 0.7, "n5": 0.9}
 
 DEAD_LINES = ["sel_s1", "sel_s2", "sel_vout", "sel_vref", "code0", "code1", "code2", "code3", "code4", "dis"]
 
+# nudge of VOUT between windows: the capacitance it charges (storage, and the
+# macro's decoupling where it is there) and the cycles it takes
+NUDGE_FARAD_MACRO = "75e-12"
+NUDGE_FARAD_BARE = "11e-12"
+NUDGE_CYCLES = 20
+
 RECTIFIERS = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6"]
 
 
 class Channel:
     """One chain on its own board, with its own VOUT and precharge state"""
 
-    def __init__(self, tag, lines, dut, nodes, followers, port, vpre, levels=None):
+    def __init__(self, tag, lines, dut, nodes, followers, port, vpre, levels=None, nudge_farad=NUDGE_FARAD_BARE):
+        self.nudge_farad = nudge_farad
         self.levels = levels or {}
         self.tag = tag
         self.lines = lines
@@ -74,12 +82,13 @@ def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False):
         f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={MATCH_IGR['lser']} cshunt={MATCH_IGR['cshunt']}",
         instance,
         f"cstore{tag} vout{tag} 0 10p",
+        f"inudge{tag} 0 vout{tag} dc 0",
         load(f"vout{tag}", tag),
     ]
     if not bare:
         lines.insert(3, f"cready{tag} ready{tag} 0 20f")
     channel = Channel(tag, lines, dut, IGR_NODES, IGR_FOLLOWERS, (f"rfp{tag}", f"rfn{tag}"), vpre,
-                      {} if bare else IGR_LEVELS)
+                      {} if bare else IGR_LEVELS, NUDGE_FARAD_BARE if bare else NUDGE_FARAD_MACRO)
     channel.saves = ([f"v(vout{tag})"] + ([] if bare else [f"v(ready{tag})"])
                      + [f"v(rfp{tag})", f"v(rfn{tag})"] + list(extra_saves))
     return channel
@@ -91,6 +100,7 @@ def diode_channel(tag, dbm, load, vpre):
         f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={MATCH_DIODE['lser']} cshunt={MATCH_DIODE['cshunt']}",
         f"{dut} rfp{tag} rfn{tag} vout{tag} 0 diode_chain",
         f"cstore{tag} vout{tag} 0 10p",
+        f"inudge{tag} 0 vout{tag} dc 0",
         load(f"vout{tag}", tag),
     ]
     channel = Channel(tag, lines, dut, DIODE_NODES, {}, (f"rfp{tag}", f"rfn{tag}"), vpre)
@@ -122,52 +132,62 @@ def ic_lines(channel):
 
 
 def control(channels, first_step_tau, ceiling):
+    """One transient of up to eight windows, with VOUT nudged at each window's end."""
     out = [
         ".control",
         "set num_threads=1",
         "let period = 1/915e6",
-        "let tstop = 400*period",
-        "let t1 = 200*period",
-        "let t2 = 300*period",
         "let window = 0",
         "let settled = 0",
+        "let tnext = 400*period",
     ]
     for channel in channels:
         tag = channel.tag
-        out += [f"let vp_{tag} = {channel.vpre}", f"let vprev_{tag} = 0", f"let sprev_{tag} = 0",
-                f"let lo_{tag} = 0.05", f"let hi_{tag} = {ceiling}"]
+        out += [f"let vprev_{tag} = 0", f"let sprev_{tag} = 0", f"let lo_{tag} = 0.05", f"let hi_{tag} = {ceiling}"]
 
     saves = []
     for channel in channels:
-        saves += channel.saves + [f"v({channel.node(name)})" for name in list(channel.nodes) + list(channel.levels)]
-    out += ["", "* run windows until every VOUT drifts under 0.1% per 200 cycles",
-            "* (save again after each reset, which drops saved device currents)",
-            "while window < 8",
-            "  save " + " ".join(dict.fromkeys(saves)),
-            "  tran 20p $&tstop 0 20p",
-            "  let settled = 1"]
+        saves += channel.saves
+    out += [
+        "",
+        "save " + " ".join(dict.fromkeys(saves)),
+        "stop when time > $&tnext",
+        f"tran 20p {8 * 400 / 915e6 * 1.001 * 1e6:.4f}u 0 20p",
+        "",
+        "* at each window's end: judge the drift, then nudge VOUT toward its final level",
+        "while window < 8",
+        "  let t1 = tnext - 200*period",
+        "  let t2 = tnext - 100*period",
+        "  let t266 = tnext - 133.33*period",
+        "  let t333 = tnext - 66.67*period",
+        "  let tend = tnext - 10*period",
+        "  let settled = 1",
+    ]
     for channel in channels:
         tag = channel.tag
         out += [
-            f"  meas tran va_{tag} avg v(vout{tag}) from=$&t1 to=$&tstop",
+            f"  meas tran va_{tag} avg v(vout{tag}) from=$&t1 to=$&tnext",
             f"  meas tran vb_{tag} avg v(vout{tag}) from=$&t1 to=$&t2",
-            f"  meas tran vc_{tag} avg v(vout{tag}) from=$&t2 to=$&tstop",
+            f"  meas tran vc_{tag} avg v(vout{tag}) from=$&t2 to=$&tnext",
+            f"  meas tran v1_{tag} avg v(vout{tag}) from=$&t1 to=$&t266",
+            f"  meas tran v2_{tag} avg v(vout{tag}) from=$&t266 to=$&t333",
+            f"  meas tran v3_{tag} avg v(vout{tag}) from=$&t333 to=$&tnext",
+            f"  meas tran ve_{tag} avg v(vout{tag}) from=$&tend to=$&tnext",
             f"  let slope_{tag} = (vc_{tag} - vb_{tag})/(100*period)",
             f"  let drift_{tag} = slope_{tag}*200*period/va_{tag}",
-            f"  echo \"window $&window {tag}: precharge $&vp_{tag} vout $&va_{tag} drift $&drift_{tag}\"",
+            f"  echo \"window $&window {tag}: vout $&va_{tag} drift $&drift_{tag}\"",
             f"  if abs(drift_{tag}) > 1e-3",
             "    let settled = 0",
             "  end",
         ]
-        for name in list(channel.nodes) + list(channel.levels):
-            out.append(f"  meas tran avg_{tag}_{name.replace('.', '_')} avg v({channel.node(name)}) from=$&t1 to=$&tstop")
-    out += ["  if settled = 1", "    break", "  end"]
+    out += ["  if settled = 1", "    break", "  end", "  if window = 7", "    break", "  end"]
 
     for channel in channels:
         tag = channel.tag
         out += [
             "",
-            f"  * next precharge of {tag}: secant on the measured VOUT and slope, kept inside the bracket",
+            f"  * target of {tag}: an exponential through the tail's thirds, a secant across",
+            f"  * windows when that fails, kept inside the bracket of measured levels",
             f"  if slope_{tag} > 0",
             f"    if va_{tag} > lo_{tag}",
             f"      let lo_{tag} = va_{tag}",
@@ -177,47 +197,59 @@ def control(channels, first_step_tau, ceiling):
             f"      let hi_{tag} = va_{tag}",
             "    end",
             "  end",
-            "  if window = 0",
-            f"    let step_{tag} = slope_{tag}*{first_step_tau}",
-            f"    if step_{tag} > 0.5",
-            f"      let step_{tag} = 0.5",
+            f"  let curve_{tag} = v1_{tag} + v3_{tag} - 2*v2_{tag}",
+            f"  let target_{tag} = va_{tag} + slope_{tag}*{first_step_tau}",
+            f"  if abs(curve_{tag}) > 1e-9",
+            f"    if (v2_{tag} - v1_{tag})*(v3_{tag} - v2_{tag}) > 0",
+            f"      let target_{tag} = (v1_{tag}*v3_{tag} - v2_{tag}*v2_{tag})/curve_{tag}",
             "    end",
-            f"    if step_{tag} < -0.5",
-            f"      let step_{tag} = -0.5",
+            "  end",
+            f"  if abs(target_{tag} - va_{tag}) > 0.05",
+            "    if window > 0",
+            f"      let target_{tag} = va_{tag} - slope_{tag}*(va_{tag} - vprev_{tag})/(slope_{tag} - sprev_{tag} + 1e-30)",
             "    end",
-            f"    let vnext_{tag} = va_{tag} + step_{tag}",
-            "  else",
-            f"    let vnext_{tag} = va_{tag} - slope_{tag}*(va_{tag} - vprev_{tag})/(slope_{tag} - sprev_{tag} + 1e-30)",
             "  end",
-            f"  if vnext_{tag} >= hi_{tag}",
-            f"    let vnext_{tag} = 0.5*(lo_{tag} + hi_{tag})",
+            f"  if target_{tag} > va_{tag} + 0.5",
+            f"    let target_{tag} = va_{tag} + 0.5",
             "  end",
-            f"  if vnext_{tag} <= lo_{tag}",
-            f"    let vnext_{tag} = 0.5*(lo_{tag} + hi_{tag})",
+            f"  if target_{tag} < va_{tag} - 0.5",
+            f"    let target_{tag} = va_{tag} - 0.5",
+            "  end",
+            f"  if target_{tag} >= hi_{tag}",
+            f"    let target_{tag} = 0.5*(lo_{tag} + hi_{tag})",
+            "  end",
+            f"  if target_{tag} <= lo_{tag}",
+            f"    let target_{tag} = 0.5*(lo_{tag} + hi_{tag})",
             "  end",
             f"  let vprev_{tag} = va_{tag}",
             f"  let sprev_{tag} = slope_{tag}",
-            f"  let vp_{tag} = vnext_{tag}",
-            f"  alterparam vpre_{tag}=$&vp_{tag}",
+            f"  let nudge_{tag} = {channel.nudge_farad}*(target_{tag} - ve_{tag})/({NUDGE_CYCLES}*period)",
+            f"  alter inudge{tag} dc = $&nudge_{tag}",
         ]
-        for name in channel.nodes:
-            out += [f"  let share = avg_{tag}_{name.replace('.', '_')}/va_{tag}",
-                    f"  alterparam {channel.param(name)}=$&share"]
-        for name in channel.levels:
-            out += [f"  let level = avg_{tag}_{name.replace('.', '_')}",
-                    f"  alterparam {channel.param(name)}=$&level"]
-    out += ["  reset", "  let window = window + 1", "end", ""]
-
-    saves = []
-    for channel in channels:
-        saves += channel.saves
     out += [
+        "",
+        "  * charge VOUT for a short while, then run to the window's end",
+        f"  let tnudge = tnext + {NUDGE_CYCLES}*period",
+        "  delete all",
+        "  stop when time > $&tnudge",
+        "  resume",
+    ]
+    for channel in channels:
+        out.append(f"  alter inudge{channel.tag} dc = 0")
+    out += [
+        "  let tnext = tnext + 400*period",
+        "  delete all",
+        "  stop when time > $&tnext",
+        "  resume",
+        "  let window = window + 1",
+        "end",
+        "",
         "let windows = window + 1",
         "echo \"windows = $&windows\"",
         "echo \"settled = $&settled\"",
         "",
-        "* keep the last window for the measurement script",
-        "write field.raw " + " ".join(saves),
+        "* keep the run for the measurement script, which judges its last 200 cycles",
+        "write field.raw " + " ".join(dict.fromkeys(saves)),
         ".endc",
     ]
     return out
@@ -275,7 +307,7 @@ def main():
         "boost": deck("boost: gate-boosted and diode-connected chains at -12 dBm into 2 uA",
                       [igr_channel("a", -12, current_load("2u"), 2.0, bare=True),
                        diode_channel("b", -12, current_load("2u"), 0.6)],
-                      ["board.spice", "diode_chain.spice"], bare=True, ceiling=3.0),
+                      ["board.spice", "diode_chain.spice"], bare=True, ceiling=6.0),
     }
     for name, text in benches.items():
         path = ROOT / "bench" / f"{name}.sp"

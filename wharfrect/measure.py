@@ -507,12 +507,17 @@ def kit_terminals(model, source, number):
     raise MeasureError(f"{source}:{number}: kit device {model} has no terminal list here")
 
 
-def stress(waveforms, netlist_paths, prefix=""):
+def stress(waveforms, netlist_paths, prefix="", plain=True):
     """Worst instantaneous |V(a) - V(b)| of the devices under prefix in a titled deck and further files."""
     if isinstance(netlist_paths, (str, Path)):
         netlist_paths = [netlist_paths]
     prefix = prefix.lower().rstrip(".")
     devices = Netlist(netlist_paths).devices(prefix)
+
+    # Leave out plain R, C, L and D elements where asked: wire estimates and
+    # models of parts off the core carry no oxide or junction rating
+    if not plain:
+        devices = [device for device in devices if device.name.rsplit(".", 1)[-1].startswith("x")]
     if not devices:
         raise MeasureError(f"no device lies under '{prefix}'")
 

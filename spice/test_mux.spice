@@ -1,0 +1,40 @@
+* test_mux
+
+* Selects arrive from level_shift at VDDT level and drive the NMOS gates directly. Each PMOS gate
+* comes from an inverter on VOUT, so a dead VDDT leaves every channel off.
+.subckt test_mux ATEST S1 S2 VOUT VREFB SEL_S1 SEL_S2 SEL_VOUT SEL_VREF VSS
+
+* gate drivers on VOUT: minimum NMOS; PMOS at L 0.25, whose Vt of 0.9 V at ss_cold keeps it off
+* when a select sits 0.18 V under VOUT
+xdp_s1 sel_s1_b SEL_S1 VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn_s1 sel_s1_b SEL_S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp_s2 sel_s2_b SEL_S2 VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn_s2 sel_s2_b SEL_S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp_vout sel_vout_b SEL_VOUT VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn_vout sel_vout_b SEL_VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp_vref sel_vref_b SEL_VREF VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn_vref sel_vref_b SEL_VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Every switch is at L 0.25. The lvt NMOS leaks 14 pA/um there at ff_hot and keeps its Ron low at
+* ss_cold. The PMOS leaks 2 pA/um at ff_hot, against 6.5 nA/um at L 0.15 (gm/ID tables and a dc
+* sweep at VDS 1.2 V). All four channels together leak about 60 pA at ff_hot.
+
+* S1, near VOUT/3: the NMOS carries it, 2.1 kohm at ss_cold; minimum PMOS for S1 above 0.9 V
+xsn_s1 ATEST SEL_S1 S1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp_s1 ATEST sel_s1_b S1 VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* S2, 0.6 to 1.2 V: W 2 on both sides, 5.9 kohm at 0.8 V and 17 kohm at 1.2 V, ss_cold
+xsn_s2 ATEST SEL_S2 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp_s2 ATEST sel_s2_b S2 VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VOUT: the PMOS carries it, 8.9 kohm at 1.2 V and 53 kohm at 0.9 V, ss_cold; the NMOS helps
+* only near 0.9 V
+xsn_vout ATEST SEL_VOUT VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp_vout ATEST sel_vout_b VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VREFB at 0.45 V: the NMOS has over 1 V of overdrive, 2.3 kohm at ss_cold, so that the buffer
+* sees a small Ron in front of the tester's 10 pF; minimum PMOS
+xsn_vref ATEST SEL_VREF VREFB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp_vref ATEST sel_vref_b VREFB VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends test_mux
