@@ -53,18 +53,19 @@ xdut rfp rfn vout ready atest tclk tmode vddt 0 wharfrect
 
 .control
 set num_threads=1
-save v(vout) v(xdut.dis) v(xdut.code0) v(xdut.sel_vout) i(vforce)
-tran 1n 1.3u 0 1n
+save v(vout) v(vddt) v(xdut.dis) v(xdut.code0) v(xdut.sel_vout) i(vforce)
+tran 1n 5u 0 5n
 
-* current drawn from the force in step 37, in nA
-meas tran i_force avg i(vforce) from=1.1u to=1.3u
+* current drawn from the force in step 37, in nA, once the disabled reference
+* has discharged its nodes (over 2 us at ff_hot)
+meas tran i_force avg i(vforce) from=4.5u to=4.99u
 let i_reverse = -i_force*1e9
 
 * the screen's state: DIS high, sink and mux off
-meas tran vdd_level find v(vddt) at=1.29u
-meas tran dis_level find v(xdut.dis) at=1.29u
-meas tran code_level find v(xdut.code0) at=1.29u
-meas tran mux_level find v(xdut.sel_vout) at=1.29u
+meas tran vdd_level find v(vddt) at=4.99u
+meas tran dis_level find v(xdut.dis) at=4.99u
+meas tran code_level find v(xdut.code0) at=4.99u
+meas tran mux_level find v(xdut.sel_vout) at=4.99u
 let screen_ok = (dis_level gt 0.5*vdd_level) * (code_level lt 0.1) * (mux_level lt 0.1)
 print i_reverse screen_ok
 .endc

@@ -26,15 +26,25 @@ cready ready 0 20f
 set num_threads=1
 save v(vout) v(ready) v(xdut.vref)
 
-* stop once READY has risen, or at 20 us
+* stop once READY has risen, or at 20 us; a 100 ps step ceiling keeps the run
+* inside its time, and the solver's error control still refines the conduction edges
 stop when v(ready) > 0.5
-tran 50p 20u 0 50p uic
-meas tran t_ready when v(ready)=0.5 rise=1
+tran 100p 20u 0 100p uic
+* levels at the end of the run
+let last = length(v(vout)) - 1
+let vout_end = v(vout)[last]
+let vref_end = v(xdut.vref)[last]
+print vout_end vref_end
 
-* lowest VOUT while READY is high
+* time to READY and the lowest VOUT while READY is high, once READY has risen
 let ready_high = v(ready) gt 0.5
-let v_ready_start = vecmin(v(vout) + 10*(1 - ready_high))
-let t_ready_us = t_ready*1e6
-print t_ready_us v_ready_start
+if vecmax(ready_high) > 0
+  meas tran t_ready when v(ready)=0.5 rise=1
+  let t_ready_us = t_ready*1e6
+  let v_ready_start = vecmin(v(vout) + 10*(1 - ready_high))
+  print t_ready_us v_ready_start
+else
+  echo "startup: READY has not risen within the run"
+end
 .endc
 .end

@@ -33,6 +33,22 @@ IPVM inductance
    The multiplier stays a model outside the drawn core, as the specification
    allows, and its value is recorded here for the layout work.
 
+IPVM loss over budget
+   The windings take 32 to 45% of the port power against the plan's 12%. The
+   port resistance is about 4 kohm, twice the plan's, and the secondary
+   carries about 40 fF (six 25 fF couplers in series with 6 fF gates, and
+   wiring). The loss scales with both. It also leaves the IGR chain with a
+   lower port resistance than the diode-connected chain on its own match, so
+   at -12 dBm into 2 uA the diode-connected chain reaches a higher VOUT and
+   the gate-boost gain is below 1.
+
+Reference output too slow for start-up
+   VREF took 8.7 us to settle at tt and 15.5 us at ss_cold, with about
+   11 Mohm of res_high_po and 0.44 pF on its node. Scaling the whole core by
+   four made the start-up kick slower (12.6 us). Scaling only the output
+   branch by four settles VREF in 4.2 us at tt, and the REF_OK timer shrinks
+   from 0.2 pF to 60 fF with it.
+
 Diode-connected chain gave nothing on the shared match
    On the IGR chain's match the comparison chain could not deliver 2 uA at
    any VOUT, because its port resistance is near 13 kohm where the IGR's is
@@ -58,10 +74,27 @@ Device currents vanished after reset
    ``reset``, and wrote a flat record for them. Each window now saves again
    before its transient.
 
-Limiter driver too slow for a window
-   The limiter's amplifier slews its shunt gate from a 12 nA tail, so it
-   settles over microseconds. A 400-cycle window cannot follow it from an
-   operating point. See the limiter section.
+Restarted windows never settled
+   Each window restarted from an operating point. At -5 dBm every restart
+   began with a 30 to 70 mV dip while the RF ramped and the match's tank
+   filled, and the limiter, whose amplifier slews its shunt gate from a 12 nA
+   tail, could not follow from an operating point at all. The windows are now
+   one transient, stopped at each window's end. VOUT alone is charged toward
+   its estimated level through a bench current source, at half the estimated
+   step, and not at all once its drift is under 0.3%, because a nudge at the
+   end disturbed it by more than the drift limit.
+
+Precharge of the bare chains
+   The first nudges assumed 75 pF on VOUT, the macro's storage and
+   decoupling. The bare chains of the boost bench carry 11 pF, so their VOUT
+   swung between -1 and 17 V. Each chain now has its own nudge capacitance.
+
+Slow creep under the limiter at ss_cold
+   At ss_cold the limiter's amplifier integrates its shunt gate so slowly
+   that VOUT crept by 0.15% per window for eight windows. The run that kept
+   the last nudges off settled at 1.83 V. Four times the amplifier's tail
+   current would speed it, but cut the limiter's phase margin to about
+   20 degrees at every corner, so it was not kept.
 
 Housekeeping
 ------------
@@ -105,3 +138,63 @@ Comparator tripped late
 2.5 uA drawn when disabled
    The comparator's second stage fought its own disable pull-down. A pfet now
    turns the second stage off.
+
+Test path and logic
+-------------------
+
+Unknown outputs after reset
+   The reset test showed X outputs because TMODE started at 0 and never made
+   an edge. The testbench now drives TMODE from X to 0, as a tester does at
+   power-up.
+
+Synthesis check
+   Yosys's ``check -assert`` failed until the Liberty cells were read with
+   ``read_liberty -lib``. abc also picked an lpflow cell, which is now
+   excluded with ``-dont_use``.
+
+Flip-flop missed a capture at ff_hot
+   With the default reltol the transistor-level sequencer skipped steps on a
+   1 ns TCLK edge at ff_hot. With reltol 1e-4 it was correct, and 1e-5 gave the
+   same results. The test-mode and leakage benches set reltol 1e-4.
+
+Buffer headroom
+   pfet |Vt| is about 1 V at L of 0.35 um or more, so a pfet input pair at
+   0.45 V had no headroom at VDDT of 1.62 V. The pair uses L 0.25 um.
+
+Follower error
+   The plain five-transistor follower was 35 mV off. pfet cascodes with their
+   gates on VSS bring it to about 1 mV.
+
+Converter first cut
+   A single-stage amplifier could not reach the follower gate and left the
+   converter about 20 mV low. It is now two stages.
+
+Converter stability
+   The two-stage converter had 42 degrees of phase margin at ff_hot. 0.8 pF of
+   compensation and a wider second stage give 66 to 71 degrees.
+
+Sink unit at ff_hot
+   The unit current was 16.6% high at ff_hot. A 46.4 kohm resistor in place of
+   45 kohm centres the resistor corners at about 13% either way.
+
+Pull-down length
+   At L 20 um the ss model fails its parameter check (negative pclm), so the
+   level shifter's pull-downs use L 15 um.
+
+Mux leakage
+   pfet switches at L 0.15 um leak 6.5 nA/um at ff_hot. The switches use
+   L 0.25 um.
+
+Buffer kicked VREF
+   Connecting ATEST in step 4 kicked VREF by 35 to 54 mV through the buffer's
+   input. The buffer now takes VREF through 100 kohm and 1 pF.
+
+Load sink as weighted instances
+   An attempt to draw each binary weight as one unit instance with ``m``
+   left every weight at one unit, because this ngspice does not multiply a
+   subcircuit instance. The sink keeps 31 separate units.
+
+Leakage screen in the wrong state
+   The first leakage bench left CODE1 and SEL_VOUT high after 37 edges and
+   read 9.4 uA. It lacked the test-mode bench's reltol of 1e-4, so a flip-flop
+   missed a capture at ff_hot.

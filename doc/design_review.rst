@@ -89,9 +89,9 @@ typical corner unless a row says otherwise.
      - medium
      - A slow chain from a poor precharge needs more than a fixed run to
        settle, and a fixed 3 us run prints nothing.
-     - Field benches run windows of 400 cycles, take the next precharge from
-       a bracketed secant on the measured VOUT and its slope, stop once the
-       drift is under 0.1% per 200 cycles and fail after eight windows.
+     - Field benches run one transient in windows of 400 cycles, charge VOUT
+       toward its estimated final level between windows, stop once the drift
+       is under 0.1% per 200 cycles and fail after eight windows.
      - ``tests/test_measure.py`` (1.7 us time constant, 0.1 V offset,
        refused at 3 us); the ``windows`` and ``drift_pct`` figures.
    * - R10

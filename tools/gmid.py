@@ -19,6 +19,7 @@ DEVICES = {
     "nfet_01v8_lvt": ("n", 0.15),
     "nfet_01v8": ("n", 0.15),
     "pfet_01v8": ("p", 0.15),
+    "pfet_01v8_lvt": ("p", 0.35),
 }
 LENGTHS = [0.15, 0.35, 0.5, 1.0, 4.0]
 WIDTH = 2.0
@@ -78,11 +79,11 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     # sweep each device and corner
-    for device, (polarity, _) in DEVICES.items():
+    for device, (polarity, shortest) in DEVICES.items():
         for corner in CORNERS:
             rows = []
             with tempfile.TemporaryDirectory() as workdir:
-                for length in LENGTHS:
+                for length in [length for length in LENGTHS if length >= shortest]:
                     print(f"gmid: {device} L={length} at {corner}", flush=True)
                     vgs, drain_current = run_sweep(device, polarity, length, corner, workdir)
                     rows += table_rows(vgs, drain_current, length)

@@ -34,6 +34,14 @@ NUDGE_FARAD_MACRO = "75e-12"
 NUDGE_FARAD_BARE = "11e-12"
 NUDGE_CYCLES = 20
 
+# share of the estimated step that each nudge applies: a full step overshot,
+# because the chain's own settling carries VOUT part of the way in the next window
+NUDGE_SHARE = 0.5
+
+# drift under which VOUT is left to settle by itself: a nudge near the end
+# disturbs it by more than the drift limit
+NUDGE_QUIET = 3e-3
+
 RECTIFIERS = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6"]
 
 
@@ -223,7 +231,10 @@ def control(channels, first_step_tau, ceiling):
             "  end",
             f"  let vprev_{tag} = va_{tag}",
             f"  let sprev_{tag} = slope_{tag}",
-            f"  let nudge_{tag} = {channel.nudge_farad}*(target_{tag} - ve_{tag})/({NUDGE_CYCLES}*period)",
+            f"  let nudge_{tag} = {NUDGE_SHARE}*{channel.nudge_farad}*(target_{tag} - ve_{tag})/({NUDGE_CYCLES}*period)",
+            f"  if abs(drift_{tag}) < {NUDGE_QUIET}",
+            f"    let nudge_{tag} = 0",
+            "  end",
             f"  alter inudge{tag} dc = $&nudge_{tag}",
         ]
     out += [

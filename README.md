@@ -41,7 +41,37 @@ Every figure below comes from the schematic of the whole macro in ngspice
 (`signoff sim signoff/wharfrect.toml BENCH --corner CORNER`). No layout has
 been drawn yet, so no figure is extracted, and the model is not built yet.
 
-RESULTS_TABLE
+The rows of the specification, from `signoff sim` runs of each bench on the
+schematic (`sim` means one bench at one corner; `signoff run` judges them all
+in CI). Mismatch rows use 30 fixed-seed samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt: VOUT at -12 dBm into 2 uA (whole macro) | at least 1.0 V | 1.766 V | | | met |
+| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.766 V | 1.830 V | 1.696 V | met on the schematic, held by the limiter |
+| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 0.9999 | 0.9999 | 0.9998 | met |
+| sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | 1.722 V | 0.992 V | not settled | stretch, missed at ss_cold |
+| efficiency at -5 dBm into 20 kohm | at least 12% | 19.2% | 18.2% | 19.9% | met on the schematic |
+| efficiency_stretch | at least 20% | 19.2% | 18.2% | 19.9% | stretch, missed |
+| overload_vout at +10 dBm | at most 1.9 V | 2.27 V | | | open |
+| overload_stress at +10 dBm | at most 1.95 V | 3.40 V | | | open |
+| boost_gain against the diode-connected chain | at least 1.5 | about 0.8, not settled | | | open |
+| chain_leakage, step 37 | at most 100 nA | | | 57.5 nA | met |
+| quiescent at VOUT of 1.2 V | at most 3 uA | 0.57 uA | | | met |
+| ready_threshold, rising | 0.9 to 1.0 V | 0.970 V | 0.993 V | 0.948 V | met |
+| ready_threshold_mismatch | 0.9 to 1.0 V | 0.893 to 1.030 V | | 0.876 to 1.006 V | open |
+| ready_hysteresis | at least 0.02 V | 0.060 V | 0.062 V | 0.058 V | met |
+| limiter_phase_margin | at least 45 deg | 41.4 deg | 48.1 deg | 39.3 deg | open |
+| startup, -12 dBm from zero to READY | at most 20 us | READY not up by 20 us | | | open |
+| model_m12, model_m5 | at most 10% | | | | model not built |
+| logic checks, failures, unknown outputs after reset | at least 1, 0, 0 | 55451, 0, 0 | | | met |
+| flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 13.10 ns, 0.10 ns | | | met |
+
+The figures at -12 dBm sit at the limiter's level because the chain has power
+to spare there. At that point the port shows R_p of 4.28 kohm and C_p of
+412 fF at tt, the match loses 0.013 dB, the inductor takes 20.1% of the
+available power and the IPVM's windings take 40.6% of the port power. The
+gate bias takes 0.013%.
 
 Rows that are not met yet are listed with their best figure in
 `signoff/pending`, which `signoff run` prints.
@@ -93,13 +123,17 @@ own match: its port showed 13 kohm and 29 fF at a 1.0 V drive, which gives
 ## Field benches
 
 ngspice has no harmonic balance, so every field figure comes from a transient
-with VOUT precharged. A bench runs windows of 400 RF cycles. After each
-window it takes the next precharge from a bracketed secant on the measured
-VOUT and its slope, and it carries the chain's node levels and the limiter's
-shunt gate into the next window. It stops once VOUT drifts by less than 0.1%
-per 200 cycles and fails after eight windows. The last window is written to a
-raw file, and `bench/field_post.py` computes the figures from it with
-`wharfrect.measure`. spicelib reads the raw files.
+with VOUT precharged. The chain's nodes, gates and secondary start from shares
+of VOUT. One transient runs in windows of 400 RF cycles. At the end of each
+window the bench judges the drift of VOUT over the last 200 cycles, and, while
+the drift is over 0.3%, it charges VOUT for 20 cycles toward an estimate of its
+final level (an exponential through the window's tail, or a secant across
+windows). Every other node settles by itself, so the limiter and the gate bias
+keep their real dynamics. The bench stops once VOUT drifts by less than 0.1%
+per 200 cycles and gives up after eight windows. The run is written to a raw
+file, and `bench/field_post.py` computes the figures from its last 200 cycles
+with `wharfrect.measure`, which refuses a record whose drift is over the limit.
+spicelib reads the raw files.
 
 ## Test mode
 
@@ -120,7 +154,24 @@ limiter, so with RF still on VOUT would rise past its stress limit.
 
 ## Bench CPU time
 
-CPU_TABLE
+CPU time of one run of each bench at one corner, from `/usr/bin/time` around
+`signoff sim` on this machine. Each bench's `minutes` in
+`signoff/wharfrect.toml` leaves room for a machine whose every core is busy.
+
+| Bench | CPU time per corner | minutes |
+|---|---|---|
+| sensitivity | 5 to 13 min | 20 |
+| sensitivity15 | about 10 min | 20 |
+| efficiency | 7 to 12 min | 25 |
+| boost (tt) | 1.5 min | 10 |
+| overload (two 3 us runs) | about 15 min | 35 |
+| startup (to READY or 20 us) | about 19 min | 45 |
+| leakage (ff_hot) | 8.5 min | 15 |
+| testmode | 2.5 min | 8 |
+| detector | 22 s, and 30 samples at tt in 7.5 min | 3 |
+| vref, quiescent, limiter_loop | 5 to 20 s | 2 |
+| logic, logic_gates | under 1 s | 2 |
+| flow | about 4 min | 15 |
 
 ## Layout
 
