@@ -14,7 +14,7 @@ iprobe 0 vout dc 0 ac 1
 vdis dis 0 0
 
 xref vout vref nbias dis refok 0 vref
-xlim vout vref nbias dis 0 limiter
+xlim vout vref nbias dis refok 0 limiter
 
 .control
 set num_threads=1

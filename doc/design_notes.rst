@@ -92,9 +92,7 @@ Precharge of the bare chains
 Slow creep under the limiter at ss_cold
    At ss_cold the limiter's amplifier integrates its shunt gate so slowly
    that VOUT crept by 0.15% per window for eight windows. The run that kept
-   the last nudges off settled at 1.83 V. Four times the amplifier's tail
-   current would speed it, but cut the limiter's phase margin to about
-   20 degrees at every corner, so it was not kept.
+   the last nudges off settled at 1.83 V.
 
 Housekeeping
 ------------
@@ -198,3 +196,25 @@ Leakage screen in the wrong state
    The first leakage bench left CODE1 and SEL_VOUT high after 37 edges and
    read 9.4 uA. It lacked the test-mode bench's reltol of 1e-4, so a flip-flop
    missed a capture at ff_hot.
+
+Limiter
+-------
+
+Start-up stalled near 0.6 V
+   From all nodes at zero at -12 dBm, VOUT reached only 0.57 V at tt (0.61 V
+   at ss_cold and ff_hot) after 20 us, and the reference never started. The
+   limiter's 0.8 pF from VOUT to the shunt gate lifted the gate as VOUT rose,
+   and nothing discharged it while NBIAS was still at VSS, so the shunt took
+   the chain's start-up current. Removing the capacitor left 2 to 7 degrees of
+   phase margin, because it is the loop's compensation. The limiter now takes
+   REF_OK, and an inverter of it holds the shunt gate low until the reference
+   has settled. Start-up then reaches READY at 13.8 us at tt and 6.5 us at
+   ff_hot, but not within 20 us at ss_cold, where the REF_OK timer is slowest.
+   The hold also removes the capacitor's fast path while REF_OK is low: a dead
+   macro entering +10 dBm at ss_cold now reaches 7 V, where it reached 2.4 V
+   before. A clamp that needs no reference is the fix still to be built.
+
+Faster amplifier cost phase margin
+   Four times the amplifier's tail current would settle the limiter sooner,
+   but the margin fell to about 20 degrees at every corner. The tail stays at
+   one NBIAS unit, and the phase margin row stays open.

@@ -66,7 +66,9 @@ typical corner unless a row says otherwise.
      - At +10 dBm the shunt current arrives in RF-rate bursts and the shunt
        gate cannot slew from its idle bias, so VOUT overshoots.
      - 60 pF of MOS decoupling on VOUT. A 0.8 pF capacitor from VOUT to the
-       shunt gate gives a fast path that needs neither VREF nor NBIAS.
+       shunt gate gives a fast path that needs neither VREF nor NBIAS, and an
+       inverter of REF_OK holds the shunt gate low until the reference has
+       settled, so that a slow start-up is not clamped.
      - ``overload`` bench, envelope from off to +10 dBm in 1 us, from just
        under onset and from every node at zero (``overload_vout``).
    * - R7
@@ -120,7 +122,8 @@ typical corner unless a row says otherwise.
        the reference and the idle bias are not yet running.
      - The overload bench also starts from every node at zero and takes both
        maxima over both runs. The fast path is the capacitor of R6.
-     - ``overload_vout`` and ``overload_stress`` over both runs.
+     - ``overload_vout`` and ``overload_stress`` over both runs, both
+       pending (7.05 V at ss_cold from zero).
    * - S3
      - high
      - The limiter's phase margin falls with a 1 nF storage capacitor,

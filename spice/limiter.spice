@@ -1,6 +1,6 @@
 * limiter
 
-.subckt limiter VOUT VREF NBIAS DIS VSS
+.subckt limiter VOUT VREF NBIAS DIS REF_OK VSS
 
 * divider: tap equals VREF at VOUT of 1.74 V, so onset sits near 1.78 V once the
 * amplifier has sunk the bleed current
@@ -28,6 +28,15 @@ xmshunt VOUT gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=40
 xcff VOUT gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 * bleed: lets the gate fall back when the amplifier is not yet biased
 xmbleed gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* start-up hold: until the reference has settled, an inverter of REF_OK turns on
+* a pull-down of the shunt gate. Without it the coupling from VOUT lifts the gate
+* while NBIAS is still at VSS, and the shunt held VOUT near 0.6 V at -12 dBm.
+* inverter: lvt pfet at L 2 for 1 pA off at ff_hot, nothing static
+xmpnr notready REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnnr notready REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-down: 0.25 uA/um at VGS 0.6 V (L 4 table), far above the coupled nanoamperes
+xmhold gate notready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * disable
 xmdis gate DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -42,33 +42,40 @@ Every figure below comes from the schematic of the whole macro in ngspice
 been drawn yet, so no figure is extracted, and the model is not built yet.
 
 The rows of the specification, from `signoff sim` runs of each bench on the
-schematic (`sim` means one bench at one corner; `signoff run` judges them all
-in CI). Mismatch rows use 30 fixed-seed samples.
+schematic, one bench at one corner, made while the design was built (the last
+run of each bench and corner after its last change; the -15 dBm figure at tt
+comes from the earlier, restarted window loop). `signoff run` in CI judges them
+all again. Mismatch rows use 30 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt: VOUT at -12 dBm into 2 uA (whole macro) | at least 1.0 V | 1.766 V | | | met |
-| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.766 V | 1.830 V | 1.696 V | met on the schematic, held by the limiter |
+| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.766 V | 1.830 V | 1.699 V | met on the schematic, held by the limiter |
 | sensitivity_ready: V(READY)/VOUT | at least 0.9 | 0.9999 | 0.9999 | 0.9998 | met |
-| sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | 1.722 V | 0.992 V | not settled | stretch, missed at ss_cold |
+| sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | 1.722 V (restarted windows) | 0.992 V | not settled in eight windows | stretch, missed at ss_cold |
 | efficiency at -5 dBm into 20 kohm | at least 12% | 19.2% | 18.2% | 19.9% | met on the schematic |
 | efficiency_stretch | at least 20% | 19.2% | 18.2% | 19.9% | stretch, missed |
-| overload_vout at +10 dBm | at most 1.9 V | 2.27 V | | | open |
-| overload_stress at +10 dBm | at most 1.95 V | 3.40 V | | | open |
+| overload_vout at +10 dBm | at most 1.9 V | 2.37 V | 7.05 V | 2.36 V | open |
+| overload_stress at +10 dBm | at most 1.95 V | 3.49 V | 7.44 V | 3.53 V | open |
 | boost_gain against the diode-connected chain | at least 1.5 | about 0.8, not settled | | | open |
 | chain_leakage, step 37 | at most 100 nA | | | 57.5 nA | met |
-| quiescent at VOUT of 1.2 V | at most 3 uA | 0.57 uA | | | met |
+| quiescent at VOUT of 1.2 V | at most 3 uA | 0.57 uA | 0.49 uA | 0.71 uA | met |
 | ready_threshold, rising | 0.9 to 1.0 V | 0.970 V | 0.993 V | 0.948 V | met |
 | ready_threshold_mismatch | 0.9 to 1.0 V | 0.893 to 1.030 V | | 0.876 to 1.006 V | open |
 | ready_hysteresis | at least 0.02 V | 0.060 V | 0.062 V | 0.058 V | met |
 | limiter_phase_margin | at least 45 deg | 41.4 deg | 48.1 deg | 39.3 deg | open |
-| startup, -12 dBm from zero to READY | at most 20 us | READY not up by 20 us | | | open |
+| startup, -12 dBm from zero to READY | at most 20 us | 13.8 us | READY not up by 20 us | 6.5 us | open at ss_cold |
+| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 2.12 V | not measured | 2.14 V | open at ss_cold |
 | model_m12, model_m5 | at most 10% | | | | model not built |
 | logic checks, failures, unknown outputs after reset | at least 1, 0, 0 | 55451, 0, 0 | | | met |
 | flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 13.10 ns, 0.10 ns | | | met |
 
 The figures at -12 dBm sit at the limiter's level because the chain has power
-to spare there. At that point the port shows R_p of 4.28 kohm and C_p of
+to spare there. Until the reference has settled the limiter is held off, so
+VOUT overshoots to about 2.1 V during a start-up at -12 dBm (tt and ff_hot),
+and to 7 V when a dead macro enters +10 dBm at ss_cold. A clamp that needs no
+reference is not built yet, and until it is the macro must not be exposed to
+more than -12 dBm from a dead start. At that point the port shows R_p of 4.28 kohm and C_p of
 412 fF at tt, the match loses 0.013 dB, the inductor takes 20.1% of the
 available power and the IPVM's windings take 40.6% of the port power. The
 gate bias takes 0.013%.
@@ -165,7 +172,7 @@ CPU time of one run of each bench at one corner, from `/usr/bin/time` around
 | efficiency | 7 to 12 min | 25 |
 | boost (tt) | 1.5 min | 10 |
 | overload (two 3 us runs) | about 15 min | 35 |
-| startup (to READY or 20 us) | about 19 min | 45 |
+| startup (to READY or 20 us) | 4 to 13 min | 45 |
 | leakage (ff_hot) | 8.5 min | 15 |
 | testmode | 2.5 min | 8 |
 | detector | 22 s, and 30 samples at tt in 7.5 min | 3 |
@@ -173,7 +180,7 @@ CPU time of one run of each bench at one corner, from `/usr/bin/time` around
 | logic, logic_gates | under 1 s | 2 |
 | flow | about 4 min | 15 |
 
-## Layout
+## Repository
 
 Files are one block each in `spice/`, hand-written, with the reason for each
 size beside the device. Benches are in `bench/`, the sequencer in `rtl/`, the
