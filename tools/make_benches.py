@@ -11,18 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 MATCH_IGR = {"lser": "72.5n", "cshunt": "0.566p"}
 MATCH_DIODE = {"lser": "140n", "cshunt": "0.186p"}
 
-# slow nodes of each chain and their share of VOUT for the first window
-# each gate, the secondary's ends and its centre tap are carried as measured,
-# because the gate bias pairs conduct at large swings and leave a gate a little
-# off its source's level
+# slow nodes of each chain and their share of VOUT at the start of the run:
+# the chain's nodes, every gate, the secondary's ends and its centre tap
 IGR_NODES = {
     "xcore.n1": 0.1, "s1": 0.3, "mid": 0.5, "s2": 0.7, "xcore.n5": 0.9,
     "xcore.g1": 0.1, "xcore.g2": 0.3, "xcore.g3": 0.5, "xcore.g4": 0.7, "xcore.g5": 0.9, "xcore.g6": 0.9,
     "gp": 0.5, "gn": 0.5, "ct": 0.5,
 }
-IGR_FOLLOWERS = {}
-# slow nodes carried as levels, not shares: the limiter's shunt gate, which its
-# driver slews over microseconds
+
+# slow nodes started at a level, not a share: the limiter's shunt gate near its
+# idle level
 IGR_LEVELS = {"xlimit.gate": 0.3}
 DIODE_NODES = {"n1": 0.1, "n2": 0.3, "n3": 0.5, "n4": 0.7, "n5": 0.9}
 
@@ -48,14 +46,13 @@ RECTIFIERS = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6"]
 class Channel:
     """One chain on its own board, with its own VOUT and precharge state"""
 
-    def __init__(self, tag, lines, dut, nodes, followers, port, vpre, levels=None, nudge_farad=NUDGE_FARAD_BARE):
+    def __init__(self, tag, lines, dut, nodes, port, vpre, levels=None, nudge_farad=NUDGE_FARAD_BARE):
         self.nudge_farad = nudge_farad
         self.levels = levels or {}
         self.tag = tag
         self.lines = lines
         self.dut = dut
         self.nodes = nodes
-        self.followers = followers
         self.port = port
         self.vpre = vpre
 
@@ -95,7 +92,7 @@ def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False):
     ]
     if not bare:
         lines.insert(3, f"cready{tag} ready{tag} 0 20f")
-    channel = Channel(tag, lines, dut, IGR_NODES, IGR_FOLLOWERS, (f"rfp{tag}", f"rfn{tag}"), vpre,
+    channel = Channel(tag, lines, dut, IGR_NODES, (f"rfp{tag}", f"rfn{tag}"), vpre,
                       {} if bare else IGR_LEVELS, NUDGE_FARAD_BARE if bare else NUDGE_FARAD_MACRO)
     channel.saves = ([f"v(vout{tag})"] + ([] if bare else [f"v(ready{tag})"])
                      + [f"v(rfp{tag})", f"v(rfn{tag})"] + list(extra_saves))
@@ -111,7 +108,7 @@ def diode_channel(tag, dbm, load, vpre):
         f"inudge{tag} 0 vout{tag} dc 0",
         load(f"vout{tag}", tag),
     ]
-    channel = Channel(tag, lines, dut, DIODE_NODES, {}, (f"rfp{tag}", f"rfn{tag}"), vpre)
+    channel = Channel(tag, lines, dut, DIODE_NODES, (f"rfp{tag}", f"rfn{tag}"), vpre)
     channel.saves = [f"v(vout{tag})", f"v(rfp{tag})", f"v(rfn{tag})"]
     return channel
 
@@ -128,8 +125,6 @@ def ic_lines(channel):
     entries = [f"v(vout{channel.tag})={{vpre_{channel.tag}}}"]
     for name in channel.nodes:
         entries.append(f"v({channel.node(name)})={{vpre_{channel.tag}*{channel.param(name)}}}")
-    for name, source in channel.followers.items():
-        entries.append(f"v({channel.node(name)})={{vpre_{channel.tag}*{channel.param(source)}}}")
     for name in channel.levels:
         entries.append(f"v({channel.node(name)})={{{channel.param(name)}}}")
     rf_source = "mid" if "mid" in channel.nodes else "n3"
