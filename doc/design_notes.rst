@@ -60,8 +60,8 @@ Benches
 Precharge drove the limiter hard on
    A window precharged above the limiter's onset starts from an operating
    point with the shunt fully on. VOUT fell from 2.27 to 0.05 V within the
-   window and never recovered. The shunt gate's level is now carried from
-   window to window like the chain's slow nodes.
+   window and never recovered. Carrying the shunt gate's level from window to
+   window helped at first, and the continuous windows below replaced both.
 
 Secant on the precharge wandered
    The first window loop paired each slope with the precharge, not with the
