@@ -84,6 +84,30 @@ Restarted windows never settled
    step, and not at all once its drift is under 0.3%, because a nudge at the
    end disturbed it by more than the drift limit.
 
+Leakage read while the reference discharged
+   The leakage bench first measured 1.1 to 1.3 us into the run, 0.2 us after
+   step 37, and read 315 nA at ff_hot. A bench with a meter on each block
+   showed the disabled reference still discharging its nodes (246 nA, and
+   90 nA a microsecond later). The bench now runs to 5 us and measures over
+   the last 0.5 us, where it reads 57.5 nA.
+
+Stress set by a wire estimate
+   The first stress figure, 4.1 V, came from a plain capacitor that stands
+   for the wiring of a gate net to substrate. Such estimates sit over field
+   oxide and carry no rating, so the stress figure now takes the kit's
+   devices alone, the well junctions included.
+
+Bench figures lost across runs
+   The overload deck took the maximum of both runs after ``reset``, which
+   starts a new plot, so the first run's value was gone. Each run now prints
+   its own ``vout_max``. The leakage deck used ``{vdd}`` inside ``.control``,
+   where it is not substituted, and now reads VDDT from the run.
+
+Start-up run out of time
+   With a 25 ps step ceiling the 20 us start-up of the whole macro ran past
+   its 30 minutes. A 100 ps ceiling, with the solver's error control still
+   refining the conduction edges, takes 4 to 13 minutes.
+
 Precharge of the bare chains
    The first nudges assumed 75 pF on VOUT, the macro's storage and
    decoupling. The bare chains of the boost bench carry 11 pF, so their VOUT

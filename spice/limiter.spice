@@ -32,10 +32,11 @@ xmbleed gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 
 * start-up hold: until the reference has settled, an inverter of REF_OK turns on
 * a pull-down of the shunt gate. Without it the coupling from VOUT lifts the gate
 * while NBIAS is still at VSS, and the shunt held VOUT near 0.6 V at -12 dBm.
-* inverter: lvt pfet at L 2 for 1 pA off at ff_hot, nothing static
+* inverter: lvt pfet at L 2, as every pfet here that is off in normal use, nothing static
 xmpnr notready REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnnr notready REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-down: 0.25 uA/um at VGS 0.6 V (L 4 table), far above the coupled nanoamperes
+* pull-down: 0.15 uA/um at VGS 0.6 V (nfet_01v8 tt table, L 4), far above the coupled
+* fraction of a nanoampere at a -12 dBm start-up
 xmhold gate notready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * disable
