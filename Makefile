@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sensitivity gmid benches benches-fresh rtl logic flow test check signoff clean
+.PHONY: all sensitivity gmid benches benches-fresh match pair-sweep rtl logic flow test check signoff clean
 
 all: sensitivity
 
@@ -19,6 +19,14 @@ gmid:
 
 benches:
 	$(PYTHON) tools/make_benches.py
+
+# conjugate match of each boost-bench chain at tt, from the board's present values
+match:
+	$(PYTHON) tools/find_match.py igr --lser 77.6e-9 --cshunt 0.544e-12 --vpre 2.95
+	$(PYTHON) tools/find_match.py diode --lser 208e-9 --cshunt 0.119e-12 --vpre 5.53
+
+pair-sweep:
+	$(PYTHON) tools/pair_sweep.py
 
 rtl: build/rtl/sequencer.spice
 

@@ -74,11 +74,12 @@ class Channel:
         return sum(row.power for row in measure.loss_shares(self.time, FREQ, branches, port_power, self.t_start))
 
     def bias_loss(self):
+        """Power into the bias pairs, from their replicas' sense currents."""
         total = 0.0
         for stack in BIAS_STACKS:
             end_a, end_b = BIAS_ENDS[stack]
-            i_a = self.waves[f"@m.{self.dut}.xcore.{stack}.xp1.msky130_fd_pr__pfet_01v8[id]"]
-            i_b = self.waves[f"@m.{self.dut}.xcore.{stack}.xp2.msky130_fd_pr__pfet_01v8[id]"]
+            i_a = self.waves[f"i(vrep{self.tag}_{stack}_a)"]
+            i_b = self.waves[f"i(vrep{self.tag}_{stack}_b)"]
             total += self.power(self.v(end_a), i_a) + self.power(self.v(end_b), i_b)
         return total
 
@@ -112,6 +113,15 @@ def main():
         vout_diode, drift_diode = diode.vout()
         report("vout_diode", vout_diode)
         report("drift_diode_pct", 100 * drift_diode)
+
+        # each chain's port and how well its own match holds at the judged point
+        available = measure.available_power_w(-12)
+        for suffix, chain in (("", main_chain), ("_diode", diode)):
+            port_power, r_p, c_p, inductor_power = chain.port()
+            report(f"r_p{suffix}_kohm", r_p / 1e3)
+            report(f"c_p{suffix}_ff", c_p * 1e15)
+            report(f"mismatch{suffix}_db", -10 * math.log10((port_power + inductor_power) / available))
+            report(f"loss_inductor{suffix}_pct", 100 * inductor_power / available)
         report("gain", vout / vout_diode)
         return 0
 

@@ -41,7 +41,10 @@ let vout_max = vmax_warm
 print vout_max
 write overload_warm.raw all
 
-* step into a dead macro: every node at zero; each run prints its own vout_max
+* step into a dead macro: uic takes the .ic lines too, so the precharge is
+* set to zero first and every node starts at zero; each run prints its own
+* vout_max
+alterparam vpre=0
 reset
 tran 40p 3u 0 40p uic
 meas tran vmax_cold max v(vout)

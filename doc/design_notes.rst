@@ -15,6 +15,24 @@ Gate levels lagged their sources at start-up
    1 V, so the gates recover within a few microseconds, and the same chain
    reached 2.9 V by 8 us. The bias is now one pair.
 
+Bare chain swung between -0.6 and 3 V
+   A 60 us run of the bare chain (IPVM and igr_core, 10 pF, 2 uA, -12 dBm,
+   tt) never settled. VOUT rose to 3.0 V and then fell at the 0.2 V/us that
+   2 uA takes from 10 pF, to -0.6 V, and started again about 27 us later.
+   The gates kept their charge while their sources fell (g4 at 1.25 V with
+   its source at 0.38 V), so the devices conducted backwards. The pfet_01v8
+   pair conducts only near 1 V. A pair of pfet_01v8_lvt at L 0.35 um held
+   each nfet's gate within 9 mV of its source, and the same chain settled at
+   2.92 V within 3 us, but the pairs then took 2.4% of the port power at
+   ff_hot. At L 1 um the loss was flat over the corners, but the bare chain
+   collapsed from its settled level at tt and, in a 20 us run, at ss_cold.
+   ``tools/pair_sweep.py`` shows why: at 1.1 V of RF the short pair conducts
+   two to three times as much as the long one, and that is the swing a gate
+   sees once it starts to lag. The pairs are now L 0.4 um, which settles the
+   bare chain at tt and takes 0.10% of the port power at tt and 1.37% at
+   ff_hot in the sensitivity bench. The bare chain at ss_cold was not run
+   again with them.
+
 Secondary swing split unevenly
    The secondary drives four gates from GN and two from GP. With a floating
    secondary, GN swung 0.74 V peak to peak against 1.69 V on GP. The secondary
@@ -52,7 +70,27 @@ Reference output too slow for start-up
 Diode-connected chain gave nothing on the shared match
    On the IGR chain's match the comparison chain could not deliver 2 uA at
    any VOUT, because its port resistance is near 13 kohm where the IGR's is
-   near 3.5 kohm. It now has its own match (140 nH, 0.186 pF).
+   near 3.5 kohm. It first had its own match of 140 nH and 0.186 pF, chosen
+   at a 1.0 V drive, where its port settled near 76 kohm.
+
+Gate-boost gain under 1
+   Each comparison chain now sits on the conjugate match of its own port at
+   its own operating point, found by ``tools/find_match.py`` at tt. With the
+   L 0.4 pairs the boost bench gives 2.94 V against 5.53 V, a gain of 0.533.
+   The diode-connected chain's port is 72 kohm against 5.2 kohm, so at the
+   same delivered power it swings about 3.7 times as far, and it still wins
+   after its steep match loses 60% of the available power in the inductor
+   (22% for the gate-boosted chain). The IPVM's windings take about 35% of the
+   gate-boosted chain's port power. At this operating point both chains run
+   at several volts, where the port swing and not the threshold limits them.
+   The row stays open with this figure.
+
+Diode-connected chain settled late
+   The diode-connected chain has a time constant near 8 us on its own match.
+   The window loop and the match search both passed it at 5.35 V with a drift
+   just under 0.1% per 200 cycles, while a 40 us run showed it still rising
+   to 5.56 V. The search was run again from 5.56 V, and the boost bench now
+   starts that chain at 5.53 V, where it settles with 0.02% of drift.
 
 Benches
 -------
@@ -103,6 +141,14 @@ Bench figures lost across runs
    its own ``vout_max``. The leakage deck used ``{vdd}`` inside ``.control``,
    where it is not substituted, and now reads VDDT from the run.
 
+Dead start that was not dead
+   The overload bench's second run used ``uic``, which takes the deck's
+   ``.ic`` lines as well, so it started with VOUT at 1.7 V and the chain
+   precharged, and only the housekeeping nodes at zero. The figures it gave
+   as a start from zero (2.37 V at tt and 2.36 V at ff_hot) came from that
+   state. The bench now sets the precharge to zero with ``alterparam`` before
+   that run, and a dead macro reaches 6.69 and 6.29 V there.
+
 Start-up run out of time
    With a 25 ps step ceiling the 20 us start-up of the whole macro ran past
    its 30 minutes. A 100 ps ceiling, with the solver's error control still
@@ -112,6 +158,32 @@ Precharge of the bare chains
    The first nudges assumed 75 pF on VOUT, the macro's storage and
    decoupling. The bare chains of the boost bench carry 11 pF, so their VOUT
    swung between -1 and 17 V. Each chain now has its own nudge capacitance.
+
+Boost bench never settled
+   Both chains started far from their levels (2.0 and 0.6 V) and the
+   diode-connected chain, with a time constant near 5 us, was still rising
+   after eight windows. Each chain now starts at the level and node shares
+   where ``tools/find_match.py`` settled it, and the bench settles in two
+   windows.
+
+Bias loss read from channel currents
+   The bias pairs' loss was taken from ``@m...[id]``, which gives a channel
+   current with no direction and leaves the junctions out. One pair device
+   driven at +0.8 V read +0.08 uA where its terminal carried +0.84 uA, and at
+   -0.8 V read +7.67 uA where it carried -7.64 uA. The field benches now copy
+   each pair, drive the copy from the voltages at the pair's ends through
+   0 V sources and take the loss from those currents.
+
+Board capacitor counted as port capacitance
+   The first round of the match search found no match, because the port
+   current is sensed ahead of the board's capacitor, so the capacitor was
+   counted in C_p. The search now takes it off.
+
+Slow crawl at -15 dBm
+   At -15 dBm VOUT crawled up by 0.2 to 0.3% a window for eight windows, from
+   1.2 V and again from 1.7 V, inside the band where the loop stops nudging.
+   That bench now starts at 1.72 V and nudges until the drift limit itself,
+   and it settled in two windows at 1.684 V at tt.
 
 Slow creep under the limiter at ss_cold
    At ss_cold the limiter's amplifier integrates its shunt gate so slowly

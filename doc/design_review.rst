@@ -42,11 +42,14 @@ typical corner unless a row says otherwise.
      - high
      - A megohm of poly is an RC line at 915 MHz and loads the gates.
      - Each gate is biased to its own source through one back-to-back pair
-       of minimum pfets (gigaohms near 0 V, 0.6 fF). The pair conducts
-       symmetrically above about 1 V, so the gate level recovers at
-       start-up and does not shift at +10 dBm.
-     - ``sensitivity.loss_bias_pct`` (``field_loss_bias`` row, at most 2%);
-       the overload bench's stress on the gate nets.
+       of pfet_01v8_lvt (W 0.42 um, L 0.4 um; gigaohms near 0 V, 0.33 fF at
+       each end). The pair conducts symmetrically at the RF swing it sees,
+       so each gate follows its source's mean level. A pair of pfet_01v8
+       conducts only near 1 V, and with it the bare chain swung between
+       -0.6 and 3 V instead of settling.
+     - ``sensitivity.loss_bias_pct``, taken from replicas of the pairs
+       (``field_loss_bias`` row, at most 2%); the ``boost`` bench, whose
+       bare chain settles; the overload bench's stress on the gate nets.
    * - R4
      - high
      - With each well on its source, the inner drain junctions forward-bias
@@ -123,7 +126,7 @@ typical corner unless a row says otherwise.
      - The overload bench also starts from every node at zero and takes both
        maxima over both runs. The fast path is the capacitor of R6.
      - ``overload_vout`` and ``overload_stress`` over both runs, both
-       pending (7.05 V at ss_cold from zero).
+       pending (6.29 to 7.02 V from zero).
    * - S3
      - high
      - The limiter's phase margin falls with a 1 nF storage capacitor,

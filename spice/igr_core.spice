@@ -82,14 +82,18 @@ cwg6 g6 VSS 0.3f
 .ends igr_core
 
 * pseudo_res
-* One back-to-back pair of minimum pfets on a shared n-well. Near zero volts it
-* is gigaohms, but a pair conducts symmetrically once it sees about 1 V, so a
-* gate left behind its source at start-up is pulled back within a few
-* microseconds. A stack of two pairs never conducted at -12 dBm and left the
-* gates 0.5 V low for tens of microseconds. The end device adds about 0.6 fF.
+* One back-to-back pair of pfet_01v8_lvt on a shared n-well. Near zero volts it
+* is gigaohms, and it conducts symmetrically once the RF across it nears the
+* lvt threshold, so each gate follows its source's mean level. The pair must
+* be lvt: pfet_01v8 conducts only near 1 V, the gates then kept their charge
+* while VOUT moved, and the bare chain swung between -0.6 and 3 V with a
+* period near 27 us. L sets the trade: at 0.8 V of RF, L 0.4 gives 44 to
+* 713 nS over the corners and 5.5 to 115 nW. L 0.35 lost 2.4% of the port power
+* at ff_hot, and at L 1 the bare chain collapsed from its level at tt. Each end
+* adds about 0.33 fF at small signal.
 .subckt pseudo_res A B VSS
-xp1 A A well well sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2 B B well well sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 A A well well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 B B well well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * n-well to substrate (2 x 3 um); the deep n-well junction stands in
 xdw VSS well sky130_fd_pr__model__parasitic__diode_ps2dn area=6e-12 perim=10e-6

@@ -9,7 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # match: series inductor (split over both legs) and shunt capacitor, one
 # board for every field bench; the diode-connected chain has its own
 MATCH_IGR = {"lser": "72.5n", "cshunt": "0.566p"}
-MATCH_DIODE = {"lser": "140n", "cshunt": "0.186p"}
+
+# boost bench: each bare chain on the conjugate match of its own port at its
+# own operating point, -12 dBm into 2 uA, from tools/find_match.py at tt
+MATCH_IGR_BOOST = {"lser": "77.6n", "cshunt": "0.544p"}
+MATCH_DIODE_BOOST = {"lser": "208n", "cshunt": "0.119p"}
 
 # slow nodes of each chain and their share of VOUT at the start of the run:
 # the chain's nodes, every gate, the secondary's ends and its centre tap
@@ -23,6 +27,16 @@ IGR_NODES = {
 # idle level
 IGR_LEVELS = {"xlimit.gate": 0.3}
 DIODE_NODES = {"n1": 0.1, "n2": 0.3, "n3": 0.5, "n4": 0.7, "n5": 0.9}
+
+# boost bench: levels and shares of each bare chain where find_match settled
+BOOST_VPRE_IGR = 2.95
+BOOST_VPRE_DIODE = 5.53
+BOOST_SHARES_IGR = {
+    "xcore.n1": 0.097, "s1": 0.300, "mid": 0.505, "s2": 0.707, "xcore.n5": 0.912,
+    "xcore.g1": 0.097, "xcore.g2": 0.305, "xcore.g3": 0.507, "xcore.g4": 0.712, "xcore.g5": 0.914,
+    "xcore.g6": 0.885, "gp": 0.500, "gn": 0.500, "ct": 0.500,
+}
+BOOST_SHARES_DIODE = {"n1": 0.046, "n2": 0.275, "n3": 0.503, "n4": 0.731, "n5": 0.959}
 
 DEAD_LINES = ["sel_s1", "sel_s2", "sel_vout", "sel_vref", "code0", "code1", "code2", "code3", "code4", "dis"]
 
@@ -40,7 +54,18 @@ NUDGE_SHARE = 0.5
 # disturbs it by more than the drift limit
 NUDGE_QUIET = 3e-3
 
+# at -15 dBm VOUT crawls at 0.2 to 0.3% a window for eight windows, inside that
+# quiet band, so that bench keeps nudging until the drift limit itself
+NUDGE_QUIET_SLOW = 1e-3
+
 RECTIFIERS = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6"]
+
+# bias pairs of igr_core and the nodes at their ends; "@" marks a bench node
+BIAS_ENDS = {
+    "xb1": ("xcore.g1", "xcore.n1"), "xb2": ("xcore.g2", "s1"), "xb3": ("xcore.g3", "mid"),
+    "xb4": ("xcore.g4", "s2"), "xb5": ("xcore.g5", "xcore.n5"), "xb6": ("xcore.g6", "xcore.n5"),
+    "xbp": ("@rfp", "mid"), "xbn": ("@rfn", "mid"), "xbct": ("ct", "mid"),
+}
 
 
 class Channel:
@@ -63,20 +88,42 @@ class Channel:
         return f"p_{self.tag}_{name.replace('.', '_')}"
 
 
+def port_saves(tag):
+    return [f"@r.xboard{tag}.rserp[i]", f"@r.xboard{tag}.rsern[i]", f"v(xboard{tag}.bp)", f"v(xboard{tag}.bn)"]
+
+
 def detail_saves(tag):
     dut = f"xdut{tag}"
-    saves = [f"@r.xboard{tag}.rserp[i]", f"@r.xboard{tag}.rsern[i]", f"v(xboard{tag}.bp)", f"v(xboard{tag}.bn)",
-             f"@r.{dut}.xipvm.rpri[i]", f"@r.{dut}.xipvm.rsecp[i]", f"@r.{dut}.xipvm.rsecn[i]",
-             f"v({dut}.xipvm.r1)", f"v({dut}.xipvm.p2)", f"v({dut}.xipvm.r2)", f"v({dut}.xipvm.r3)",
-             f"v({dut}.gp)", f"v({dut}.gn)", f"v({dut}.ct)", f"v({dut}.mid)", f"v({dut}.s1)", f"v({dut}.s2)"]
+    saves = port_saves(tag) + [
+        f"@r.{dut}.xipvm.rpri[i]", f"@r.{dut}.xipvm.rsecp[i]", f"@r.{dut}.xipvm.rsecn[i]",
+        f"v({dut}.xipvm.r1)", f"v({dut}.xipvm.p2)", f"v({dut}.xipvm.r2)", f"v({dut}.xipvm.r3)",
+        f"v({dut}.gp)", f"v({dut}.gn)", f"v({dut}.ct)", f"v({dut}.mid)", f"v({dut}.s1)", f"v({dut}.s2)"]
     saves += [f"v({dut}.xcore.{node})" for node in ("n1", "n5", "g1", "g2", "g3", "g4", "g5", "g6")]
-    for stack in ("xb1", "xb2", "xb3", "xb4", "xb5", "xb6", "xbp", "xbn", "xbct"):
-        for device in ("xp1", "xp2"):
-            saves.append(f"@m.{dut}.xcore.{stack}.{device}.msky130_fd_pr__pfet_01v8[id]")
+    for stack in BIAS_ENDS:
+        saves += [f"i(vrep{tag}_{stack}_a)", f"i(vrep{tag}_{stack}_b)"]
     return saves
 
 
-def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False):
+def bias_replicas(tag):
+    """A copy of each bias pair, driven by its own ends' voltages through sense sources.
+
+    ngspice gives a MOS channel current without its direction and without the
+    junctions, so the pairs' loss is read from copies whose terminal currents
+    are known. The copies draw from ideal sources and load nothing in the chain.
+    """
+    dut = f"xdut{tag}"
+    lines = ["* bias-loss replicas: each pair copied and driven by its own ends"]
+    for stack, ends in BIAS_ENDS.items():
+        nodes = [f"{end[1:]}{tag}" if end.startswith("@") else f"{dut}.{end}" for end in ends]
+        for side, node in zip("ab", nodes):
+            lines += [f"brep{tag}_{stack}_{side} rep{tag}_{stack}_{side} 0 v=v({node})",
+                      f"vrep{tag}_{stack}_{side} rep{tag}_{stack}_{side} rep{tag}_{stack}_{side}i dc 0"]
+        lines.append(f"xrep{tag}_{stack} rep{tag}_{stack}_ai rep{tag}_{stack}_bi 0 pseudo_res")
+    return lines
+
+
+def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False, match=MATCH_IGR, shares=IGR_NODES,
+                replicas=False):
     dut = f"xdut{tag}"
     if bare:
         instance = f"{dut} rfp{tag} rfn{tag} vout{tag} 0 igr_chain"
@@ -84,7 +131,7 @@ def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False):
         instance = (f"{dut} rfp{tag} rfn{tag} vout{tag} ready{tag} atest{tag} vddt sel_s1 sel_s2 sel_vout sel_vref"
                     f" code0 code1 code2 code3 code4 dis 0 wharfrect_analog")
     lines = [
-        f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={MATCH_IGR['lser']} cshunt={MATCH_IGR['cshunt']}",
+        f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={match['lser']} cshunt={match['cshunt']}",
         instance,
         f"cstore{tag} vout{tag} 0 10p",
         f"inudge{tag} 0 vout{tag} dc 0",
@@ -92,24 +139,26 @@ def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False):
     ]
     if not bare:
         lines.insert(3, f"cready{tag} ready{tag} 0 20f")
-    channel = Channel(tag, lines, dut, IGR_NODES, (f"rfp{tag}", f"rfn{tag}"), vpre,
+    if replicas:
+        lines += bias_replicas(tag)
+    channel = Channel(tag, lines, dut, shares, (f"rfp{tag}", f"rfn{tag}"), vpre,
                       {} if bare else IGR_LEVELS, NUDGE_FARAD_BARE if bare else NUDGE_FARAD_MACRO)
     channel.saves = ([f"v(vout{tag})"] + ([] if bare else [f"v(ready{tag})"])
                      + [f"v(rfp{tag})", f"v(rfn{tag})"] + list(extra_saves))
     return channel
 
 
-def diode_channel(tag, dbm, load, vpre):
+def diode_channel(tag, dbm, load, vpre, match=MATCH_DIODE_BOOST, extra_saves=(), shares=DIODE_NODES):
     dut = f"xdiode{tag}"
     lines = [
-        f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={MATCH_DIODE['lser']} cshunt={MATCH_DIODE['cshunt']}",
+        f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={match['lser']} cshunt={match['cshunt']}",
         f"{dut} rfp{tag} rfn{tag} vout{tag} 0 diode_chain",
         f"cstore{tag} vout{tag} 0 10p",
         f"inudge{tag} 0 vout{tag} dc 0",
         load(f"vout{tag}", tag),
     ]
-    channel = Channel(tag, lines, dut, DIODE_NODES, (f"rfp{tag}", f"rfn{tag}"), vpre)
-    channel.saves = [f"v(vout{tag})", f"v(rfp{tag})", f"v(rfn{tag})"]
+    channel = Channel(tag, lines, dut, shares, (f"rfp{tag}", f"rfn{tag}"), vpre)
+    channel.saves = [f"v(vout{tag})", f"v(rfp{tag})", f"v(rfn{tag})"] + list(extra_saves)
     return channel
 
 
@@ -134,7 +183,7 @@ def ic_lines(channel):
             for i in range(0, len(entries), 4)]
 
 
-def control(channels, first_step_tau, ceiling):
+def control(channels, first_step_tau, ceiling, nudge_quiet=NUDGE_QUIET):
     """One transient of up to eight windows, with VOUT nudged at each window's end."""
     out = [
         ".control",
@@ -227,7 +276,7 @@ def control(channels, first_step_tau, ceiling):
             f"  let vprev_{tag} = va_{tag}",
             f"  let sprev_{tag} = slope_{tag}",
             f"  let nudge_{tag} = {NUDGE_SHARE}*{channel.nudge_farad}*(target_{tag} - ve_{tag})/({NUDGE_CYCLES}*period)",
-            f"  if abs(drift_{tag}) < {NUDGE_QUIET}",
+            f"  if abs(drift_{tag}) < {nudge_quiet}",
             f"    let nudge_{tag} = 0",
             "  end",
             f"  alter inudge{tag} dc = $&nudge_{tag}",
@@ -269,7 +318,7 @@ xcore RFP RFN GP GN CT MID S1 S2 VOUT VSS igr_core
 .ends igr_chain"""
 
 
-def deck(title, channels, includes, first_step_tau="2e-6", bare=False, ceiling=1.9):
+def deck(title, channels, includes, first_step_tau="2e-6", bare=False, ceiling=1.9, nudge_quiet=NUDGE_QUIET):
     lines = [f"* {title}", "* generated by tools/make_benches.py; edit the generator, not this file", ""]
     lines += [f".include $ROOT/spice/{name}" for name in includes]
     if bare:
@@ -287,7 +336,7 @@ def deck(title, channels, includes, first_step_tau="2e-6", bare=False, ceiling=1
         lines += channel.lines
         lines += ic_lines(channel)
         lines.append("")
-    lines += control(channels, first_step_tau, ceiling)
+    lines += control(channels, first_step_tau, ceiling, nudge_quiet)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -305,15 +354,19 @@ def main():
     benches = {
         "sensitivity": deck("sensitivity: -12 dBm into 2 uA",
                             [igr_channel("a", -12, current_load("2u"), 1.6,
-                                         detail_saves("a") + rectifier_saves("a"))], top),
+                                         detail_saves("a") + rectifier_saves("a"), replicas=True)], top),
         "sensitivity15": deck("sensitivity15: -15 dBm into 2 uA",
-                              [igr_channel("a", -15, current_load("2u"), 1.2)], top),
+                              [igr_channel("a", -15, current_load("2u"), 1.72)], top,
+                              nudge_quiet=NUDGE_QUIET_SLOW),
         "efficiency": deck("efficiency: -5 dBm into 20 kohm",
-                           [igr_channel("a", -5, resistor_load("20k"), 1.5, detail_saves("a"))], top),
+                           [igr_channel("a", -5, resistor_load("20k"), 1.5, detail_saves("a"), replicas=True)],
+                           top),
         "boost": deck("boost: gate-boosted and diode-connected chains at -12 dBm into 2 uA",
-                      [igr_channel("a", -12, current_load("2u"), 2.0, bare=True),
-                       diode_channel("b", -12, current_load("2u"), 0.6)],
-                      ["board.spice", "diode_chain.spice"], bare=True, ceiling=6.0),
+                      [igr_channel("a", -12, current_load("2u"), BOOST_VPRE_IGR, port_saves("a"), bare=True,
+                                   match=MATCH_IGR_BOOST, shares=BOOST_SHARES_IGR),
+                       diode_channel("b", -12, current_load("2u"), BOOST_VPRE_DIODE, extra_saves=port_saves("b"),
+                                     shares=BOOST_SHARES_DIODE)],
+                      ["board.spice", "diode_chain.spice"], bare=True, ceiling=8.0),
     }
     for name, text in benches.items():
         path = ROOT / "bench" / f"{name}.sp"

@@ -41,44 +41,57 @@ Every figure below comes from the schematic of the whole macro in ngspice
 (`signoff sim signoff/wharfrect.toml BENCH --corner CORNER`). No layout has
 been drawn yet, so no figure is extracted, and the model is not built yet.
 
-The rows of the specification, from `signoff sim` runs of each bench on the
-schematic, one bench at one corner, made while the design was built (the last
-run of each bench and corner after its last change; the -15 dBm figure at tt
-comes from the earlier, restarted window loop). `signoff run` in CI judges them
-all again. Mismatch rows use 30 fixed-seed samples.
+The figures are from `signoff sim` runs of each bench on the schematic, one
+bench at one corner, after the last change to the chain (the gate-bias pairs
+of pfet_01v8_lvt, L 0.4 um). The benches that do not hold the chain (vref,
+detector, quiescent, limiter_loop, testmode, logic and flow) were not run
+again, and their figures are from the runs before that change. `signoff run`
+in CI judges every row again. Mismatch rows use 30 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: VOUT at -12 dBm into 2 uA (whole macro) | at least 1.0 V | 1.766 V | | | met |
-| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.766 V | 1.830 V | 1.699 V | met on the schematic, held by the limiter |
-| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 0.9999 | 0.9999 | 0.9998 | met |
-| sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | 1.722 V (restarted windows) | 0.992 V | not settled in eight windows | stretch, missed at ss_cold |
-| efficiency at -5 dBm into 20 kohm | at least 12% | 19.2% | 18.2% | 19.9% | met on the schematic |
-| efficiency_stretch | at least 20% | 19.2% | 18.2% | 19.9% | stretch, missed |
-| overload_vout at +10 dBm | at most 1.9 V | 2.37 V | 7.05 V | 2.36 V | open |
-| overload_stress at +10 dBm | at most 1.95 V | 3.49 V | 7.44 V | 3.53 V | open |
-| boost_gain against the diode-connected chain | at least 1.5 | about 0.8, not settled | | | open |
-| chain_leakage, step 37 | at most 100 nA | | | 57.5 nA | met |
+| function_tt: VOUT at -12 dBm into 2 uA (whole macro) | at least 1.0 V | 1.778 V | | | met |
+| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.778 V | 1.823 V | 1.692 V | met on the schematic, held by the limiter |
+| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 0.9998 | 0.9999 | 0.9998 | met |
+| sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | 1.684 V | not settled in eight windows, near 1.25 V | 1.707 V | stretch, not measured at ss_cold |
+| efficiency at -5 dBm into 20 kohm | at least 12% | 19.1% | 18.4% | 19.5% | met on the schematic |
+| efficiency_stretch | at least 20% | 19.1% | 18.4% | 19.5% | stretch, missed |
+| overload_vout at +10 dBm, from zero (from just under onset) | at most 1.9 V | 6.69 V (2.23 V) | 7.02 V (2.33 V) | 6.29 V (2.09 V) | open |
+| overload_stress at +10 dBm, from zero (from just under onset) | at most 1.95 V | 7.07 V (3.28 V) | 7.41 V (3.36 V) | 6.68 V (3.19 V) | open |
+| boost_gain against the diode-connected chain | at least 1.5 | 0.533 | | | open |
+| chain_leakage, step 37 | at most 100 nA | | | 54.5 nA | met |
 | quiescent at VOUT of 1.2 V | at most 3 uA | 0.57 uA | 0.49 uA | 0.71 uA | met |
 | ready_threshold, rising | 0.9 to 1.0 V | 0.970 V | 0.993 V | 0.948 V | met |
 | ready_threshold_mismatch | 0.9 to 1.0 V | 0.893 to 1.030 V | | 0.876 to 1.006 V | open |
 | ready_hysteresis | at least 0.02 V | 0.060 V | 0.062 V | 0.058 V | met |
 | limiter_phase_margin | at least 45 deg | 41.4 deg | 48.1 deg | 39.3 deg | open |
-| startup, -12 dBm from zero to READY | at most 20 us | 13.8 us | READY not up by 20 us | 6.5 us | open at ss_cold |
-| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 2.12 V | not measured | 2.14 V | open at ss_cold |
+| startup, -12 dBm from zero to READY | at most 20 us | 12.5 us | READY not up by 20 us | 6.2 us | open at ss_cold |
+| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 2.12 V | not measured | 2.05 V | open at ss_cold |
+| field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 35.1% | 45.1% | 32.8% | open |
+| field_loss_bias: gate and common-mode bias loss at -12 dBm | at most 2% | 0.10% | 0.04% | 1.37% | met |
 | model_m12, model_m5 | at most 10% | | | | model not built |
 | logic checks, failures, unknown outputs after reset | at least 1, 0, 0 | 55451, 0, 0 | | | met |
 | flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 13.10 ns, 0.10 ns | | | met |
 
 The figures at -12 dBm sit at the limiter's level because the chain has power
-to spare there. Until the reference has settled the limiter is held off, so
-VOUT overshoots to about 2.1 V during a start-up at -12 dBm (tt and ff_hot),
-and to 7 V when a dead macro enters +10 dBm at ss_cold. A clamp that needs no
-reference is not built yet, and until it is the macro must not be exposed to
-more than -12 dBm from a dead start. At that point the port shows R_p of 4.28 kohm and C_p of
-412 fF at tt, the match loses 0.013 dB, the inductor takes 20.1% of the
-available power and the IPVM's windings take 40.6% of the port power. The
-gate bias takes 0.013%.
+to spare there. A 25 us run of the macro at -12 dBm into 2 uA at tt (plain
+ngspice, outside the benches) held VOUT between 1.771 and 1.796 V, with every
+gate within 8 mV of its source after 8 us. Until the reference has settled the
+limiter is held off, so VOUT passes 2.0 V during a start-up at -12 dBm (READY
+rose at 2.12 V at tt and 2.05 V at ff_hot, and VOUT stood at 2.23 V after 20
+us at ss_cold), and reaches 6.3 to 7.0 V when a dead macro enters +10 dBm. A
+clamp that needs no reference is not built yet, and until it is the macro must
+not be exposed to more than -12 dBm from a dead start. At -12 dBm the port
+shows R_p of 3.74 kohm and C_p of 415 fF at tt (the board's capacitor
+included), the match loses 0.032 dB, the inductor takes 18.2% of the available
+power and the IPVM's windings take 35.1% of the port power. The gate and
+common-mode bias pairs take 0.10%.
+
+The gate-boost gain is 0.533 at tt. The bare gate-boosted chain settles at
+2.94 V and the diode-connected chain at 5.53 V, each on the conjugate match of
+its own port. The diode-connected chain's port is 72 kohm against 5.2 kohm, so
+it swings further at the same delivered power, and it keeps that lead even
+though its steep match loses 60% of the available power in the inductor.
 
 Rows that are not met yet are listed with their best figure in
 `signoff/pending`, which `signoff run` prints.
@@ -109,6 +122,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make check` | Builds everything from source (the bench decks, the synthesised sequencer), runs the pytest suite and then `signoff run` on every configuration in `signoff/`. This is the test command that CI runs. |
 | `make gmid` | Regenerates the gm/ID tables in `gmid/` from the PDK. |
 | `make benches` | Regenerates the windowed field bench decks from `tools/make_benches.py`. |
+| `make match` | Runs `tools/find_match.py` for both chains of the boost bench at tt, from their present boards. |
+| `make pair-sweep` | Prints the loss and restoring conductance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
 
 ## The board
 
@@ -123,9 +138,23 @@ point. With VOUT held at 1.2 V and a 0.6 V differential drive, the chain and
 the IPVM showed R_p of 3.53 kohm and a net C_p of -155 fF (the IPVM's primary
 is inductive). An L-section from 50 ohm to 3.53 kohm has a Q of 8.34, so the
 series inductor is 72.5 nH and the total shunt capacitance is 411 fF, of which
-566 fF is the board's capacitor. The diode-connected comparison chain has its
-own match: its port showed 13 kohm and 29 fF at a 1.0 V drive, which gives
-140 nH and 0.186 pF.
+566 fF is the board's capacitor.
+
+The boost bench compares two bare chains, and each has its own board by one
+rule: the conjugate match of its own port at its own operating point,
+-12 dBm into 2 uA, with the inductor's loss included. `tools/find_match.py`
+finds it by repeating match and run at tt until neither part moves by 1%
+(`make match` starts it from the present boards). Its last rounds, with the
+pairs of L 0.4 um, gave:
+
+| Chain | Operating point | Port R_p, C_p | Series inductor | Board capacitor |
+|---|---|---|---|---|
+| gate-boosted (IPVM and igr_core) | 2.95 V | 5.17 kohm, -157 fF | 77.6 nH | 0.544 pF |
+| diode-connected | 5.53 V | 70.9 kohm, 27 fF | 208 nH | 0.119 pF |
+
+Each chain starts the boost bench at the level and node shares where the
+search left it, and the bench prints each chain's mismatch at the judged
+point (0.010 and 0.030 dB at tt).
 
 ## Field benches
 
@@ -133,14 +162,20 @@ ngspice has no harmonic balance, so every field figure comes from a transient
 with VOUT precharged. The chain's nodes, gates and secondary start from shares
 of VOUT. One transient runs in windows of 400 RF cycles. At the end of each
 window the bench judges the drift of VOUT over the last 200 cycles, and, while
-the drift is over 0.3%, it charges VOUT for 20 cycles toward an estimate of its
-final level (an exponential through the window's tail, or a secant across
-windows). Every other node settles by itself, so the limiter and the gate bias
+the drift is over 0.3% (0.1% in the -15 dBm bench, where VOUT crawls), it
+charges VOUT for 20 cycles toward an estimate of its final level (an
+exponential through the window's tail, or a secant across windows). Every other node settles by itself, so the limiter and the gate bias
 keep their real dynamics. The bench stops once VOUT drifts by less than 0.1%
 per 200 cycles and gives up after eight windows. The run is written to a raw
 file, and `bench/field_post.py` computes the figures from its last 200 cycles
 with `wharfrect.measure`, which refuses a record whose drift is over the limit.
 spicelib reads the raw files.
+
+ngspice reports a MOS channel current without its direction and without the
+junction currents, so the loss of the bias pairs is not taken from the pairs
+themselves. The sensitivity and efficiency benches hold a copy of each pair,
+driven by the voltages at the ends of the real one through 0 V sources, and
+the loss is read from those currents.
 
 ## Test mode
 
@@ -161,19 +196,22 @@ limiter, so with RF still on VOUT would rise past its stress limit.
 
 ## Bench CPU time
 
-CPU time of one run of each bench at one corner, from `/usr/bin/time` around
-`signoff sim` on this machine. Each bench's `minutes` in
-`signoff/wharfrect.toml` leaves room for a machine whose every core is busy.
+CPU time of one run of each bench at one corner, from `time` around
+`signoff sim` on this machine. The benches that hold the chain were timed in
+the runs that gave the results above, with up to seven runs sharing the
+machine; the others are from the runs before the last change to the chain.
+Each bench's `minutes` in `signoff/wharfrect.toml` leaves room for a machine
+whose every core is busy.
 
 | Bench | CPU time per corner | minutes |
 |---|---|---|
-| sensitivity | 5 to 13 min | 20 |
-| sensitivity15 | about 10 min | 20 |
-| efficiency | 7 to 12 min | 25 |
-| boost (tt) | 1.5 min | 10 |
-| overload (two 3 us runs) | about 15 min | 35 |
-| startup (to READY or 20 us) | 4 to 13 min | 45 |
-| leakage (ff_hot) | 8.5 min | 15 |
+| sensitivity | 3.5 to 6.1 min | 20 |
+| sensitivity15 | 1.3 to 10 min | 20 |
+| efficiency | 6.5 to 8.1 min | 25 |
+| boost (tt) | 28 s | 10 |
+| overload (two 3 us runs) | 12.5 to 14.1 min | 35 |
+| startup (to READY or 20 us) | 4.5 to 13.1 min | 45 |
+| leakage (ff_hot) | 6.5 min | 15 |
 | testmode | 2.5 min | 8 |
 | detector | 22 s, and 30 samples at tt in 7.5 min | 3 |
 | vref, quiescent, limiter_loop | 5 to 20 s | 2 |
