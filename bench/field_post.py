@@ -8,17 +8,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
+from make_benches import BIAS_ENDS  # noqa: E402
 from wharfrect import measure  # noqa: E402
 
 FREQ = 915e6
 DRIFT_CYCLES = 200
-BIAS_STACKS = ["xb1", "xb2", "xb3", "xb4", "xb5", "xb6", "xbp", "xbn", "xbct"]
-BIAS_ENDS = {
-    "xb1": ("xcore.g1", "xcore.n1"), "xb2": ("xcore.g2", "s1"), "xb3": ("xcore.g3", "mid"),
-    "xb4": ("xcore.g4", "s2"), "xb5": ("xcore.g5", "xcore.n5"), "xb6": ("xcore.g6", "xcore.n5"),
-    "xbp": ("@rfp", "mid"), "xbn": ("@rfn", "mid"), "xbct": ("ct", "mid"),
-}
 RECTIFIERS = {f"xm{k}": "nfet_01v8_lvt" for k in range(1, 6)}
 RECTIFIERS["xm6"] = "pfet_01v8"
 
@@ -76,8 +72,7 @@ class Channel:
     def bias_loss(self):
         """Power into the bias pairs, from their replicas' sense currents."""
         total = 0.0
-        for stack in BIAS_STACKS:
-            end_a, end_b = BIAS_ENDS[stack]
+        for stack, (end_a, end_b) in BIAS_ENDS.items():
             i_a = self.waves[f"i(vrep{self.tag}_{stack}_a)"]
             i_b = self.waves[f"i(vrep{self.tag}_{stack}_b)"]
             total += self.power(self.v(end_a), i_a) + self.power(self.v(end_b), i_b)

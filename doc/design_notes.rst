@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and
-the fix. Figures are from the schematic at the typical corner.
+the fix. Figures are from the schematic, at the typical corner unless an
+entry names another, from the bench or the plain ngspice run that it names.
 
 Chain and multiplier
 --------------------
@@ -183,7 +184,11 @@ Slow crawl at -15 dBm
    At -15 dBm VOUT crawled up by 0.2 to 0.3% a window for eight windows, from
    1.2 V and again from 1.7 V, inside the band where the loop stops nudging.
    That bench now starts at 1.72 V and nudges until the drift limit itself,
-   and it settled in two windows at 1.684 V at tt.
+   and it settled in two windows at 1.684 V at tt and 1.707 V at ff_hot. At
+   ss_cold the nudges overshoot and VOUT swings about 1.25 V for eight
+   windows, because each nudge assumes 75 pF on VOUT where the macro carries
+   nearer 22 pF. Sizing the nudge from the real capacitance is the deeper fix
+   and is still open; it moves every field bench.
 
 Slow creep under the limiter at ss_cold
    At ss_cold the limiter's amplifier integrates its shunt gate so slowly

@@ -42,8 +42,8 @@ typical corner unless a row says otherwise.
      - high
      - A megohm of poly is an RC line at 915 MHz and loads the gates.
      - Each gate is biased to its own source through one back-to-back pair
-       of pfet_01v8_lvt (W 0.42 um, L 0.4 um; gigaohms near 0 V, 0.33 fF at
-       each end). The pair conducts symmetrically at the RF swing it sees,
+       of pfet_01v8_lvt (W 0.42 um, L 0.4 um; gigaohms near 0 V, 0.32 to
+       0.35 fF at each end). The pair conducts symmetrically at the RF swing it sees,
        so each gate follows its source's mean level. A pair of pfet_01v8
        conducts only near 1 V, and with it the bare chain swung between
        -0.6 and 3 V instead of settling.

@@ -87,10 +87,10 @@ cwg6 g6 VSS 0.3f
 * lvt threshold, so each gate follows its source's mean level. The pair must
 * be lvt: pfet_01v8 conducts only near 1 V, the gates then kept their charge
 * while VOUT moved, and the bare chain swung between -0.6 and 3 V with a
-* period near 27 us. L sets the trade: at 0.8 V of RF, L 0.4 gives 44 to
-* 713 nS over the corners and 5.5 to 115 nW. L 0.35 lost 2.4% of the port power
-* at ff_hot, and at L 1 the bare chain collapsed from its level at tt. Each end
-* adds about 0.33 fF at small signal.
+* period near 27 us. L sets the trade (tools/pair_sweep.py): at 0.8 V of RF,
+* L 0.4 gives 44 to 713 nS over the corners and 5.5 to 115 nW, and each end
+* adds 0.32 to 0.35 fF at small signal. L 0.35 lost 2.4% of the port power at
+* ff_hot, and at L 1 the bare chain collapsed from its level at tt.
 .subckt pseudo_res A B VSS
 xp1 A A well well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp2 B B well well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -54,10 +54,11 @@ def run_round(name, match, vpre, shares, folder):
     waves = measure.read_raw(folder / "field.raw")
     time = waves.time
     t_start = time[-1] - DRIFT_CYCLES / FREQ
+    settled = True
     try:
         vout, drift = measure.settled(time, waves["v(vouta)"], FREQ, DRIFT_CYCLES)
     except measure.NotSettled as error:
-        vout, drift = error.value, error.drift
+        vout, drift, settled = error.value, error.drift, False
         print(f"find_match: not settled ({error})", flush=True)
     i_p = waves["@r.xboarda.rserp[i]"]
     i_n = waves["@r.xboarda.rsern[i]"]
@@ -70,7 +71,7 @@ def run_round(name, match, vpre, shares, folder):
                   / vout for node in shares}
     print(f"find_match: vout {vout:.4f} V, drift {100 * drift:.3f}%, R_p {r_p / 1e3:.2f} kohm, "
           f"C_p {c_p * 1e15:.1f} fF", flush=True)
-    return vout, r_p, c_p, new_shares
+    return vout, r_p, c_p, new_shares, settled
 
 
 def main():
@@ -87,14 +88,15 @@ def main():
     vpre = args.vpre
     with tempfile.TemporaryDirectory(dir="/tmp") as folder:
         for round_number in range(1, args.rounds + 1):
-            vout, r_p, c_p, shares = run_round(args.chain, match, vpre, shares, Path(folder))
+            vout, r_p, c_p, shares, settled = run_round(args.chain, match, vpre, shares, Path(folder))
             section = board.conjugate_l_section(r_p, c_p)
             new = (section.series_h, section.shunt_f)
             change = max(abs(new[0] / match[0] - 1), abs(new[1] - match[1]) / max(new[1], match[1]))
             print(f"round {round_number}: match {new[0] * 1e9:.2f} nH, {new[1] * 1e15:.1f} fF "
                   f"(moved {100 * change:.1f}%)", flush=True)
             match, vpre = new, vout
-            if change < TOLERANCE:
+            # an unsettled round moves the match but never ends the search
+            if change < TOLERANCE and settled:
                 break
         else:
             print("find_match: the match did not settle within the rounds", flush=True)

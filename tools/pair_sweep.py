@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loss and restoring conductance of the gate-bias pair over L, RF swing and corner"""
+"""Loss, restoring conductance and end capacitance of the gate-bias pair over L, RF swing and corner"""
 
 import argparse
 import re
@@ -38,8 +38,16 @@ vb2 b2 0 1.0
 vo2 b2 bo2 0
 xoffset a2 bo2 0 pair
 
+* small-signal end, across the pair at its rest level
+vc c d dc 0 ac 1
+vd d 0 1.0
+xrest c d 0 pair
+
 .control
 set num_threads=1
+ac lin 3 900e6 930e6
+let cap = imag(-i(vc))/(2*3.14159265*frequency)
+meas ac c_end find cap at=915e6
 tran 10p 60n 0 10p
 let power = v(a)*(-i(va)) + v(bo)*i(vo)
 meas tran loss avg power from=40n to=60n
@@ -56,7 +64,7 @@ def main():
     parser.add_argument("--swings", type=float, nargs="+", default=[0.5, 0.8, 1.1])
     args = parser.parse_args()
 
-    print("corner   L um  RF V   loss nW   G nS", flush=True)
+    print("corner   L um  RF V   loss nW   G nS   C fF", flush=True)
     with tempfile.TemporaryDirectory(dir="/tmp") as folder:
         path = Path(folder) / "pair.sp"
         for corner in kit.CORNERS:
@@ -64,15 +72,15 @@ def main():
                 for swing in args.swings:
                     path.write_text(deck(corner, length, swing))
                     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-                    values = dict(re.findall(r"^(loss|i_centred|i_offset)\s*=\s*(\S+)", result.stdout, re.M))
-                    if result.returncode != 0 or len(values) != 3:
+                    values = dict(re.findall(r"^(loss|i_centred|i_offset|c_end)\s*=\s*(\S+)", result.stdout, re.M))
+                    if result.returncode != 0 or len(values) != 4:
                         print(f"pair_sweep: run failed at {corner}, L {length}, {swing} V", flush=True)
                         return 1
 
                     # current flows from A to B, out of the pair at B
                     conductance = -(float(values["i_offset"]) - float(values["i_centred"])) / OFFSET
                     print(f"{corner:8s} {length:4.2f}  {swing:4.2f}  {float(values['loss']) * 1e9:8.2f}"
-                          f"  {conductance * 1e9:7.1f}", flush=True)
+                          f"  {conductance * 1e9:7.1f}  {float(values['c_end']) * 1e15:5.2f}", flush=True)
     return 0
 
 

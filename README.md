@@ -74,18 +74,18 @@ in CI judges every row again. Mismatch rows use 30 fixed-seed samples.
 | flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 13.10 ns, 0.10 ns | | | met |
 
 The figures at -12 dBm sit at the limiter's level because the chain has power
-to spare there. A 25 us run of the macro at -12 dBm into 2 uA at tt (plain
-ngspice, outside the benches) held VOUT between 1.771 and 1.796 V, with every
-gate within 8 mV of its source after 8 us. Until the reference has settled the
-limiter is held off, so VOUT passes 2.0 V during a start-up at -12 dBm (READY
-rose at 2.12 V at tt and 2.05 V at ff_hot, and VOUT stood at 2.23 V after 20
-us at ss_cold), and reaches 6.3 to 7.0 V when a dead macro enters +10 dBm. A
-clamp that needs no reference is not built yet, and until it is the macro must
-not be exposed to more than -12 dBm from a dead start. At -12 dBm the port
-shows R_p of 3.74 kohm and C_p of 415 fF at tt (the board's capacitor
-included), the match loses 0.032 dB, the inductor takes 18.2% of the available
-power and the IPVM's windings take 35.1% of the port power. The gate and
-common-mode bias pairs take 0.10%.
+to spare there. A 25 us run of the macro at -12 dBm into 2 uA at tt (the
+schematic in plain ngspice, outside the benches) held VOUT between 1.771 and
+1.796 V, with every gate within 8 mV of its source after 8 us. Until the
+reference has settled the limiter is held off, so VOUT passes 2.0 V during a
+start-up at -12 dBm (READY rose at 2.12 V at tt and 2.05 V at ff_hot, and VOUT
+stood at 2.23 V after 20 us at ss_cold), and reaches 6.3 to 7.0 V when a dead
+macro enters +10 dBm. A clamp that needs no reference is not built yet, and
+until it is the macro must not be exposed to more than -12 dBm from a dead
+start. At -12 dBm the port shows R_p of 3.74 kohm and C_p of 415 fF at tt (the
+board's capacitor included), the match loses 0.032 dB, the inductor takes
+18.2% of the available power and the IPVM's windings take 35.1% of the port
+power. The gate and common-mode bias pairs take 0.10%.
 
 The gate-boost gain is 0.533 at tt. The bare gate-boosted chain settles at
 2.94 V and the diode-connected chain at 5.53 V, each on the conjugate match of
@@ -123,7 +123,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make gmid` | Regenerates the gm/ID tables in `gmid/` from the PDK. |
 | `make benches` | Regenerates the windowed field bench decks from `tools/make_benches.py`. |
 | `make match` | Runs `tools/find_match.py` for both chains of the boost bench at tt, from their present boards. |
-| `make pair-sweep` | Prints the loss and restoring conductance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
+| `make pair-sweep` | Prints the loss, restoring conductance and end capacitance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
 
 ## The board
 
@@ -143,9 +143,10 @@ series inductor is 72.5 nH and the total shunt capacitance is 411 fF, of which
 The boost bench compares two bare chains, and each has its own board by one
 rule: the conjugate match of its own port at its own operating point,
 -12 dBm into 2 uA, with the inductor's loss included. `tools/find_match.py`
-finds it by repeating match and run at tt until neither part moves by 1%
-(`make match` starts it from the present boards). Its last rounds, with the
-pairs of L 0.4 um, gave:
+finds it by repeating match and run at tt, on the schematic in plain ngspice,
+until neither part moves by 1% in a round whose VOUT has settled (`make match`
+starts it from the present boards). Its last rounds, with the pairs of L 0.4 um,
+gave:
 
 | Chain | Operating point | Port R_p, C_p | Series inductor | Board capacitor |
 |---|---|---|---|---|
@@ -154,7 +155,8 @@ pairs of L 0.4 um, gave:
 
 Each chain starts the boost bench at the level and node shares where the
 search left it, and the bench prints each chain's mismatch at the judged
-point (0.010 and 0.030 dB at tt).
+point (0.010 and 0.030 dB in the `signoff sim` run of the boost bench at tt,
+schematic).
 
 ## Field benches
 
