@@ -10,13 +10,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
-from make_benches import BIAS_ENDS  # noqa: E402
+from make_benches import BIAS_ENDS, DRIFT_LIMIT, GATES, RECTIFIERS  # noqa: E402
 from wharfrect import measure  # noqa: E402
 
 FREQ = 915e6
 DRIFT_CYCLES = 200
-RECTIFIERS = {f"xm{k}": "nfet_01v8_lvt" for k in range(1, 6)}
-RECTIFIERS["xm6"] = "pfet_01v8"
 
 
 def report(name, value):
@@ -78,16 +76,13 @@ class Channel:
             total += self.power(self.v(end_a), i_a) + self.power(self.v(end_b), i_b)
         return total
 
-    def reverse_peaks(self):
-        """Largest reverse current of each rectifier, in the last drift window."""
-        keep = self.time >= self.t_start
-        peaks = {}
-        for device, kind in RECTIFIERS.items():
-            drain_current = self.waves[f"@m.{self.dut}.xcore.{device}.msky130_fd_pr__{kind}[id]"][keep]
-            # ngspice signs the channel current the same way for both types,
-            # positive in conduction, so the reverse peak is the most negative
-            peaks[device] = float(max(0.0, -drain_current.min()))
-        return peaks
+    def gate_drifts(self, vout):
+        """Drift of each gate's mean level per drift window, as a share of VOUT."""
+        return {gate: measure.level_drift(self.time, self.v(gate), FREQ, vout, DRIFT_CYCLES) for gate in GATES}
+
+    def anode_currents(self):
+        """Current into each rectifier's anode, from its replica's series source."""
+        return {device: self.waves[f"i(vrx{self.tag}_{device})"] for device in RECTIFIERS}
 
 
 def main():
@@ -102,6 +97,16 @@ def main():
     vout, drift = main_chain.vout()
     report("vout", vout)
     report("drift_pct", 100 * drift)
+
+    # every gate's mean must have settled with VOUT
+    drifts = main_chain.gate_drifts(vout)
+    worst_gate = max(drifts, key=lambda gate: abs(drifts[gate]))
+    report("gate_drift_pct", 100 * drifts[worst_gate])
+    print(f"worst gate drift: {worst_gate}", flush=True)
+    if abs(drifts[worst_gate]) > DRIFT_LIMIT:
+        print(f"field_post: {worst_gate} drifts {100 * drifts[worst_gate]:.3g}% of VOUT per {DRIFT_CYCLES} cycles, "
+              f"over the {100 * DRIFT_LIMIT:g}% limit", flush=True)
+        return 1
 
     if args.bench == "boost":
         diode = Channel(waves, "b", "xdiodeb")
@@ -145,7 +150,8 @@ def main():
     report("loss_bias_pct", 100 * main_chain.bias_loss() / port_power)
 
     if args.bench == "sensitivity":
-        peaks = main_chain.reverse_peaks()
+        peaks = {device: measure.reverse_peak(main_chain.time, current, main_chain.t_start)
+                 for device, current in main_chain.anode_currents().items()}
         for device, peak in peaks.items():
             report(f"reverse_{device}_ua", 1e6 * peak)
         worst = max(peaks, key=peaks.get)

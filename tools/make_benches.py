@@ -41,8 +41,9 @@ BOOST_SHARES_DIODE = {"n1": 0.046, "n2": 0.275, "n3": 0.503, "n4": 0.731, "n5": 
 DEAD_LINES = ["sel_s1", "sel_s2", "sel_vout", "sel_vref", "code0", "code1", "code2", "code3", "code4", "dis"]
 
 # nudge of VOUT between windows: the capacitance it charges (storage, and the
-# macro's decoupling where it is there) and the cycles it takes
-NUDGE_FARAD_MACRO = "75e-12"
+# macro's own 55 to 57 pF at 0.9 to 1.8 V from tools/vout_cap.py) and the
+# cycles it takes
+NUDGE_FARAD_MACRO = "66e-12"
 NUDGE_FARAD_BARE = "11e-12"
 NUDGE_CYCLES = 20
 
@@ -58,7 +59,16 @@ NUDGE_QUIET = 3e-3
 # quiet band, so that bench keeps nudging until the drift limit itself
 NUDGE_QUIET_SLOW = 1e-3
 
-RECTIFIERS = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6"]
+# rectifiers of igr_core and the pin of each that is the anode: d for the
+# nfets, whose body sits on the anode, and s for the top pfet
+RECTIFIERS = {"xm1": "d", "xm2": "d", "xm3": "d", "xm4": "d", "xm5": "d", "xm6": "s"}
+CORE_PORTS = ["RFP", "RFN", "GP", "GN", "CT", "MID", "S1", "S2", "VOUT", "VSS"]
+
+# gates whose mean level is judged with VOUT at each window's end
+GATES = ["xcore.g1", "xcore.g2", "xcore.g3", "xcore.g4", "xcore.g5", "xcore.g6"]
+
+# drift limit per 200 cycles, of VOUT and of each gate's mean as a share of VOUT
+DRIFT_LIMIT = 1e-3
 
 # bias pairs of igr_core and the nodes at their ends; "@" marks a bench node
 BIAS_ENDS = {
@@ -122,6 +132,66 @@ def bias_replicas(tag):
     return lines
 
 
+def core_lines():
+    """The rectifier lines of spice/igr_core.spice, by instance name."""
+    lines = {}
+    for line in (ROOT / "spice" / "igr_core.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in RECTIFIERS:
+            lines[fields[0].lower()] = fields
+    missing = sorted(set(RECTIFIERS) - set(lines))
+    if missing:
+        raise SystemExit(f"make_benches: igr_core.spice has no {', '.join(missing)}")
+    return lines
+
+
+def bench_node(tag, dut, net):
+    """The bench's name of a net of igr_core inside the chain instance."""
+    if net == "VSS":
+        return "0"
+    if net in ("RFP", "RFN", "VOUT"):
+        return f"{net.lower()}{tag}"
+    if net in CORE_PORTS:
+        return f"{dut}.{net.lower()}"
+    return f"{dut}.xcore.{net.lower()}"
+
+
+def rectifier_replicas(tag, dut=None):
+    """A copy of each rectifier, driven at its four pins by the real device's voltages.
+
+    ngspice signs a MOS channel current by its own source and drain, which
+    swap when the device conducts backwards, so the reverse current is read
+    from a 0 V source in series with each copy's anode pin (drain and body for
+    the nfets, source for the pfet). The copies load nothing in the chain.
+    """
+    dut = dut or f"xdut{tag}"
+    lines = ["* rectifier replicas: each device copied and driven by its own pins"]
+    for device, fields in core_lines().items():
+        pins = dict(zip("dgsb", fields[1:5]))
+        anode_net = pins[RECTIFIERS[device]]
+        base = f"rx{tag}_{device}"
+        nodes = {}
+        for pin, net in pins.items():
+            if net == anode_net:
+                nodes[pin] = f"{base}_ai"
+            elif net == "VSS":
+                nodes[pin] = "0"
+            else:
+                nodes[pin] = f"{base}_{pin}"
+                lines.append(f"b{base}_{pin} {base}_{pin} 0 v=v({bench_node(tag, dut, net)})")
+        anode_drive = bench_node(tag, dut, anode_net)
+        if anode_drive == "0":
+            lines.append(f"v{base} 0 {base}_ai dc 0")
+        else:
+            lines += [f"b{base}_a {base}_a 0 v=v({anode_drive})", f"v{base} {base}_a {base}_ai dc 0"]
+        lines.append(" ".join([f"x{base}"] + [nodes[pin] for pin in "dgsb"] + fields[5:]))
+    return lines
+
+
+def replica_saves(tag):
+    return [f"i(vrx{tag}_{device})" for device in RECTIFIERS]
+
+
 def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False, match=MATCH_IGR, shares=IGR_NODES,
                 replicas=False):
     dut = f"xdut{tag}"
@@ -140,11 +210,13 @@ def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False, match=MATCH_IG
     if not bare:
         lines.insert(3, f"cready{tag} ready{tag} 0 20f")
     if replicas:
-        lines += bias_replicas(tag)
+        lines += bias_replicas(tag) + rectifier_replicas(tag)
     channel = Channel(tag, lines, dut, shares, (f"rfp{tag}", f"rfn{tag}"), vpre,
                       {} if bare else IGR_LEVELS, NUDGE_FARAD_BARE if bare else NUDGE_FARAD_MACRO)
+    channel.gates = GATES
     channel.saves = ([f"v(vout{tag})"] + ([] if bare else [f"v(ready{tag})"])
-                     + [f"v(rfp{tag})", f"v(rfn{tag})"] + list(extra_saves))
+                     + [f"v(rfp{tag})", f"v(rfn{tag})"] + [f"v({dut}.{gate})" for gate in GATES]
+                     + (replica_saves(tag) if replicas else []) + list(extra_saves))
     return channel
 
 
@@ -158,6 +230,7 @@ def diode_channel(tag, dbm, load, vpre, match=MATCH_DIODE_BOOST, extra_saves=(),
         load(f"vout{tag}", tag),
     ]
     channel = Channel(tag, lines, dut, shares, (f"rfp{tag}", f"rfn{tag}"), vpre)
+    channel.gates = []
     channel.saves = [f"v(vout{tag})", f"v(rfp{tag})", f"v(rfn{tag})"] + list(extra_saves)
     return channel
 
@@ -227,8 +300,24 @@ def control(channels, first_step_tau, ceiling, nudge_quiet=NUDGE_QUIET):
             f"  meas tran ve_{tag} avg v(vout{tag}) from=$&tend to=$&tnext",
             f"  let slope_{tag} = (vc_{tag} - vb_{tag})/(100*period)",
             f"  let drift_{tag} = slope_{tag}*200*period/va_{tag}",
-            f"  echo \"window $&window {tag}: vout $&va_{tag} drift $&drift_{tag}\"",
-            f"  if abs(drift_{tag}) > 1e-3",
+            f"  let gate_drift_{tag} = 0",
+        ]
+        for index, gate in enumerate(channel.gates):
+            node = f"v({channel.node(gate)})"
+            out += [
+                f"  meas tran gb{index}_{tag} avg {node} from=$&t1 to=$&t2",
+                f"  meas tran gc{index}_{tag} avg {node} from=$&t2 to=$&tnext",
+                f"  let gd_{tag} = abs(gc{index}_{tag} - gb{index}_{tag})*2/va_{tag}",
+                f"  if gd_{tag} > gate_drift_{tag}",
+                f"    let gate_drift_{tag} = gd_{tag}",
+                "  end",
+            ]
+        out += [
+            f"  echo \"window $&window {tag}: vout $&va_{tag} drift $&drift_{tag} gate drift $&gate_drift_{tag}\"",
+            f"  if abs(drift_{tag}) > {DRIFT_LIMIT}",
+            "    let settled = 0",
+            "  end",
+            f"  if gate_drift_{tag} > {DRIFT_LIMIT}",
             "    let settled = 0",
             "  end",
         ]
@@ -341,20 +430,12 @@ def deck(title, channels, includes, first_step_tau="2e-6", bare=False, ceiling=1
     return "\n".join(lines) + "\n"
 
 
-def rectifier_saves(tag):
-    saves = []
-    for device in RECTIFIERS:
-        kind = "pfet_01v8" if device == "xm6" else "nfet_01v8_lvt"
-        saves.append(f"@m.xdut{tag}.xcore.{device}.msky130_fd_pr__{kind}[id]")
-    return saves
-
-
 def main():
     top = ["board.spice", "wharfrect_analog.spice"]
     benches = {
         "sensitivity": deck("sensitivity: -12 dBm into 2 uA",
                             [igr_channel("a", -12, current_load("2u"), 1.6,
-                                         detail_saves("a") + rectifier_saves("a"), replicas=True)], top),
+                                         detail_saves("a"), replicas=True)], top),
         "sensitivity15": deck("sensitivity15: -15 dBm into 2 uA",
                               [igr_channel("a", -15, current_load("2u"), 1.72)], top,
                               nudge_quiet=NUDGE_QUIET_SLOW),

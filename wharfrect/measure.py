@@ -245,6 +245,27 @@ def settled(t, v, freq, drift_cycles=200, drift_limit=1e-3):
     return value, drift
 
 
+def level_drift(t, v, freq, scale, drift_cycles=200):
+    """Drift of v's cycle mean per drift_cycles cycles over its last drift_cycles cycles, as a share of scale."""
+    t, v = as_pair(t, v)
+    if not scale > 0:
+        raise MeasureError(f"drift scale {scale!r} is not positive")
+    cycles = (t[-1] - t[0]) * freq
+    if cycles + 1e-6 < drift_cycles:
+        raise NotSettled(f"record holds {cycles:.1f} cycles, fewer than {drift_cycles}")
+    means = cycle_means(t, v, freq, max(t[0], t[-1] - drift_cycles / freq), t[-1])
+    slope = np.polyfit(np.arange(len(means)), means, 1)[0]
+    return float(slope * drift_cycles / scale)
+
+
+def reverse_peak(t, i_anode, t_start=None, t_stop=None):
+    """Largest current out of an anode (into it is forward), zero if none flows out."""
+    t, i_anode = as_pair(t, i_anode)
+    start, stop = window(t, t_start, t_stop)
+    keep = (t >= start) & (t <= stop)
+    return float(max(0.0, -i_anode[keep].min()))
+
+
 # fundamental and power
 
 def phasor(t, x, freq, t_start=None, t_stop=None):
