@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sensitivity gmid benches benches-fresh match pair-sweep rtl logic flow test check signoff clean
+.PHONY: all sensitivity gmid benches benches-fresh match pair-sweep rtl layout layout-png logic flow test check signoff clean
 
 all: sensitivity
 
@@ -33,6 +33,15 @@ rtl: build/rtl/sequencer.spice
 build/rtl/sequencer.spice: rtl/sequencer.sv tools/synth_sequencer.py tools/verilog2spice.py
 	$(PYTHON) tools/synth_sequencer.py
 
+# drawn rectifier core
+layout: build/gds/igr_core.gds
+
+build/gds/igr_core.gds: layout/igr_core.py
+	$(PYTHON) layout/igr_core.py
+
+layout-png: build/gds/igr_core.gds tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py build/gds/igr_core.gds doc/igr_core.png
+
 logic:
 	$(PYTHON) bench/logic
 
@@ -42,7 +51,7 @@ flow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(RUN_CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -92,7 +92,7 @@ class Channel:
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sensitivity", "sensitivity15", "efficiency", "boost"])
+    parser.add_argument("bench", choices=["sensitivity", "sensitivity15", "efficiency", "boost", "core"])
     parser.add_argument("--raw", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "field.raw"))
     args = parser.parse_args()
 
@@ -118,6 +118,12 @@ def main():
             report(f"mismatch{suffix}_db", -10 * math.log10((port_power + inductor_power) / available))
             report(f"loss_inductor{suffix}_pct", 100 * inductor_power / available)
         report("gain", vout / vout_diode)
+        return 0
+
+    # bare chain of the core's own configuration: efficiency alone
+    if args.bench == "core":
+        load_power = main_chain.power(waves["v(vouta)"], waves["v(vouta)"] / 20e3)
+        report("pce_pct", measure.efficiency_pct(load_power, -5))
         return 0
 
     ready = waves["v(readya)"]

@@ -195,6 +195,47 @@ Slow creep under the limiter at ss_cold
    that VOUT crept by 0.15% per window for eight windows. The run that kept
    the last nudges off settled at 1.83 V.
 
+Layout
+------
+
+The core is drawn by ``layout/igr_core.py`` (``make layout``) and pictured in
+``doc/igr_core.png`` (``make layout-png``). The rectifiers sit in one row,
+C_A above it and C_B below it in mirrored rows closed by dummy units tied to
+VSS, and each gate capacitor and gate pair beside its own rectifier. The
+figures below are from ``signoff sim signoff/igr_core.toml core`` on the
+extracted layout unless an entry says otherwise.
+
+Well junctions missing from the extraction
+   LVS of the first drawing failed on the 21 well diodes of the schematic
+   (xdw, xds and each pair's xdw), because Magic on this kit extracts a well
+   junction only under a photodiode marker. A netlist of the project's own
+   given through the ``extracted`` key cannot hold them either, since it must
+   match the same schematic. The schematic therefore holds no well diode, and
+   Magic carries each well as its area capacitance to its neighbour (120
+   aF/um2): about 6.7 fF from each deep n-well to VSS, 2.4 fF across each
+   p-well pocket and 0.75 fF from each pair's n-well. Sidewalls, bias
+   dependence and junction leakage are lost, and the overload stress figure
+   no longer judges the n-well junction of gate 5's bias pair, which was the
+   worst device on the schematic. Open.
+
+Gate nets loaded by their wiring
+   The first drawing, with 21 um columns, the gate pairs under the row and
+   GP, GN and the RF buses over the whole width, gave a core efficiency of
+   13.3% at tt, 11.6% at ss_cold and 14.1% at ff_hot, where the chain alone
+   on its schematic settled near 1.09 V at ss_cold against 0.86 V. Dropping
+   the extracted capacitance to VSS of GP, GN and the six gates raised
+   ss_cold from 12.1% to 15.4%, and dropping that of RFP and RFN only to
+   13.3%: the IPVM's winding loss follows its secondary load, and metal costs
+   about 80 aF per um of wire. The gate pairs now sit beside their gate
+   capacitors, each bus ends at its last load, and the columns are 14 um,
+   which gives 15.2% at tt, 13.0% at ss_cold and 16.4% at ff_hot.
+
+Bias-loss replicas lost their subcircuit
+   The first sensitivity run on the extracted core stopped on an unknown
+   subcircuit pseudo_res, because the flat extraction holds no subcircuit.
+   The generator now copies the schematic's pair into each deck that holds
+   replicas, as bias_pair_replica.
+
 Housekeeping
 ------------
 

@@ -15,21 +15,11 @@ xm5 S2 g5 n5 S2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 * nfet width for its lower current density at the same overdrive
 xm6 VOUT g6 n5 VOUT sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
-* well junctions: p-well to deep n-well, deep n-well to substrate (8 x 7 um wells)
-xdw1 VSS n1 sky130_fd_pr__model__parasitic__diode_pw2dn area=20e-12 perim=18e-6
-xdw2 n1 S1 sky130_fd_pr__model__parasitic__diode_pw2dn area=20e-12 perim=18e-6
-xdw3 S1 MID sky130_fd_pr__model__parasitic__diode_pw2dn area=20e-12 perim=18e-6
-xdw4 MID S2 sky130_fd_pr__model__parasitic__diode_pw2dn area=20e-12 perim=18e-6
-xdw5 S2 n5 sky130_fd_pr__model__parasitic__diode_pw2dn area=20e-12 perim=18e-6
-xds1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=56e-12 perim=30e-6
-xds2 VSS S1 sky130_fd_pr__model__parasitic__diode_ps2dn area=56e-12 perim=30e-6
-xds3 VSS MID sky130_fd_pr__model__parasitic__diode_ps2dn area=56e-12 perim=30e-6
-xds4 VSS S2 sky130_fd_pr__model__parasitic__diode_ps2dn area=56e-12 perim=30e-6
-xds5 VSS n5 sky130_fd_pr__model__parasitic__diode_ps2dn area=56e-12 perim=30e-6
-
-* n-well of the top rectifier to substrate; the kit has no n-well diode model,
-* so the deep n-well junction stands in for it
-xds6 VSS VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=40e-12 perim=26e-6
+* well junctions: Magic on this kit extracts no well diode, so they are not
+* instances here, where the drawn core must match. The extraction carries
+* every well as its area capacitance instead (120 aF/um2): deep n-well to
+* substrate, p-well to deep n-well, n-well to substrate. Sidewalls, bias
+* dependence and junction leakage are not modelled.
 
 * pump capacitors C_A (RFP) and C_B (RFN): 0.7 pF, top plate on the chain node
 xca1 n1 RFP sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
@@ -61,24 +51,6 @@ xbn RFN MID VSS pseudo_res
 * IPVM centre tap from the mid node
 xbct CT MID VSS pseudo_res
 
-* estimated wire loads: bottom plates of C_A and C_B (met3 over field),
-* chain nodes, gate nets
-cpa RFP VSS 36f
-cpb RFN VSS 24f
-cwn1 n1 VSS 2f
-cws1 S1 VSS 2f
-cwmid MID VSS 2f
-cws2 S2 VSS 2f
-cwn5 n5 VSS 2f
-cwout VOUT VSS 3f
-cwgp GP VSS 2f
-cwgn GN VSS 3f
-cwg1 g1 VSS 0.3f
-cwg2 g2 VSS 0.3f
-cwg3 g3 VSS 0.3f
-cwg4 g4 VSS 0.3f
-cwg5 g5 VSS 0.3f
-cwg6 g6 VSS 0.3f
 .ends igr_core
 
 * pseudo_res
@@ -94,7 +66,4 @@ cwg6 g6 VSS 0.3f
 .subckt pseudo_res A B VSS
 xp1 A A well well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp2 B B well well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* n-well to substrate (2 x 3 um); the deep n-well junction stands in
-xdw VSS well sky130_fd_pr__model__parasitic__diode_ps2dn area=6e-12 perim=10e-6
 .ends pseudo_res

@@ -104,6 +104,19 @@ def detail_saves(tag):
     return saves
 
 
+def replica_pair():
+    """The schematic's pseudo_res, renamed, for the replicas.
+
+    The drawn core reaches the benches as a flat extracted netlist with no
+    pseudo_res in it, so each deck that holds replicas carries its own copy.
+    """
+    text = (ROOT / "spice" / "igr_core.spice").read_text()
+    start = text.index(".subckt pseudo_res")
+    body = text[start:text.index(".ends pseudo_res", start)]
+    body = body.replace(".subckt pseudo_res", ".subckt bias_pair_replica")
+    return [line for line in body.splitlines() if line and not line.startswith("*")] + [".ends bias_pair_replica"]
+
+
 def bias_replicas(tag):
     """A copy of each bias pair, driven by its own ends' voltages through sense sources.
 
@@ -112,13 +125,13 @@ def bias_replicas(tag):
     are known. The copies draw from ideal sources and load nothing in the chain.
     """
     dut = f"xdut{tag}"
-    lines = ["* bias-loss replicas: each pair copied and driven by its own ends"]
+    lines = ["* bias-loss replicas: each pair copied and driven by its own ends"] + replica_pair()
     for stack, ends in BIAS_ENDS.items():
         nodes = [f"{end[1:]}{tag}" if end.startswith("@") else f"{dut}.{end}" for end in ends]
         for side, node in zip("ab", nodes):
             lines += [f"brep{tag}_{stack}_{side} rep{tag}_{stack}_{side} 0 v=v({node})",
                       f"vrep{tag}_{stack}_{side} rep{tag}_{stack}_{side} rep{tag}_{stack}_{side}i dc 0"]
-        lines.append(f"xrep{tag}_{stack} rep{tag}_{stack}_ai rep{tag}_{stack}_bi 0 pseudo_res")
+        lines.append(f"xrep{tag}_{stack} rep{tag}_{stack}_ai rep{tag}_{stack}_bi 0 bias_pair_replica")
     return lines
 
 
@@ -367,6 +380,9 @@ def main():
                        diode_channel("b", -12, current_load("2u"), BOOST_VPRE_DIODE, extra_saves=port_saves("b"),
                                      shares=BOOST_SHARES_DIODE)],
                       ["board.spice", "diode_chain.spice"], bare=True, ceiling=8.0),
+        "core": deck("core: the drawn chain with its IPVM model at -5 dBm into 20 kohm",
+                     [igr_channel("a", -5, resistor_load("20k"), 1.1, bare=True)],
+                     ["board.spice", "ipvm.spice"], bare=True, ceiling=4.0),
     }
     for name, text in benches.items():
         path = ROOT / "bench" / f"{name}.sp"

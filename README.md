@@ -38,8 +38,12 @@ synthesised to sky130_fd_sc_hd cells.
 ## Results
 
 Every figure below comes from the schematic of the whole macro in ngspice
-(`signoff sim signoff/wharfrect.toml BENCH --corner CORNER`). No layout has
-been drawn yet, so no figure is extracted, and the model is not built yet.
+(`signoff sim signoff/wharfrect.toml BENCH --corner CORNER`), from the runs
+before igr_core was drawn, and the model is not built yet. The drawn core now
+stands behind igr_core in every bench. On its own configuration
+(`signoff sim signoff/igr_core.toml core`), the extracted chain with its IPVM
+model converts 15.2% at tt, 13.0% at ss_cold and 16.4% at ff_hot at -5 dBm
+into 20 kohm, against a limit of 12%.
 
 The figures are from `signoff sim` runs of each bench on the schematic, one
 bench at one corner, after the last change to the chain (the gate-bias pairs
@@ -123,6 +127,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make gmid` | Regenerates the gm/ID tables in `gmid/` from the PDK. |
 | `make benches` | Regenerates the windowed field bench decks from `tools/make_benches.py`. |
 | `make match` | Runs `tools/find_match.py` for both chains of the boost bench at tt, from their present boards. |
+| `make layout` | Writes the drawn core, `build/gds/igr_core.gds`, from `layout/igr_core.py`. `make check` builds it before sign-off. |
+| `make layout-png` | Draws `doc/igr_core.png` from that GDS. |
 | `make pair-sweep` | Prints the loss, restoring conductance and end capacitance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
 
 ## The board
