@@ -236,6 +236,13 @@ Bias-loss replicas lost their subcircuit
    The generator now copies the schematic's pair into each deck that holds
    replicas, as bias_pair_replica.
 
+Rectifier currents lost in the sensitivity bench
+   The sensitivity run at tt on the extracted core stopped at its final
+   write, because the bench saves each rectifier's drain current by its
+   schematic name (@m.xduta.xcore.xm1...) and the extraction renames the
+   devices (xm1 is X15 in that run). VOUT was then 1.719 V and still rising
+   by 0.17% a window after eight windows, above the 0.1% drift limit. Open.
+
 Housekeeping
 ------------
 
