@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sensitivity gmid benches benches-fresh match pair-sweep rtl layout layout-png logic flow test check signoff clean
+.PHONY: all sensitivity gmid benches benches-fresh match pair-sweep vout-cap crossings rtl layout layout-png logic flow test check signoff clean
 
 all: sensitivity
 
@@ -27,6 +27,13 @@ match:
 
 pair-sweep:
 	$(PYTHON) tools/pair_sweep.py
+
+vout-cap:
+	$(PYTHON) tools/vout_cap.py
+
+# each block's bench at the crossings of the ranges, outside CI; writes doc/crossings_results.rst
+crossings: rtl layout
+	$(PYTHON) tools/crossings.py
 
 rtl: build/rtl/sequencer.spice
 

@@ -86,6 +86,29 @@ Gate-boost gain under 1
    at several volts, where the port swing and not the threshold limits them.
    The row stays open with this figure.
 
+Three attempts at a gate-boost gain of 1.5
+   Each attempt changed the bare gate-boosted chain of the boost bench, found
+   its own conjugate match again with ``tools/find_match.py`` at tt (plain
+   ngspice, -12 dBm into 2 uA) and compared it with the diode-connected chain
+   at 5.53 V. The figures are from the schematic.
+
+   1. Each nfet gate biased to its anode instead of its cathode: 2.93 V on
+      96 nH and 0.475 pF, a gain of 0.53. The port resistance rose from 5.2
+      to 8.4 kohm, but the gates sit one stage voltage lower.
+   2. The IPVM's windings four times larger (600 nH a winding), gates on
+      their cathodes: 3.18 V on 88 nH and 0.31 pF, a gain of 0.58.
+   3. Both together: 6.17 V on 157 nH and 0.168 pF with a port of 30 kohm, a
+      gain of 1.12. In the macro the same chain fell to 0.44 V in the
+      efficiency bench (-5 dBm into 20 kohm) on the product's match and to
+      0.72 V on its own match, after five windows at tt, against 1.1 V as
+      built, so the efficiency would fall from 19% to under 8%. It was not
+      taken into the product.
+
+   The row stays open at 0.533 as built (1.12 at best, with attempt 3). Both
+   bare chains run at several volts at this operating point, where the port
+   swing and not the threshold limits them, so the diode-connected chain
+   keeps most of the gate boost's advantage.
+
 Diode-connected chain settled late
    The diode-connected chain has a time constant near 8 us on its own match.
    The window loop and the match search both passed it at 5.35 V with a drift
@@ -242,6 +265,28 @@ Rectifier currents lost in the sensitivity bench
    schematic name (@m.xduta.xcore.xm1...) and the extraction renames the
    devices (xm1 is X15 in that run). VOUT was then 1.719 V and still rising
    by 0.17% a window after eight windows, above the 0.1% drift limit. Open.
+
+Decoupling on the wrong pin
+   The decoupling was written with VOUT on the drain of an off nfet, so VOUT
+   carried about 11 pF of junction and overlap instead of 60 pF. Its gate is
+   on VOUT now. ``tools/vout_cap.py`` (plain ngspice, RF off) finds 55 to
+   57 pF on the macro's VOUT from 0.9 to 1.8 V at every corner, and 38 to
+   43 pF at 0.5 V. The window loop's nudge assumed 75 pF where about 22 pF
+   was there. It now assumes 66 pF, the storage included. The design review
+   (row F1) records the case that showed it: at -18 dBm one nudge took VOUT
+   from 1.51 to 0.07 V. The start-up at tt (``startup`` bench) went from
+   12.5 to 16.6 us with the larger capacitance.
+
+Reverse currents that always read zero
+   ``@m...[id]`` follows the device's own source and drain, which swap when
+   a rectifier conducts backwards, so every reverse peak read 0. In
+   ``tests/cases/reverse.cir`` one rectifier nfet is swept from forward to
+   reverse over 1 ms. Its anode's series source reads +188 to -31 uA, while
+   ``@m...[id]`` reads 32.5 uA at the start and 0 for the rest of the
+   sweep. The sensitivity bench now copies each rectifier, drives the copy's
+   four pins from the real device's nodes and reads the anode current from a
+   0 V source in series, as for the bias pairs. ``tests/test_reverse.py``
+   must see a negative current in reverse.
 
 Housekeeping
 ------------

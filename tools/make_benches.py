@@ -23,6 +23,15 @@ IGR_NODES = {
     "gp": 0.5, "gn": 0.5, "ct": 0.5,
 }
 
+# -5 dBm into 20 kohm: shares where the efficiency bench ended at tt (1.10 V,
+# schematic). The top pfet drops about 0.5 V there, so n5 sits well above VOUT.
+EFFICIENCY_VPRE = 1.10
+EFFICIENCY_SHARES = {
+    "xcore.n1": -0.057, "s1": 0.381, "mid": 0.729, "s2": 1.166, "xcore.n5": 1.488,
+    "xcore.g1": -0.050, "xcore.g2": 0.386, "xcore.g3": 0.737, "xcore.g4": 1.171, "xcore.g5": 1.493,
+    "xcore.g6": 1.474, "gp": 0.707, "gn": 0.707, "ct": 0.707,
+}
+
 # slow nodes started at a level, not a share: the limiter's shunt gate near its
 # idle level
 IGR_LEVELS = {"xlimit.gate": 0.3}
@@ -453,7 +462,8 @@ def main():
                               [igr_channel("a", -15, current_load("2u"), 1.72)], top,
                               nudge_quiet=NUDGE_QUIET_SLOW),
         "efficiency": deck("efficiency: -5 dBm into 20 kohm",
-                           [igr_channel("a", -5, resistor_load("20k"), 1.5, detail_saves("a"), replicas=True)],
+                           [igr_channel("a", -5, resistor_load("20k"), EFFICIENCY_VPRE, detail_saves("a"), replicas=True,
+                                        shares=EFFICIENCY_SHARES)],
                            top),
         "boost": deck("boost: gate-boosted and diode-connected chains at -12 dBm into 2 uA",
                       [igr_channel("a", -12, current_load("2u"), BOOST_VPRE_IGR, port_saves("a"), bare=True,
@@ -462,7 +472,7 @@ def main():
                                      shares=BOOST_SHARES_DIODE)],
                       ["board.spice", "diode_chain.spice"], bare=True, ceiling=8.0),
         "core": deck("core: the drawn chain with its IPVM model at -5 dBm into 20 kohm",
-                     [igr_channel("a", -5, resistor_load("20k"), 1.1, bare=True)],
+                     [igr_channel("a", -5, resistor_load("20k"), 1.0, bare=True, shares=EFFICIENCY_SHARES)],
                      ["board.spice", "ipvm.spice"], bare=True, ceiling=4.0),
     }
     for name, text in benches.items():
