@@ -238,6 +238,77 @@ Comparator tripped late
    The comparator's second stage fought its own disable pull-down. A pfet now
    turns the second stage off.
 
+REF_OK late at ss_cold
+   In a plain ngspice run of the reference and detector with VOUT rising to
+   2.0 V with a time constant of 4 us, REF_OK rose at 12.1 us at tt and 20.3 us
+   at ss_cold. The kick was pulled up only by leakage and let go through two
+   stacked minimum nfets, so at ss_cold it stayed near 0.3 V for 10 us after the
+   core had started and kept the timer cleared, and the timer itself ran on half
+   an NBIAS unit. The kick is now pulled up by three long lvt pfets whose gates
+   are on NBIAS, released by a wide lvt nfet, and the timer charges 0.5 pF
+   through 8 Mohm of res_high_po once the kick has let go. The same run now gives
+   REF_OK at 7.0 us at tt, 8.2 us at ss_cold and 5.9 us at ff_hot, with VREF
+   within 1% of its final value. In the start-up bench (-12 dBm from zero, the
+   60 pF decoupling as built) READY now rises at 10.2 us at tt and 14.7 us at
+   ss_cold, with VOUT at 1.41 and 1.27 V.
+
+Reference mismatch
+   Over 20 seeds at tt (plain ngspice, VOUT 1.2 V) VREF had a sigma of 3.78%,
+   set mostly by the weak-inversion pfet mirrors of the core and the output.
+   82 mV of res_high_po under each mirror source brought it to 0.99%. That
+   slowed the mirror gate (about 1.5 pF) so much that VREF was still 14% high
+   5 us after the core started, so the core now runs at 96 nA with the output
+   at twice the core current, and the degeneration is 40 mV, which gives 1.17%
+   over the same 20 seeds and keeps VREF within 1.4% over VOUT of 0.85 to 1.9 V
+   and 0 to 70 C (vref bench, tt and ss_cold).
+
+Low-VOUT stack drew 0.7 uA
+   The first stack took its pfets' gate from VREF, so at VOUT 2.0 V they drew
+   about 0.7 uA into the nfets. Their gate now comes from a pfet diode fed by
+   one NBIAS unit, which holds their draw to a few nA at any VOUT, and falls to
+   VSS through the kick or through low itself once the reference is down.
+
+Threshold spread
+   With the reference's sigma at 1.17%, the rising threshold over 30 samples
+   spans 0.943 to 0.994 V at tt (detector bench). At ss_cold 26 samples span
+   0.960 to 1.015 V, because the nominal sits at 0.987 V against 0.948 V at
+   ff_hot, and four samples rise at 0.800 V as VOUT waits at 0.8 V at the start
+   of the slow ramp, the fault of the next entry. Open.
+
+READY high with VOUT held at 0.6 to 0.7 V
+   In the detector bench (tt and ss_cold) a dead start into VOUT held at 0.6 V
+   (tt) or 0.7 V (ss_cold) left READY high. The core runs there with too
+   little headroom for VREF, the kick lets go, the timer ends and the
+   comparator sees the tap above a low VREF. The bias-fed pull-up of READY does
+   not help, because the core is partly biased, and the first stage has no
+   headroom there. Moving the low-VOUT stack up (two pfets against three
+   nfets, plain ngspice runs of the held cases) left READY high at 0.6 V at tt
+   and at 0.65 to 0.75 V at ss_cold, because the stack then let go under 0.5 V
+   at ss_cold and near 0.68 V at ff_hot. The stack was put back. It needs a
+   release near 0.8 V that does not fall when cold. Open.
+
+READY does not follow a fast fall
+   In the detector bench at tt and ss_cold READY stayed high while VOUT fell
+   from 1.2 to 0.3 V at 1 V/us, so the lowest VOUT with READY high is 0.30 V
+   (0.909 V at tt and 0.926 V at ss_cold at 1 V/ms). Three attempts were made
+   in plain ngspice runs of the same fall at tt:
+
+   1. Tail 0.24 uA, second-stage sink 0.15 uA, a small common-source device,
+      two NBIAS units of keep-alive in each load and a 2.9 Mohm divider with
+      a 60 fF speed-up capacitor. READY fell near VOUT 0.62 V. The tail node
+      sat at 0.03 to 0.08 V with the tap near 0.45 V, so the tail lost its
+      drain voltage and the pair starved close to the trip. The same change
+      moved the slow rising threshold to 0.84 V and the hysteresis below zero.
+   2. The same with a pair of W 32 um in deep weak inversion and 280 fF of
+      speed-up capacitance. READY was still high at VOUT 0.60 V, and the tap
+      lagged the divider's ratio (0.447 V at VOUT 0.848 V).
+   3. The comparator as before with the bias-fed READY pull-up only. READY
+      follows VOUT to 0.30 V, as in the first transistor run.
+
+   The fall needs a first stage whose common mode suits a 0.45 V input at VOUT
+   near 0.9 V, or a level shift of the tap and VREF, before its bias can set
+   the 50 ns path. Open.
+
 Test path and logic
 -------------------
 

@@ -43,7 +43,12 @@ xmnn2 stack1 REF_OK stack2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.244 as
 xmnn3 stack2 disb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * output
-xmop READY readyb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.290 as=0.290 pd=2.58 ps=2.58
+* the pull-up is fed from two NBIAS units through a pfet mirror and the pull-down
+* needs no bias, so an unbiased detector holds READY low
+xmbn pbias NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbp pbias pbias VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmos feed pbias VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmop READY readyb feed VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xmon READY readyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends ready_det

@@ -8,61 +8,90 @@
 
 * PTAT core, subthreshold beta multiplier
 * mirror: pfet_01v8_lvt because pfet_01v8 needs 0.8 V of VSG at 1 nA/um and
-* would not fit VOUT of 0.85 V (lvt swept separately, 30 nA at VSG 0.43 V)
-xmp1 cas1 pgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp2 pgate pgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc1 NBIAS pcas cas1 VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mn1: 12 nA/um, gm/ID 23 at L 4 (nfet_01v8 tt table), weak inversion for a clean PTAT step
-xmn1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* would not fit VOUT of 0.85 V (lvt swept separately, 30 nA at VSG 0.43 V).
+* 0.42 Mohm of res_high_po under each source (40 mV at 96 nA) cuts the mirrors'
+* weak-inversion mismatch, which set most of VREF's 3.8% sigma
+xrp1 VOUT src1 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+xmp1 cas1 pgate src1 VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrp2 VOUT src2p VSS sky130_fd_pr__res_high_po w=0.35 l=425
+xmp2 pgate pgate src2p VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc1 NBIAS pcas cas1 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* mn1: 12 nA/um, gm/ID 23 at L 4 (nfet_01v8 tt table), weak inversion for a clean PTAT step;
+* W 8 for 96 nA, so the degenerated mirror gate still settles within a microsecond
+xmn1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mn2: eight times mn1, so the step is n VT ln 8, about 73 mV
-xmn2 drain2 NBIAS src2 VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn2 drain2 NBIAS src2 VSS sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * cascode: nfet_01v8_lvt at 4 nA/um (gm/ID 26) holds mn2 drain near 0.15 V
-xmn2c pgate NBIAS drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr1 src2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1293
+xmn2c pgate NBIAS drain2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xr1 src2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=646
 
 * cascode bias, weak long diode so the mirrors keep 0.15 V across them
 xmpb pcas pcas VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnb pcas NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb pcas NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output: PTAT current into res_high_po beside a diode-connected nfet on res_high_po,
-* mirrored at four times the core's current so that the VREF node settles within
+* mirrored at twice the core's current so that the VREF node settles within
 * a microsecond of the core
 * r2 and r3 set the level and cancel the diode's slope of -1 mV/K
-xmp3 cas3 pgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrp3a VOUT src3 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+xrp3b VOUT src3 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+xmp3 cas3 pgate src3 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc3 VREF pcas cas3 VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xr2 VREF diode VSS sky130_fd_pr__res_high_po w=0.35 l=950
+xr2 VREF diode VSS sky130_fd_pr__res_high_po w=0.35 l=975
 * diode: 2 nA/um, gm/ID 26 (nfet_01v8 tt table, L 1), small gate to keep VREF settling fast
 xmd diode diode VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr3 VREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2975
+xr3 VREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3054
 
 * start-up
-* kick is pulled up by the off-state leakage of a short lvt pfet, which exceeds
-* that of the stacked nfets below it when NBIAS is at VSS, and the mos cap
-* lifts it on a fast VOUT edge. kick pulls the mirror gate and the cascode bias
-* low, which drives current into NBIAS, and the stack then pulls kick low. What
-* remains is the pfet leakage, under 5 nA at ff_hot.
-xmpsu kick VOUT VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* kick is pulled up whenever NBIAS is low, so a core that has not started, or has
+* collapsed, is kicked again, and REF_OK is held low meanwhile. Three lvt pfets
+* at L 15 give about 25 nA at VOUT 0.8 V with NBIAS at VSS, and near 15 nA at
+* VOUT 1.2 V once NBIAS is up. The mos cap lifts kick on a fast VOUT edge.
+xmpsu1 kickup DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpsu2 kickmid1 NBIAS kickup VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpsu3 kickmid2 NBIAS kickmid1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpsu4 kick NBIAS kickmid2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcsu VOUT kick VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnsu2 kick NBIAS kickstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnsu3 kickstack NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnsu4 pcas kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnsu5 pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* release: lvt, short and wide, so that the running core holds kick at VSS even at ss_cold
+xmnsu1 kick NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, so that kick starts the core from VOUT near 0.8 V
+xmnsu2 pcas kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnsu3 pgate kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low-VOUT stack
+* low is high while VOUT is under about 0.5 V, where three lvt pfets in series
+* outrun two long nfets gated by VOUT. The pfets' gate sits one diode under VOUT
+* while NBIAS is up, so their draw stays near a few nA at any VOUT, and falls to
+* VSS once low is high, with or without bias.
+xmgd lowgate lowgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgn lowgate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgl lowgate low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgk lowgate kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlp1 lowa DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlp2 lowb lowgate lowa VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlp3 lowc lowgate lowb VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlp4 low lowgate lowc VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmln1 low VOUT lowd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmln2 lowd VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* clear the core too, so that it restarts through the kick
+xmlnb NBIAS low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * settling timer for REF_OK
-* ramp node charged at half an NBIAS unit into 60 fF, cleared while kick is high.
-* REF_OK follows a few microseconds after the core starts, the inverter trip scaling with VOUT
-xmnt ptime NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpt ptime ptime VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpr ramp ptime VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcr ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-xmnrk ramp kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ramp charges from VOUT through res_high_po once the kick has let go, so its time
+* follows the resistor and not the PTAT current. Cleared by kick, low and DIS.
+xmtsw ramptop DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt ramptop ramp VSS sky130_fd_pr__res_high_po w=0.35 l=8000
+xcr ramp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
+xmnrk ramp kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnrl ramp low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * inverters: long channels limit the crowbar current while ramp crosses the trip
 xmpi1 rampb ramp VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmni1 rampb ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpi2 REF_OK rampb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmni2 REF_OK rampb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* hold REF_OK low while rampb is still charging on a fast VOUT edge
-xmnok REF_OK kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hold REF_OK low while the core is down or VOUT is low
+xmnok REF_OK kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnol REF_OK low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * disable
 xmdn NBIAS DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

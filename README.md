@@ -45,8 +45,10 @@ The figures are from `signoff sim` runs of each bench on the schematic, one
 bench at one corner, after the last change to the chain (the gate-bias pairs
 of pfet_01v8_lvt, L 0.4 um). The benches that do not hold the chain (vref,
 detector, quiescent, limiter_loop, testmode, logic and flow) were not run
-again, and their figures are from the runs before that change. `signoff run`
-in CI judges every row again. Mismatch rows use 30 fixed-seed samples.
+again, and their figures are from the runs before that change, except the
+reference, detector, quiescent and start-up rows, which are from runs after
+the change to the reference's start-up and timer. `signoff run` in CI judges every row
+again. Mismatch rows use 30 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -60,13 +62,17 @@ in CI judges every row again. Mismatch rows use 30 fixed-seed samples.
 | overload_stress at +10 dBm, from zero (from just under onset) | at most 1.95 V | 7.07 V (3.28 V) | 7.41 V (3.36 V) | 6.68 V (3.19 V) | open |
 | boost_gain against the diode-connected chain | at least 1.5 | 0.533 | | | open |
 | chain_leakage, step 37 | at most 100 nA | | | 54.5 nA | met |
-| quiescent at VOUT of 1.2 V | at most 3 uA | 0.57 uA | 0.49 uA | 0.71 uA | met |
-| ready_threshold, rising | 0.9 to 1.0 V | 0.970 V | 0.993 V | 0.948 V | met |
-| ready_threshold_mismatch | 0.9 to 1.0 V | 0.893 to 1.030 V | | 0.876 to 1.006 V | open |
-| ready_hysteresis | at least 0.02 V | 0.060 V | 0.062 V | 0.058 V | met |
+| quiescent at VOUT of 1.2 V | at most 3 uA | 0.70 uA | | 0.91 uA | met |
+| quiescent_disabled at VOUT of 1.2 V, DIS high | at most 40 nA | 0.23 nA | | 6.7 nA | met |
+| vref_spread over VOUT 0.85 to 1.9 V and 0 to 70 C | at most 4% | 1.39% | 1.46% | 0.95% | met |
+| ready_threshold, rising | 0.9 to 1.0 V | 0.969 V | 0.987 V | 0.948 V | met |
+| ready_threshold_mismatch | 0.9 to 1.0 V | 0.943 to 0.994 V | 0.800 to 1.015 V | not run | open |
+| ready_hysteresis | at least 0.02 V | 0.061 V | 0.063 V | 0.058 V | met |
+| ready_down: lowest VOUT with READY high, falls at 1 V/us and 1 V/ms | at least 0.85 V | 0.30 V | 0.30 V | 0.30 V | open |
+| ready_held_low: V(READY)/VOUT, dead start into 0.3 to 0.85 V | at most 0.1 | 1.04 (at 0.6 V) | 1.03 (at 0.7 V) | 0.058 | open |
 | limiter_phase_margin | at least 45 deg | 41.4 deg | 48.1 deg | 39.3 deg | open |
-| startup, -12 dBm from zero to READY | at most 20 us | 12.5 us | READY not up by 20 us | 6.2 us | open at ss_cold |
-| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 2.12 V | not measured | 2.05 V | open at ss_cold |
+| startup, -12 dBm from zero to READY | at most 20 us | 10.2 us | 14.7 us | 8.1 us | met |
+| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 1.41 V | 1.27 V | 1.31 V | met |
 | field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 35.1% | 45.1% | 32.8% | open |
 | field_loss_bias: gate and common-mode bias loss at -12 dBm | at most 2% | 0.10% | 0.04% | 1.37% | met |
 | model_m12, model_m5 | at most 10% | | | | model not built |
@@ -77,10 +83,9 @@ The figures at -12 dBm sit at the limiter's level because the chain has power
 to spare there. A 25 us run of the macro at -12 dBm into 2 uA at tt (the
 schematic in plain ngspice, outside the benches) held VOUT between 1.771 and
 1.796 V, with every gate within 8 mV of its source after 8 us. Until the
-reference has settled the limiter is held off, so VOUT passes 2.0 V during a
-start-up at -12 dBm (READY rose at 2.12 V at tt and 2.05 V at ff_hot, and VOUT
-stood at 2.23 V after 20 us at ss_cold), and reaches 6.3 to 7.0 V when a dead
-macro enters +10 dBm. A clamp that needs no reference is not built yet, and
+reference has settled the limiter is held off. In a start-up at -12 dBm READY
+now rises 8.1 to 14.7 us after the start, with VOUT at 1.27 to 1.41 V, and
+VOUT reaches 6.3 to 7.0 V when a dead macro enters +10 dBm. A clamp that needs no reference is not built yet, and
 until it is the macro must not be exposed to more than -12 dBm from a dead
 start. At -12 dBm the port shows R_p of 3.74 kohm and C_p of 415 fF at tt (the
 board's capacitor included), the match loses 0.032 dB, the inductor takes
@@ -212,10 +217,10 @@ whose every core is busy.
 | efficiency | 6.5 to 8.1 min | 25 |
 | boost (tt) | 28 s | 10 |
 | overload (two 3 us runs) | 12.5 to 14.1 min | 35 |
-| startup (to READY or 20 us) | 4.5 to 13.1 min | 45 |
+| startup (to READY or 20 us) | 13 to 16 min | 45 |
 | leakage (ff_hot) | 6.5 min | 15 |
 | testmode | 2.5 min | 8 |
-| detector | 22 s, and 30 samples at tt in 7.5 min | 3 |
+| detector | 26 to 38 s | 6 |
 | vref, quiescent, limiter_loop | 5 to 20 s | 2 |
 | logic, logic_gates | under 1 s | 2 |
 | flow | about 4 min | 15 |
