@@ -23,13 +23,14 @@ IGR_NODES = {
     "gp": 0.5, "gn": 0.5, "ct": 0.5,
 }
 
-# -5 dBm into 20 kohm: shares where the efficiency bench ended at tt (1.10 V,
-# schematic). The top pfet drops about 0.5 V there, so n5 sits well above VOUT.
-EFFICIENCY_VPRE = 1.10
+# -5 dBm into 20 kohm: shares where the efficiency bench ended at tt on the
+# extracted core (0.97 V). The top pfet drops about 0.6 V there, so n5 sits
+# well above VOUT.
+EFFICIENCY_VPRE = 0.97
 EFFICIENCY_SHARES = {
-    "xcore.n1": -0.057, "s1": 0.381, "mid": 0.729, "s2": 1.166, "xcore.n5": 1.488,
-    "xcore.g1": -0.050, "xcore.g2": 0.386, "xcore.g3": 0.737, "xcore.g4": 1.171, "xcore.g5": 1.493,
-    "xcore.g6": 1.474, "gp": 0.707, "gn": 0.707, "ct": 0.707,
+    "xcore.n1": -0.109, "s1": 0.401, "mid": 0.740, "s2": 1.244, "xcore.n5": 1.593,
+    "xcore.g1": -0.075, "xcore.g2": 0.396, "xcore.g3": 0.776, "xcore.g4": 1.240, "xcore.g5": 1.625,
+    "xcore.g6": 1.604, "gp": 0.786, "gn": 0.786, "ct": 0.786,
 }
 
 # slow nodes started at a level, not a share: the limiter's shunt gate near its
