@@ -148,3 +148,127 @@ typical corner unless a row says otherwise.
      - Step 36 parks the mux and the sink with DIS low. The tester removes RF
        and forces 1.2 V there, and the leakage screen is step 37.
      - ``logic`` bench and the ``leakage`` bench, which run to step 37.
+
+Review of the first transistor run
+----------------------------------
+
+The first run of the whole macro on transistors was reviewed in the same way
+(F1 to F10), and the changes it asked for were read a second time (G1 to
+G5). Where a row is still open its entry in ``signoff/pending`` holds the
+best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - F1
+     - high
+     - The decoupling had VOUT on the drain of an off nfet, so VOUT carried
+       about 11 pF, and the window loop's charge step assumed 75 pF.
+     - Gate on VOUT. ``tools/vout_cap.py`` finds 55 to 57 pF on VOUT from
+       0.9 to 1.8 V, and the charge step assumes 66 pF with the storage.
+     - ``startup`` and ``overload`` at every corner, taken again; every field
+       bench.
+   * - F2
+     - high
+     - The limiter was held off until REF_OK, so VOUT reached 2.1 V in a
+       -12 dBm start-up and 7 V at +10 dBm from zero.
+     - @F2@
+     - ``overload_vout`` and ``overload_stress`` over three starts at every
+       corner; ``startup_peak`` and ``startup_stress``.
+   * - F3
+     - high
+     - REF_OK rose 13.8 us after a -12 dBm start at tt and not within 20 us
+       at ss_cold, because the timer ran on the PTAT current.
+     - The timer charges 0.5 pF through res_high_po once the start-up kick
+       lets go, so it no longer rests on the PTAT current.
+     - ``startup`` at every corner.
+   * - F4
+     - high
+     - At -8 dBm into 20 kohm READY stayed high while VOUT fell from 0.90 to
+       0.50 V.
+     - @F4@
+     - Brown-out cases of the ``detector`` bench at 1 V/us and 1 V/ms
+       (``ready_down``, ``ready_down_mismatch``).
+   * - F5
+     - medium
+     - Every reverse peak read 0, because ``@m...[id]`` follows the device's
+       own source and drain.
+     - A copy of each rectifier is driven from the real device's pins, and
+       its anode current is read from a 0 V source in series.
+     - ``tests/test_reverse.py`` (one nfet driven backwards must read a
+       negative anode current); ``reverse_xm*`` figures of ``sensitivity``.
+   * - F6
+     - medium
+     - A field bench stopped when VOUT settled while the gates still
+       drifted 13 to 39 mV per 200 cycles.
+     - The window loop and ``bench/field_post.py`` judge every gate's mean
+       level as a share of VOUT with the same 0.1% limit, and the benches
+       start from the shares where they settled at tt.
+     - ``gate_drift_pct`` of every field bench; a bench whose gates have not
+       settled gives no figure.
+   * - F7
+     - high
+     - The boost bench never settled, and each chain's match was chosen at
+       another chain's operating point.
+     - One match rule for both chains, each precharged near its own level.
+       Three recorded attempts at 1.5 (design notes).
+     - ``boost`` at tt (``boost_gain`` pending at its best figure).
+   * - F8
+     - medium
+     - ``ready_threshold_mismatch`` spanned 0.876 to 1.030 V; the
+       reference's own spread was about 3.5% (1 sigma).
+     - Source degeneration of 40 mV in each mirror leg of the reference
+       brings its spread to 1.2% (20 seeds, tt).
+     - ``ready_threshold_mismatch`` at every corner.
+   * - F9
+     - low
+     - The README's bench CPU times were two to four times those of a clean
+       run.
+     - The README gives each bench's CPU time from a named run.
+     - README.
+   * - F10
+     - medium
+     - The IPVM's windings are far above any on-chip winding at 915 MHz.
+     - The multiplier stays a model outside the drawn core; the README
+       states what the integrator supplies.
+     - README, section The board.
+   * - G1
+     - high
+     - The falling trip sat at 0.947 of the rising one, and the second stage
+       and mirror node took about 1 us, so READY fell near 0.7 V at 1 V/us.
+     - @G1@
+     - ``ready_down_mismatch`` over 30 samples at every corner.
+   * - G2
+     - medium
+     - A bias-free low-VOUT detector cannot cover 0.85 to 1.0 V over the
+       corners.
+     - READY's pull-up is fed from the bias and its pull-down needs none;
+       a bias-free stack clears REF_OK and the timer under about 0.5 V.
+     - ``ready_held_low`` (dead starts into VOUT held at 0.3 to 0.85 V).
+   * - G3
+     - high
+     - A reference-free clamp with a gain near 1 climbs 0.6 to 0.7 V from
+       onset to 5 mA, and disabling the reference would re-arm it in the
+       leakage screen.
+     - @G3@
+     - ``overload`` from zero at every corner; ``chain_leakage`` at ff_hot.
+   * - G4
+     - high
+     - From steady state at -5 dBm the 12 nA driver slews the 1.15 pF shunt
+       gate at about 10 mV/us.
+     - @G4@
+     - The third start of the ``overload`` bench, from steady state at
+       -5 dBm into 20 kohm.
+   * - G5
+     - high
+     - A port shunt on the ground-referenced error node conducts only once
+       the port swing is already too large.
+     - @G5@
+     - ``overload`` prints the chain's worst gate-cathode peak and the port
+       amplitude.

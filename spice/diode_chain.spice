@@ -38,8 +38,8 @@ xcb4 n4 RFN sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 xca5 n5 RFP sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * RF common mode from the mid node
-xbp RFP n3 VSS pseudo_res
-xbn RFN n3 VSS pseudo_res
+xbp RFP n3 VSS diode_chain_pair
+xbn RFN n3 VSS diode_chain_pair
 
 * estimated wire loads as in igr_core
 cpa RFP VSS 36f
@@ -51,3 +51,12 @@ cwn4 n4 VSS 2f
 cwn5 n5 VSS 2f
 cwout VOUT VSS 3f
 .ends diode_chain
+
+* diode_chain_pair
+* The bias pair of igr_core. The drawn core reaches the benches as a flat
+* extracted netlist with no pseudo_res in it, so this chain keeps its own copy.
+.subckt diode_chain_pair A B VSS
+xp1 A A well well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 B B well well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdw VSS well sky130_fd_pr__model__parasitic__diode_ps2dn area=6e-12 perim=10e-6
+.ends diode_chain_pair

@@ -135,6 +135,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make layout` | Writes the drawn core, `build/gds/igr_core.gds`, from `layout/igr_core.py`. `make check` builds it before sign-off. |
 | `make layout-png` | Draws `doc/igr_core.png` from that GDS. |
 | `make pair-sweep` | Prints the loss, restoring conductance and end capacitance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
+| `make vout-cap` | Prints the small-signal capacitance on the macro's VOUT at 0.5 to 1.8 V and every corner (`tools/vout_cap.py`). |
+| `make crossings` | Runs each block's own bench at the five crossings of the ranges in `crossings/wharfrect.toml` and writes `doc/crossings_results.rst` (`tools/crossings.py`, outside CI, about an hour). |
 
 ## The board
 
@@ -173,22 +175,32 @@ schematic).
 
 ngspice has no harmonic balance, so every field figure comes from a transient
 with VOUT precharged. The chain's nodes, gates and secondary start from shares
-of VOUT. One transient runs in windows of 400 RF cycles. At the end of each
-window the bench judges the drift of VOUT over the last 200 cycles, and, while
-the drift is over 0.3% (0.1% in the -15 dBm bench, where VOUT crawls), it
-charges VOUT for 20 cycles toward an estimate of its final level (an
-exponential through the window's tail, or a secant across windows). Every other node settles by itself, so the limiter and the gate bias
-keep their real dynamics. The bench stops once VOUT drifts by less than 0.1%
-per 200 cycles and gives up after eight windows. The run is written to a raw
-file, and `bench/field_post.py` computes the figures from its last 200 cycles
-with `wharfrect.measure`, which refuses a record whose drift is over the limit.
-spicelib reads the raw files.
+of VOUT, taken where the same bench settled at tt. One transient runs in
+windows of 400 RF cycles. At the end of each window the bench judges the
+drift of VOUT and of every gate's mean level over the last 200 cycles, the
+gates' as a share of VOUT. While VOUT drifts by more than 0.3% (0.1% in the
+-15 dBm bench, where VOUT crawls), it charges VOUT for 20 cycles toward an
+estimate of its final level (an exponential through the window's tail, or a
+secant across windows). The charge is sized for 66 pF, the storage and the
+55 to 57 pF that `tools/vout_cap.py` (`make vout-cap`) finds on the macro's
+VOUT from 0.9 to 1.8 V. Every other node settles by itself, so the limiter
+and the gate bias keep their real dynamics. The bench stops once VOUT and
+every gate drift by less than 0.1% per 200 cycles and gives up after eight
+windows. The run is written to a raw file, and `bench/field_post.py` computes
+the figures from its last 200 cycles with `wharfrect.measure`, which refuses
+a record whose VOUT or gate drift is over the limit. The gates settle through
+their bias pairs with a time constant near 1800 cycles, so a bench whose
+precharge is far from its level runs out of windows.
 
-ngspice reports a MOS channel current without its direction and without the
-junction currents, so the loss of the bias pairs is not taken from the pairs
-themselves. The sensitivity and efficiency benches hold a copy of each pair,
-driven by the voltages at the ends of the real one through 0 V sources, and
-the loss is read from those currents.
+ngspice signs a MOS channel current by the device's own source and drain,
+which swap when a device conducts backwards, and leaves the junctions out.
+So no loss or reverse current is taken from the devices themselves. The
+sensitivity and efficiency benches hold a copy of each bias pair and of each
+rectifier, driven by the voltages at the real device's pins, with a 0 V
+source in series with the copy's anode (or the pair's ends). The bias loss
+and each rectifier's reverse peak are read from those currents
+(`tests/test_reverse.py` drives one rectifier backwards and must read a
+negative anode current).
 
 ## Test mode
 
