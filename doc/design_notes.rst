@@ -366,7 +366,12 @@ Threshold spread
    spans 0.943 to 0.994 V at tt (detector bench). At ss_cold 26 samples span
    0.960 to 1.015 V, because the nominal sits at 0.987 V against 0.948 V at
    ff_hot, and four samples rise at 0.800 V as VOUT waits at 0.8 V at the start
-   of the slow ramp, the fault of the next entry. Open.
+   of the slow ramp, the fault of the next entry. With the new comparator and
+   the divider set for 0.956 V at tt the nominal rises at 0.975 V at ss_cold
+   and 0.935 V at ff_hot (detector bench, schematic). The corners alone take
+   40 mV of the 70 mV window, which leaves about 15 mV either side for the
+   samples' spread of about 25 mV. The mismatch runs were not taken again.
+   Open.
 
 READY high with VOUT held at 0.6 to 0.7 V
    In the detector bench (tt and ss_cold) a dead start into VOUT held at 0.6 V
@@ -377,8 +382,14 @@ READY high with VOUT held at 0.6 to 0.7 V
    headroom there. Moving the low-VOUT stack up (two pfets against three
    nfets, plain ngspice runs of the held cases) left READY high at 0.6 V at tt
    and at 0.65 to 0.75 V at ss_cold, because the stack then let go under 0.5 V
-   at ss_cold and near 0.68 V at ff_hot. The stack was put back. It needs a
-   release near 0.8 V that does not fall when cold. Open.
+   at ss_cold and near 0.68 V at ff_hot. The stack was put back. Fixed by two
+   changes. The comparator now has a pfet input pair, which keeps its tail in
+   saturation with the tap low, so it holds READY low wherever the tap lies
+   under VREF. REF_OK is also cleared while VREF is under the level at which an
+   lvt nfet outruns 15 Mohm from VOUT (about 0.41 V at ss_cold and 0.36 V at tt),
+   which a partly running core does not reach. With VOUT held at 0.3 to 0.85 V
+   READY over VOUT now peaks at 0.034 at tt, 0.034 at ss_cold and 0.052 at
+   ff_hot (detector bench, schematic).
 
 READY does not follow a fast fall
    In the detector bench at tt and ss_cold READY stayed high while VOUT fell
@@ -400,7 +411,32 @@ READY does not follow a fast fall
 
    The fall needs a first stage whose common mode suits a 0.45 V input at VOUT
    near 0.9 V, or a level shift of the tap and VREF, before its bias can set
-   the 50 ns path. Open.
+   the 50 ns path.
+
+   A second round, in plain ngspice runs of the 1 V/us fall at tt unless noted
+   (READY taken at half of VOUT):
+
+   4. A pfet_01v8_lvt pair at L 0.5 um with 0.24 uA of tail, an nfet mirror
+      load, a common-source second stage of 0.19 uA, and 0.58 pF across the
+      divider's top resistor with 0.2 pF under the tap. READY fell at 0.41 V.
+      VREF sagged 33 mV by VOUT 0.9 V, because the mirror gate and the cascode
+      bias of the reference lag VOUT, so the tap never went far under VREF.
+      1 pF MOS capacitors from pgate and pcas to VOUT cut the sag to about
+      25 mV with the detector connected.
+   5. The tail doubled to 0.48 uA and the divider left over-compensated, so
+      the tap leads VOUT's share on a fast fall. READY fell at 0.70 V. The
+      first stage's output started at VSS and had to swing 0.4 V behind a
+      slow mirror node.
+   6. Diode loads on both sides of the pair, the tap side mirrored straight
+      onto the output and the VREF side through a small pfet mirror, xctop of
+      0.45 pF alone (about 0.63 of the tap's capacitance), and a NAND whose
+      pfet switches once the output is 0.3 to 0.45 V under VOUT. With the
+      rising threshold then centred at 0.956 V at tt, READY falls at 0.789 V
+      at tt, 0.699 V at ss_cold and 0.833 V at ff_hot on the 1 V/us fall, and
+      at 0.934, 0.953 and 0.914 V on the 1 V/ms fall (detector bench,
+      schematic, nominal). The tap
+      crosses VREF near VOUT 0.94 V at tt, so the path from the crossing to
+      READY still takes about 150 ns, three times the target. Open.
 
 Test path and logic
 -------------------

@@ -29,6 +29,13 @@ xr1 src2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=646
 xmpb pcas pcas VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnb pcas NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* gate ties to VOUT
+* pcas and pgate follow a 1 V/us fall of VOUT through these, so the mirrors and
+* cascodes keep their VSG and VREF does not sag with VOUT (it fell 31 mV by
+* VOUT 0.92 V without them)
+xcpc VOUT pcas VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcpg VOUT pgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * output: PTAT current into res_high_po beside a diode-connected nfet on res_high_po,
 * mirrored at twice the core's current so that the VREF node settles within
 * a microsecond of the core
@@ -92,6 +99,18 @@ xmni2 REF_OK rampb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 
 * hold REF_OK low while the core is down or VOUT is low
 xmnok REF_OK kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnol REF_OK low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* core level check
+* vok stays high until VREF lifts an lvt nfet against 15 Mohm from VOUT, near
+* 0.41 V at ss_cold, 0.36 V at tt and 0.29 V at ff_hot, and clears the timer and
+* REF_OK meanwhile. A partly running core at VOUT of 0.6 to 0.75 V leaves VREF
+* under that level, so REF_OK cannot rise there.
+xmvsw vtop DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrv vtop vok VSS sky130_fd_pr__res_high_po w=0.35 l=16000
+* check: 11 nA/um at the trip (nfet_01v8_lvt, L 1), 33 nA at VOUT 0.8 V
+xmvn vok VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnrv ramp vok VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnov REF_OK vok VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * disable
 xmdn NBIAS DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
