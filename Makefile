@@ -22,8 +22,8 @@ benches:
 
 # conjugate match of each boost-bench chain at tt, from the board's present values
 match:
-	$(PYTHON) tools/find_match.py igr --lser 77.6e-9 --cshunt 0.544e-12 --vpre 2.95
-	$(PYTHON) tools/find_match.py diode --lser 208e-9 --cshunt 0.119e-12 --vpre 5.53
+	$(PYTHON) tools/find_match.py igr --lser 76.8e-9 --cshunt 0.569e-12 --vpre 2.93
+	$(PYTHON) tools/find_match.py diode --lser 205.5e-9 --cshunt 0.137e-12 --vpre 5.55
 
 pair-sweep:
 	$(PYTHON) tools/pair_sweep.py

@@ -39,7 +39,8 @@ def chain(name, match, vpre, shares):
 
 def run_round(name, match, vpre, shares, folder):
     channel, includes = chain(name, match, vpre, shares)
-    text = make_benches.deck(f"find_match: {name} chain", [channel], includes, bare=name == "igr", ceiling=8.0)
+    text = make_benches.deck(f"find_match: {name} chain", [channel], includes, bare=name == "igr", ceiling=8.0,
+                             schematic=name == "igr")
     header = [kit.corner_header("tt"), f".include {ROOT}/spice/ipvm.spice", f".include {ROOT}/spice/igr_core.spice"]
     lines = text.replace("$ROOT", str(ROOT)).splitlines()
     deck = folder / "match.sp"
