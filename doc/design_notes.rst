@@ -266,6 +266,18 @@ Rectifier currents lost in the sensitivity bench
    devices (xm1 is X15 in that run). VOUT was then 1.719 V and still rising
    by 0.17% a window after eight windows, above the 0.1% drift limit. Open.
 
+Boost bench on the drawn core
+   Once igr_core had its layout, the boost bench stopped at once, because the
+   diode-connected chain used pseudo_res, which the flat extraction does not
+   hold. With its own copy of the pair it ran, but the bare gate-boosted
+   chain was now the extracted core, which settled near 2.0 V where its
+   precharge assumed 2.95 V, and the bench ran out of windows. The row
+   compares schematics, so the boost deck now carries a renamed copy of
+   igr_core's schematic. The diode-connected chain lost its well diodes and
+   wire estimates, as igr_core's schematic did for LVS, and both matches were
+   found again: 76.8 nH and 0.569 pF at 2.93 V, and 205.5 nH and 0.137 pF at
+   5.51 V. The bench then settled in three windows at a gain of 0.526 (tt).
+
 Decoupling on the wrong pin
    The decoupling was written with VOUT on the drain of an off nfet, so VOUT
    carried about 11 pF of junction and overlap instead of 60 pF. Its gate is

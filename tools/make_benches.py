@@ -80,6 +80,11 @@ GATES = ["xcore.g1", "xcore.g2", "xcore.g3", "xcore.g4", "xcore.g5", "xcore.g6"]
 # drift limit per 200 cycles, of VOUT and of each gate's mean as a share of VOUT
 DRIFT_LIMIT = 1e-3
 
+# windows of 400 cycles at most: the gates settle with a time constant near
+# 1800 cycles through their bias pairs, and at ss_cold the bare chain's
+# bottom gate still moved by 0.1% of VOUT after eight
+MAX_WINDOWS = 12
+
 # the loop's own estimate of the drift (two halves of the last 200 cycles)
 # differs from the post's line fit by up to a fifth, so the loop stops under
 # this share of the limit
@@ -285,7 +290,7 @@ def ic_lines(channel):
 
 
 def control(channels, first_step_tau, ceiling, nudge_quiet=NUDGE_QUIET):
-    """One transient of up to eight windows, with VOUT nudged at each window's end."""
+    """One transient of up to MAX_WINDOWS windows, with VOUT nudged at each window's end."""
     out = [
         ".control",
         "set num_threads=1",
@@ -305,10 +310,10 @@ def control(channels, first_step_tau, ceiling, nudge_quiet=NUDGE_QUIET):
         "",
         "save " + " ".join(dict.fromkeys(saves)),
         "stop when time > $&tnext",
-        f"tran 20p {8 * 400 / 915e6 * 1.001 * 1e6:.4f}u 0 20p",
+        f"tran 20p {MAX_WINDOWS * 400 / 915e6 * 1.001 * 1e6:.4f}u 0 20p",
         "",
         "* at each window's end: judge the drift, then nudge VOUT toward its final level",
-        "while window < 8",
+        f"while window < {MAX_WINDOWS}",
         "  let t1 = tnext - 200*period",
         "  let t2 = tnext - 100*period",
         "  let t266 = tnext - 133.33*period",
@@ -349,7 +354,7 @@ def control(channels, first_step_tau, ceiling, nudge_quiet=NUDGE_QUIET):
             "    let settled = 0",
             "  end",
         ]
-    out += ["  if settled = 1", "    break", "  end", "  if window = 7", "    break", "  end"]
+    out += ["  if settled = 1", "    break", "  end", f"  if window = {MAX_WINDOWS - 1}", "    break", "  end"]
 
     for channel in channels:
         tag = channel.tag

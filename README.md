@@ -153,23 +153,40 @@ is inductive). An L-section from 50 ohm to 3.53 kohm has a Q of 8.34, so the
 series inductor is 72.5 nH and the total shunt capacitance is 411 fF, of which
 566 fF is the board's capacitor.
 
-The boost bench compares two bare chains, and each has its own board by one
-rule: the conjugate match of its own port at its own operating point,
--12 dBm into 2 uA, with the inductor's loss included. `tools/find_match.py`
-finds it by repeating match and run at tt, on the schematic in plain ngspice,
-until neither part moves by 1% in a round whose VOUT has settled (`make match`
-starts it from the present boards). Its last rounds, with the pairs of L 0.4 um,
-gave:
+The boost bench compares two bare chains, both from the schematic (the deck
+carries its own copy of igr_core's schematic, since every other bench gets the
+drawn core's extraction), and each has its own board by one rule: the
+conjugate match of its own port at its own operating point, -12 dBm into
+2 uA, with the inductor's loss included. `tools/find_match.py` finds it by
+repeating match and run at tt, on the schematic in plain ngspice, until
+neither part moves by 1% in a round whose VOUT has settled (`make match`
+starts it from the present boards). Its last rounds gave:
 
 | Chain | Operating point | Port R_p, C_p | Series inductor | Board capacitor |
 |---|---|---|---|---|
-| gate-boosted (IPVM and igr_core) | 2.95 V | 5.17 kohm, -157 fF | 77.6 nH | 0.544 pF |
-| diode-connected | 5.53 V | 70.9 kohm, 27 fF | 208 nH | 0.119 pF |
+| gate-boosted (IPVM and igr_core) | 2.93 V | 5.04 kohm, -178 fF | 76.8 nH | 0.569 pF |
+| diode-connected | 5.51 V | 68.3 kohm, 10 fF | 205.5 nH | 0.137 pF |
 
 Each chain starts the boost bench at the level and node shares where the
-search left it, and the bench prints each chain's mismatch at the judged
-point (0.010 and 0.030 dB in the `signoff sim` run of the boost bench at tt,
-schematic).
+search left it. In the `signoff sim` run of the boost bench at tt (schematic)
+the chains settled at 2.929 and 5.564 V in three windows, each match lost
+0.011 dB, and the inductor took 22% and 59% of the available power.
+
+### What you supply off the macro
+
+| Part | Value used in every bench |
+|---|---|
+| Series inductor of the L-section | 72.5 nH, split over both legs, Q 40 at 915 MHz |
+| Shunt capacitor across RFP and RFN | 0.566 pF |
+| IPVM transformer | L1 150 nH, L2 600 nH (two 150 nH halves about a centre tap), k 0.8, Q 15 at 915 MHz |
+| Storage capacitor on VOUT | 10 pF to 1 nF |
+
+The windings of the IPVM (150 to 600 nH) are far above what can be drawn on
+chip at 915 MHz, so the multiplier is a model outside the drawn core, and its
+transformer is yours to supply. Its secondary resonates with the chain's gate
+load, about 40 fF, near 1.03 GHz. The gate swing stays in phase with the
+drain swing only while that resonance lies above 915 MHz, so the winding may
+add at most about 10 fF of its own capacitance across the secondary.
 
 ## Field benches
 
