@@ -1,9 +1,27 @@
-* overload: +10 dBm envelope steps, from VOUT just under onset and from zero
+* overload: +10 dBm envelope steps from three states
 
-.include $ROOT/spice/board.spice
 .include $ROOT/spice/wharfrect_analog.spice
 
-.param vpre=1.7
+.param vpre=1.7 dbm_low=-300 t_step=0 rl=1e12 il=2u
+.param freq=915e6
+.param a_low={0.5*sqrt(8*50*1e-3*pwr(10, dbm_low/10))}
+.param a_high={0.5*sqrt(8*50*1e-3*pwr(10, 10/10))}
+
+* source: floating 50 ohm at dbm_low, stepped to +10 dBm over 915 cycles (1 us)
+* from t_step, and the board's L-section. The whole expression sits in one pair
+* of braces: ngspice drops braces that enclose part of it, and the sine then
+* multiplied the step alone, leaving -5 dBm as a DC offset.
+bsrcp sp cm v = {(a_low*min(1, time*freq/20) + (a_high - a_low)*min(1, max(0, (time - t_step)*freq/915)))*sin(2*3.14159265*freq*time)}
+bsrcn cm sn v = {(a_low*min(1, time*freq/20) + (a_high - a_low)*min(1, max(0, (time - t_step)*freq/915)))*sin(2*3.14159265*freq*time)}
+rsrcp sp ap 25
+rsrcn sn an 25
+rcm cm 0 1e9
+ccm cm 0 0.1p
+lserp ap bp 36.25n
+rserp bp rfp {2*3.14159265*freq*36.25e-9/40}
+lsern an bn 36.25n
+rsern bn rfn {2*3.14159265*freq*36.25e-9/40}
+cshunt rfp rfn 0.566p
 
 * field: test supply and sequencer lines dead
 vvddt vddt 0 0
@@ -18,11 +36,10 @@ rdead7 code3 0 10meg
 rdead8 code4 0 10meg
 rdead9 dis 0 10meg
 
-* envelope from off to +10 dBm over 915 cycles (1 us)
-xboard rfp rfn board dbm=10 lser=72.5n cshunt=0.566p ramp_cycles=915
 xdut rfp rfn vout ready atest vddt sel_s1 sel_s2 sel_vout sel_vref code0 code1 code2 code3 code4 dis 0 wharfrect_analog
 cstore vout 0 10p
-iload vout 0 2u
+iload vout 0 {il}
+rload vout 0 {rl}
 cready ready 0 20f
 
 * precharge: chain nodes in proportion to VOUT, gates on their sources
@@ -34,16 +51,16 @@ cready ready 0 20f
 .control
 set num_threads=1
 
-* step from just under the limiter's onset
+* step from just under the precise loop's onset, 2 uA load
 tran 40p 3u 0 40p
 meas tran vmax_warm max v(vout)
+meas tran refok_warm find v(xdut.ref_ok) at=0
 let vout_max = vmax_warm
-print vout_max
+print vout_max refok_warm
 write overload_warm.raw all
 
 * step into a dead macro: uic takes the .ic lines too, so the precharge is
-* set to zero first and every node starts at zero; each run prints its own
-* vout_max
+* set to zero first and every node starts at zero
 alterparam vpre=0
 reset
 tran 40p 3u 0 40p uic
@@ -54,5 +71,20 @@ let v_ready_cold = vecmin(v(vout) + 10*(1 - ready_high))
 let vout_max = vmax_cold
 print vout_max v_ready_cold
 write overload_cold.raw all
+
+* step from -5 dBm into 20 kohm, 1.5 us after a start at its level (1.1 V)
+alterparam vpre=1.1
+alterparam dbm_low=-5
+alterparam t_step=1.5u
+alterparam rl=20k
+alterparam il=0
+reset
+tran 40p 4.5u 0 40p
+meas tran vmax_steady max v(vout)
+meas tran vstep_steady find v(vout) at=1.5u
+meas tran refok_steady find v(xdut.ref_ok) at=1.5u
+let vout_max = vmax_steady
+print vout_max vstep_steady refok_steady
+write overload_steady.raw all
 .endc
 .end

@@ -9,7 +9,7 @@ vdis dis 0 pwl(0 0 10n {disable*1.2})
 
 xref vout vref nbias dis refok 0 vref
 xdet vout vref nbias dis ready refok 0 ready_det
-xlim vout vref nbias dis refok 0 limiter
+xlim vout vref nbias dis refok port_gate 0 limiter
 cready ready 0 20f
 
 .control

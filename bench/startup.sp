@@ -1,4 +1,4 @@
-* startup: -12 dBm from all nodes at zero, stopped at READY
+* startup: -12 dBm from all nodes at zero, run on 10 us past READY
 
 .include $ROOT/spice/board.spice
 .include $ROOT/spice/wharfrect_analog.spice
@@ -24,17 +24,15 @@ cready ready 0 20f
 
 .control
 set num_threads=1
-save v(vout) v(ready) v(xdut.vref)
 
 * stop once READY has risen, or at 20 us; a 100 ps step ceiling keeps the run
 * inside its time, and the solver's error control still refines the conduction edges
 stop when v(ready) > 0.5
 tran 100p 20u 0 100p uic
-* levels at the end of the run
 let last = length(v(vout)) - 1
-let vout_end = v(vout)[last]
-let vref_end = v(xdut.vref)[last]
-print vout_end vref_end
+let vout_ready = v(vout)[last]
+let vref_ready = v(xdut.vref)[last]
+print vout_ready vref_ready
 
 * time to READY and the lowest VOUT while READY is high, once READY has risen
 let ready_high = v(ready) gt 0.5
@@ -43,8 +41,22 @@ if vecmax(ready_high) > 0
   let t_ready_us = t_ready*1e6
   let v_ready_start = vecmin(v(vout) + 10*(1 - ready_high))
   print t_ready_us v_ready_start
+
+  * run on past READY, where the precise loop takes VOUT over from the clamp
+  delete all
+  let t_end = time[last] + 10u
+  stop when time > $&t_end
+  resume
 else
   echo "startup: READY has not risen within the run"
 end
+
+* highest VOUT of the whole run and the levels at its end
+let last = length(v(vout)) - 1
+let vout_peak = vecmax(v(vout))
+let vout_end = v(vout)[last]
+let vref_end = v(xdut.vref)[last]
+print vout_peak vout_end vref_end
+write startup.raw all
 .endc
 .end

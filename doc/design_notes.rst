@@ -319,3 +319,122 @@ Faster amplifier cost phase margin
    Four times the amplifier's tail current would settle the limiter sooner,
    but the margin fell to about 20 degrees at every corner. The tail stays at
    one NBIAS unit, and the phase margin row stays open.
+
+Reference-free clamp
+   The limiter was held off until REF_OK, so VOUT passed 2.0 V in every
+   -12 dBm start-up and a dead macro at +10 dBm reached 6.3 to 7.0 V. The
+   limiter now has a second shunt whose gate is driven from a stack of a
+   pfet_01v8 and an nfet_01v8 diode, mirrored ten times into 1 Mohm, armed
+   while REF_OK and DIS are both low. It needs neither VREF nor NBIAS. The
+   onset bench puts its 1 uA point at 1.455 V at tt, 1.596 V at ss_cold and
+   1.222 V at ff_hot, and its 5 mA point at 1.580, 1.685 and 1.438 V. In the
+   +10 dBm start from zero (overload bench, tt) VOUT stayed under 1.51 V, and
+   the -12 dBm start-up (startup bench, tt) reached READY at 15.7 us with VOUT
+   at 1.516 V and peaked at 1.781 V once the precise loop took over. A clamp
+   with a gain near 1 would have climbed 0.6 V from onset to 5 mA; this one
+   climbs 0.13 V at tt.
+
+Phase margin with 1 nF
+   With the decoupling as built in the loop bench, the precise loop had
+   41.9 degrees (tt, 1 uA, chain open, 1 nF) and the clamp 45.0 degrees
+   (tt, 100 uA, chain open, 1 nF), each limited by the zero of its coupling
+   capacitor. Both capacitors are now 1.6 pF, and the bench gives 52.5, 52.4
+   and 45.6 degrees at tt, ss_cold and ff_hot over both paths.
+
+Port swing at +10 dBm
+   The chain's gate-cathode swing follows the port's, which the IPVM
+   multiplies. A port shunt of nfet_01v8 (W 20 um) whose gate was driven from
+   replicas of the shunts at 1/1000 into 1.5 Mohm stayed near 0.5 V, and the
+   port reached 1.83 V differential with a gate-cathode peak of 2.60 V
+   (overload bench, tt, step from 1.7 V). With W 40 um and replicas at 1/200
+   mirrored four times into 3 Mohm, the port fell to 1.31 V and the
+   gate-cathode peak to 1.91 V (1.93 V in the start from zero). The step
+   from -5 dBm into 20 kohm still reaches 1.42 V at the port and 2.03 V
+   between gate 2 and its cathode, because the driver follows the shunts'
+   gates and the shunts carry little while VOUT climbs from 1.08 V. A driver
+   that also senses the port's swing is the next step. Open.
+
+Precise level spread by the reference
+   Over 30 mismatch samples of the onset bench, the clamp's 1 uA point at
+   ff_hot spans 1.161 to 1.278 V, and the highest full-current level spans
+   1.660 to 1.824 V there, but at ss_cold it spans 1.771 to 1.952 V, with 5 samples above 1.9 V, because the
+   precise level follows VREF, whose own mismatch is about 3.5% (1 sigma).
+   The clamp's 1 uA point spans 1.579 to 1.615 V at ss_cold. Open, with the
+   reference.
+
+Peak after a step from just under the precise level
+   The step to +10 dBm from 1.7 V (overload bench) is the case that the
+   clamp cannot help, because REF_OK is high. The attempts, all at tt unless
+   named, each with the peak of VOUT:
+
+   - A rate boost that coupled VOUT's slope through 0.8 pF into an nfet
+     mirror: 2.18 V.
+   - A comparator on a second tap driving the precise loop's own gate, with
+     the divider's lag removed: 2.07 V, after which the stranded gate charge
+     held VOUT at 1.09 V.
+   - The same comparator driving the clamp's gate, with VREF low-passed: 2.08 V,
+     and 2.22 V at ss_cold, where the comparator swung about 0.2 us after its
+     crossing.
+   - A smaller comparator with a 0.26 uA tail: 1.98 V.
+   - 0.2 pF of lead onto the comparator's tap: 1.923 V.
+
+   The remaining 23 mV comes from the comparator's delay and the clamp gate's
+   charging time at 10 uA. Open.
+
+Stress set by the top of the chain
+   In every run the worst device is the junction of the chain node below the
+   top pfet (xcore.xds5) or gate 5's bias well, because that node peaks about
+   0.55 V above VOUT while the top pfet conducts. At -12 dBm with VOUT at
+   1.78 V it reaches 2.33 V (startup bench, tt), and at +10 dBm 2.49 V from
+   zero and 2.83 V from 1.7 V (overload bench, tt). No level of VOUT that the
+   precise loop may hold brings it under 1.95 V, so the stress rows stay open
+   until the chain itself changes. Open.
+
+Shunt gate lifted during start-up
+   With the clamp in place and the coupling capacitor doubled to 1.6 pF, the
+   -12 dBm start-up from zero (startup bench, tt) crawled from 0.48 to 0.84 V
+   between 1 and 9 us with the shunt gate near 0.48 V, and READY had not
+   risen by 20 us. The hold's nfet_01v8 at L 4 sees only VOUT on its gate and
+   sank a few nanoamperes at VOUT near 0.5 V, against the 0.5 uA that the
+   capacitor couples at 0.3 V/us. The hold is now an nfet_01v8_lvt of W 4 um,
+   L 1 um.
+
+Precise level set by the bleed
+   The gate's bleed sank about 2.5 nA of the amplifier's 12 nA, so the pair
+   had to sit about 15 mV out of balance at the tap before the gate could
+   rise. The onset bench (tt) put the precise loop's 1 uA point at 1.824 V and
+   its 5 mA point above 1.85 V, where the boost comparator fires. The hold now
+   discharges the gate until REF_OK, so the bleed was removed, and the same
+   bench gives 1.743 and 1.790 V.
+
+Amplifier too slow for a step from a light load
+   The first overload run of the new limiter (tt, step from 1.7 V, just under
+   the precise onset) reached 2.18 V: a boost that coupled VOUT's slope into
+   an nfet through 0.8 pF and 500 kohm lifted its gate to only 0.3 V, so the
+   amplifier's 12 nA slewed the shunt gate at 10 mV/us. It was replaced by a
+   comparator on a second tap 5% under the amplifier's, which drives about
+   10 uA into the shunt gate once VOUT passes the set level by about 60 mV
+   and is held off until REF_OK. At the set level the comparator is off, so
+   the loop's phase margin is unchanged.
+
+Divider too slow for the boost comparator
+   In the next overload run (tt) the tap lagged VOUT by about 1.2 us, because
+   the resistors' poly capacitance (about 0.35 pF on the tap) sits on 3.4 Mohm.
+   The comparator fired 1 us late with VOUT at 2.12 V, then held on while
+   VOUT fell, and VOUT dropped to 0.76 V with the shunt gate left at 0.63 V.
+   0.13 pF across the top resistor now makes the divider follow VOUT within
+   about 0.1 us, and a tail of 0.2 uA with a smaller driver gate brings the
+   comparator's swing to about 0.3 us.
+
+Onset bench stalled in DC
+   DC sweeps of the limiter with the reference in the deck stalled at
+   ss_cold in gmin stepping. The bench now ramps VOUT from 1.0 to 2.1 V over
+   10 ms in a transient, slow enough for the amplifier to follow, with one
+   limiter for each path.
+
+Overload source without its sine
+   The overload deck's source put its envelope in braces and the sine
+   outside, and ngspice dropped the braces, so the -5 dBm part became a DC
+   offset of 0.18 V on each half. The steady start then fell from 1.1 to
+   0.28 V before the step. The whole expression now sits in one pair of
+   braces.

@@ -1,13 +1,23 @@
 * limiter
 
-.subckt limiter VOUT VREF NBIAS DIS REF_OK VSS
+.subckt limiter VOUT VREF NBIAS DIS REF_OK PORT_GATE VSS
 
-* divider: tap equals VREF at VOUT of 1.74 V, so onset sits near 1.78 V once the
-* amplifier has sunk the bleed current
+* precise loop on VREF
+* divider: tap equals VREF at VOUT of 1.76 V at tt
 * switch: opens the divider while DIS is high
 xmsw top DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrtop top tap VSS sky130_fd_pr__res_high_po w=0.35 l=13350
-xrbot tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4630
+* speed-up: the resistors' own poly capacitance gives the tap a 1.2 us lag, so the
+* boost comparator fired late and held on while VOUT fell. 0.13 pF across the top
+* resistor matches the tap's 0.35 pF in the divider's ratio.
+xctop top tap sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
+* bottom split for the boost comparator's tap, 5% under the amplifier's
+xrbot1 tap tap_low VSS sky130_fd_pr__res_high_po w=0.35 l=232
+xrbot2 tap_low VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4398
+* lead: 0.2 pF more from the top lifts tap_low on a fast rise of VOUT, so the
+* comparator fires about 0.1 V earlier on the 1.7 V/us rise of a +10 dBm step,
+* and lets go earlier on the fall that follows; slow drifts see the divider alone
+xclead top tap_low sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 
 * error amplifier, nfet_01v8_lvt pair against VREF
 * tail: one NBIAS unit, 12 nA at tt, low so the amplifier's zero sits under the crossover
@@ -22,24 +32,81 @@ xmld2 gate mirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 
 * shunt: nfet_01v8, about 25 uA/um at VGS 0.9 V (tt table, L 0.15), 5 mA with margin
 xmshunt VOUT gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 
-* fast path: VOUT edges couple straight into the shunt gate, which needs neither
-* VREF nor NBIAS, and the same coupling adds a proportional term that holds the
-* phase margin where the amplifier alone would not
-xcff VOUT gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
-* bleed: lets the gate fall back when the amplifier is not yet biased
-xmbleed gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* proportional path: VOUT edges couple straight into the shunt gate, which holds
+* the phase margin where the amplifier alone would not
+xcff VOUT gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
 
 * start-up hold: until the reference has settled, an inverter of REF_OK turns on
 * a pull-down of the shunt gate. Without it the coupling from VOUT lifts the gate
 * while NBIAS is still at VSS, and the shunt held VOUT near 0.6 V at -12 dBm.
+* The clamp below protects VOUT meanwhile.
 * inverter: lvt pfet at L 2, as every pfet here that is off in normal use, nothing static
 xmpnr notready REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnnr notready REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-down: 0.15 uA/um at VGS 0.6 V (nfet_01v8 tt table, L 4), far above the coupled
-* fraction of a nanoampere at a -12 dBm start-up
-xmhold gate notready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-down: nfet_01v8_lvt, 10 nA/um at VGS 0.35 V and 1 uA/um at 0.56 V (tt table,
+* L 1), so it holds the gate near VSS against the 0.5 uA that 1.6 pF couples from
+* a 0.3 V/us start-up while VOUT is still near 0.5 V
+xmhold gate notready VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* boost: once VOUT passes the precise level by about 60 mV, a comparator drives
+* about 10 uA into the clamp's gate. The amplifier alone slews its own gate at
+* 10 mV/us, far too slow for a step to +10 dBm from a light load, and charge
+* pumped into that gate stays there. The clamp's gate drains through its own
+* 1 Mohm, so the boost cannot leave the shunt on, and the comparator is off at
+* the precise level, so it leaves that loop's margin alone.
+* reference: VREF through 1 us of low-pass. VREF rose 35 mV on a 0.4 V step of
+* VOUT, which delayed the comparator by 0.15 V of VOUT.
+xrvs VREF vref_slow VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xcvs vref_slow VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=1
+* tail: 22 NBIAS units, 0.26 uA at tt, which with the amplifier's 12 nA keeps the
+* driver's idle draw under 0.3 uA
+xmbtail btail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* pair and mirror: small, so that fire carries about 5 fF and the comparator
+* swings within 0.1 us of its crossing; 4 um2 each for a 10 mV spread of the
+* firing level at VOUT
+xmbin1 bmirror vref_slow btail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbin2 fire tap_low btail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbld1 bmirror bmirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbld2 fire bmirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* driver: pfet_01v8_lvt W/L 0.42, near 10 uA with fire at VSS; a small gate
+* keeps the comparator quick
+xmboost cgate fire VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hold the comparator off until REF_OK: VREF is still low during start-up, so
+* the comparator would fire and the shunt would take the chain's current
+xmbhold fire REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * disable
 xmdis gate DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference-free clamp, armed while REF_OK and DIS are both low
+* arm: NOR of REF_OK and DIS from VOUT, nothing static
+xmpa1 armp REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpa2 arm DIS armp VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmna1 arm REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmna2 arm DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sense stack: a pfet_01v8 and an nfet_01v8 diode at L 1, 1.38, 1.53 and 1.63 V
+* at 100 nA/um (ff_hot, tt, ss_cold tables) and under 10 nA at 1.1 V at ff_hot
+xmsp sense sense VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsn sense sense stack VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmarm stack arm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror: ten times the stack current into 1 Mohm, so the clamp's gate reaches
+* 0.95 V with 95 nA in the stack
+xmcm cgate sense VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrcg cgate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* proportional path as in the precise loop; 1 Mohm drains what it couples during
+* start-up, about 0.1 uA at a 0.06 V/us slope
+xccff VOUT cgate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
+* clamp shunt: same device as the precise loop's shunt
+xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
+
+* port shunt driver: replicas of both shunts at 1/200 of their current, mirrored
+* four times into 3 Mohm, so the port shunt starts to conduct once the shunts
+* carry about 25 uA and PORT_GATE reaches VOUT near 50 uA
+xmrp replica gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrc replica cgate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrd replica replica VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmro PORT_GATE replica VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpg PORT_GATE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 
 .ends limiter

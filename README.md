@@ -48,25 +48,41 @@ detector, quiescent, limiter_loop, testmode, logic and flow) were not run
 again, and their figures are from the runs before that change. `signoff run`
 in CI judges every row again. Mismatch rows use 30 fixed-seed samples.
 
+After the limiter's clamp, boost comparator and port shunt were added, the
+limiter_loop, onset, quiescent and leakage benches, the startup bench at tt,
+sensitivity at ff_hot and efficiency at tt were run again. The overload
+figures at tt come from a plain ngspice run of the deck that `signoff sim`
+writes, with the final limiter, and the limiter's mismatch figures from 30
+plain runs of the onset deck with the kit's mismatch switched on (seeds 1 to
+30).
+
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt: VOUT at -12 dBm into 2 uA (whole macro) | at least 1.0 V | 1.778 V | | | met |
-| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.778 V | 1.823 V | 1.692 V | met on the schematic, held by the limiter |
+| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.778 V | 1.823 V | 1.676 V | met on the schematic, held by the limiter |
 | sensitivity_ready: V(READY)/VOUT | at least 0.9 | 0.9998 | 0.9999 | 0.9998 | met |
 | sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | 1.684 V | not settled in eight windows, near 1.25 V | 1.707 V | stretch, not measured at ss_cold |
-| efficiency at -5 dBm into 20 kohm | at least 12% | 19.1% | 18.4% | 19.5% | met on the schematic |
-| efficiency_stretch | at least 20% | 19.1% | 18.4% | 19.5% | stretch, missed |
-| overload_vout at +10 dBm, from zero (from just under onset) | at most 1.9 V | 6.69 V (2.23 V) | 7.02 V (2.33 V) | 6.29 V (2.09 V) | open |
-| overload_stress at +10 dBm, from zero (from just under onset) | at most 1.95 V | 7.07 V (3.28 V) | 7.41 V (3.36 V) | 6.68 V (3.19 V) | open |
+| efficiency at -5 dBm into 20 kohm | at least 12% | 18.5% | 18.4% | 19.5% | met on the schematic |
+| efficiency_stretch | at least 20% | 18.5% | 18.4% | 19.5% | stretch, missed |
+| overload_vout at +10 dBm, worst of three starts | at most 1.9 V | 1.923 V | not run | not run | open |
+| overload_stress at +10 dBm, worst of three starts | at most 1.95 V | 2.78 V | not run | not run | open |
+| overload_gate_cathode at +10 dBm | at most 1.95 V | 2.03 V | not run | not run | open |
 | boost_gain against the diode-connected chain | at least 1.5 | 0.533 | | | open |
-| chain_leakage, step 37 | at most 100 nA | | | 54.5 nA | met |
-| quiescent at VOUT of 1.2 V | at most 3 uA | 0.57 uA | 0.49 uA | 0.71 uA | met |
+| chain_leakage, step 37 | at most 100 nA | | | 57.3 nA | met |
+| quiescent at VOUT of 1.2 V | at most 3 uA | 0.71 uA | | 0.96 uA | met |
+| quiescent_disabled at VOUT of 1.2 V | at most 40 nA | 0.41 nA | | 12.8 nA | met |
 | ready_threshold, rising | 0.9 to 1.0 V | 0.970 V | 0.993 V | 0.948 V | met |
 | ready_threshold_mismatch | 0.9 to 1.0 V | 0.893 to 1.030 V | | 0.876 to 1.006 V | open |
 | ready_hysteresis | at least 0.02 V | 0.060 V | 0.062 V | 0.058 V | met |
-| limiter_phase_margin | at least 45 deg | 41.4 deg | 48.1 deg | 39.3 deg | open |
-| startup, -12 dBm from zero to READY | at most 20 us | 12.5 us | READY not up by 20 us | 6.2 us | open at ss_cold |
-| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 2.12 V | not measured | 2.05 V | open at ss_cold |
+| limiter_phase_margin, precise loop and clamp | at least 45 deg | 52.5 deg | 52.4 deg | 45.6 deg | met |
+| limiter_clamp_onset: VOUT at 1 uA, REF_OK low | at least 1.1 V | 1.455 V | 1.596 V | 1.222 V | met |
+| limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.790 V | 1.849 V | 1.728 V | met |
+| limiter_clamp_onset_mismatch, 30 samples | at least 1.1 V | | | 1.161 to 1.278 V | met at ff_hot |
+| limiter_full_current_mismatch, 30 samples | at most 1.9 V | | 1.771 to 1.952 V | 1.660 to 1.824 V | open at ss_cold |
+| startup, -12 dBm from zero to READY | at most 20 us | 15.7 us | READY not up by 20 us | 6.2 us | open at ss_cold |
+| startup_vout_peak, run on 10 us past READY | at most 1.9 V | 1.781 V | not run | not run | met at tt |
+| startup_stress | at most 1.95 V | 2.33 V | not run | not run | open |
+| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 1.516 V | not measured | 2.05 V | open at ss_cold |
 | field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 35.1% | 45.1% | 32.8% | open |
 | field_loss_bias: gate and common-mode bias loss at -12 dBm | at most 2% | 0.10% | 0.04% | 1.37% | met |
 | model_m12, model_m5 | at most 10% | | | | model not built |
@@ -77,12 +93,10 @@ The figures at -12 dBm sit at the limiter's level because the chain has power
 to spare there. A 25 us run of the macro at -12 dBm into 2 uA at tt (the
 schematic in plain ngspice, outside the benches) held VOUT between 1.771 and
 1.796 V, with every gate within 8 mV of its source after 8 us. Until the
-reference has settled the limiter is held off, so VOUT passes 2.0 V during a
-start-up at -12 dBm (READY rose at 2.12 V at tt and 2.05 V at ff_hot, and VOUT
-stood at 2.23 V after 20 us at ss_cold), and reaches 6.3 to 7.0 V when a dead
-macro enters +10 dBm. A clamp that needs no reference is not built yet, and
-until it is the macro must not be exposed to more than -12 dBm from a dead
-start. At -12 dBm the port shows R_p of 3.74 kohm and C_p of 415 fF at tt (the
+reference has settled, the limiter's clamp holds VOUT near 1.5 V at tt (READY
+rose at 1.516 V after 15.7 us), and the precise loop then takes VOUT to its
+level. The limiter section below gives the levels and the open overload rows.
+At -12 dBm the port shows R_p of 3.74 kohm and C_p of 415 fF at tt (the
 board's capacitor included), the match loses 0.032 dB, the inductor takes
 18.2% of the available power and the IPVM's windings take 35.1% of the port
 power. The gate and common-mode bias pairs take 0.10%.
@@ -95,6 +109,49 @@ though its steep match loses 60% of the available power in the inductor.
 
 Rows that are not met yet are listed with their best figure in
 `signoff/pending`, which `signoff run` prints.
+
+## Limiter
+
+The limiter holds VOUT with two shunts of nfet_01v8 (W 200 um, L 0.15 um)
+on VOUT. A reference-free clamp acts from the first charge, before NBIAS and
+VREF exist, and the precise loop on VREF takes over once REF_OK is high. DIS
+opens both paths. The levels below are from the onset bench, which ramps VOUT
+slowly with REF_OK forced and reads the limiter's own current.
+
+| Path | Active while | Set by | VOUT at 1 uA (tt, ss_cold, ff_hot) | VOUT at 5 mA (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| Clamp | REF_OK and DIS low | a pfet_01v8 and an nfet_01v8 diode, mirrored into 1 Mohm | 1.455, 1.596, 1.222 V | 1.580, 1.685, 1.438 V |
+| Precise loop | REF_OK high, DIS low | VREF against a divider of VOUT | 1.742, 1.802, 1.657 V | 1.790, 1.849, 1.728 V |
+
+Each shunt gate has 1.6 pF from VOUT, which carries fast edges straight to the
+gate and sets the loop's phase margin (52.5, 52.4 and 45.6 degrees at tt,
+ss_cold and ff_hot, from onset to 5 mA with 10 pF to 1 nF and the 60 pF
+decoupling). The precise loop's amplifier has a 12 nA tail, so it moves its
+gate at about 10 mV/us. For a fast overload, a comparator on a second tap
+fires once VOUT passes the precise level by about 60 mV and drives about
+10 uA into the clamp's gate, whose 1 Mohm lets the charge go again. The
+comparator draws 0.26 uA at tt and is held off until REF_OK.
+
+A port shunt (nfet_01v8, W 40 um) across RFP and RFN has its own gate driver
+in the limiter: replicas of both shunts at 1/200 of their current are
+mirrored into 3 Mohm, so PORT_GATE swings to VOUT once the shunts carry some
+50 uA. The port's common mode sits near
+VOUT/2, so a gate on VOUT gives the shunt about 0.9 V of VGS.
+
+The overload bench steps the source to +10 dBm over 1 us from three states.
+
+| Start | Highest VOUT | Worst stress | Gate-cathode peak | Port, differential |
+|---|---|---|---|---|
+| From 1.7 V, just under the precise level, 2 uA | 1.923 V | 2.78 V | 1.90 V | 1.31 V |
+| From every node at zero, 2 uA | 1.506 V | 2.49 V | 1.93 V | 1.34 V |
+| From -5 dBm into 20 kohm (VOUT 1.08 V, REF_OK high) | 1.657 V | 2.65 V | 2.03 V | 1.42 V |
+
+These are at tt, from the schematic. Every worst stress is the junction of the
+chain node below the top pfet (xcore.xds5).
+
+The stress rows stay open: the chain node below the top pfet peaks about
+0.55 V above VOUT whenever the top pfet conducts, which is 2.33 V already at
+-12 dBm (startup bench, tt). The design notes record each attempt.
 
 ## Ports
 
@@ -211,12 +268,13 @@ whose every core is busy.
 | sensitivity15 | 1.3 to 10 min | 20 |
 | efficiency | 6.5 to 8.1 min | 25 |
 | boost (tt) | 28 s | 10 |
-| overload (two 3 us runs) | 12.5 to 14.1 min | 35 |
-| startup (to READY or 20 us) | 4.5 to 13.1 min | 45 |
+| overload (runs of 3, 3 and 4.5 us) | about 25 min at tt | 60 |
+| startup (to READY or 20 us, then 10 us more) | about 18 min at tt | 60 |
 | leakage (ff_hot) | 6.5 min | 15 |
 | testmode | 2.5 min | 8 |
 | detector | 22 s, and 30 samples at tt in 7.5 min | 3 |
-| vref, quiescent, limiter_loop | 5 to 20 s | 2 |
+| vref, quiescent | 5 to 20 s | 2 |
+| limiter_loop (60 cases), onset | 20 to 40 s | 3, 2 |
 | logic, logic_gates | under 1 s | 2 |
 | flow | about 4 min | 15 |
 
