@@ -11,34 +11,40 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "crossings/wharfrect.toml"
+CONFIGS = {"wharfrect": "crossings/wharfrect.toml", "igr_core": "crossings/igr_core.toml"}
+
+# the drawn core and its multiplier are run in the core bench of their own
+# configuration, the shortest bench that holds them
+CORE_CELLS = {"igr_core", "ipvm"}
 RESULTS = ROOT / "doc" / "crossings_results.rst"
 LOGS = ROOT / "build" / "crossings"
 
 
 def crossing_corners():
-    data = tomllib.loads((ROOT / CONFIG).read_text())
+    data = tomllib.loads((ROOT / CONFIGS["wharfrect"]).read_text())
     return [corner["name"] for corner in data["corner"]]
 
 
 def block_benches():
-    """Each cell's own bench, and the cells that it stands for."""
+    """Each cell's own bench as (configuration, bench), and the cells that it stands for."""
     data = tomllib.loads((ROOT / "signoff" / "wharfrect.toml").read_text())
     benches = {}
     for cell in data.get("cell", []):
-        benches.setdefault(cell["bench"], []).append(cell["name"])
+        key = ("igr_core", "core") if cell["name"] in CORE_CELLS else ("wharfrect", cell["bench"])
+        benches.setdefault(key, []).append(cell["name"])
     return benches
 
 
-def run_bench(bench, corners):
+def run_bench(key, corners):
     """One bench over the crossings, one corner after another, since they share a folder."""
+    config, bench = key
     rows = []
-    folder = ROOT / "build" / "signoff" / f"wharfrect.sim.{bench}" / "spec"
+    folder = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec"
     for corner in corners:
         log = LOGS / f"{bench}_{corner}.log"
         print(f"crossings: {bench} at {corner}", flush=True)
         with log.open("w") as out:
-            result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
+            result = subprocess.run(["signoff", "sim", CONFIGS[config], bench, "--corner", corner], cwd=ROOT,
                                     stdout=out, stderr=subprocess.STDOUT)
         values = folder / "values.csv"
         found = []
@@ -69,6 +75,7 @@ def write_results(rows, benches, corners):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
     header = ["Bench", "Crossing", "Row", "Figure", "Limit", "Status", "Netlist"]
+    rows = [row if row[6] else row[:6] + ("",) for row in rows]
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
     lines = [
@@ -95,9 +102,9 @@ def main():
     LOGS.mkdir(parents=True, exist_ok=True)
     corners = crossing_corners()
     benches = block_benches()
-    names = args.bench or list(benches)
+    keys = [key for key in benches if not args.bench or key[1] in args.bench]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda bench: run_bench(bench, corners), names))
+        results = list(pool.map(lambda key: run_bench(key, corners), keys))
     rows = [row for bench_rows in results for row in bench_rows]
     write_results(rows, benches, corners)
     missed = [row for row in rows if not row[5].startswith("met")]
