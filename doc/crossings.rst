@@ -24,4 +24,39 @@ The supply only reaches the test path (VDDT), because every other block runs
 from VOUT. Rows that name their own corners (for example ``chain_leakage``
 at ff_hot) are not run at the crossings.
 
+What the crossings found
+------------------------
+
+The run below used the circuits of commit 0eeff1b, the drawn core's
+extraction in the core bench and the schematic elsewhere. It found these
+cases, which are open and are not rows of CI, because CI runs the three
+corners of the specification alone:
+
+- ``limiter_phase_margin`` fell to 39.5 degrees at ff_cold_high and 41.1
+  degrees at ss_passives_low. The limiter's proportional capacitor was then
+  raised from 1.6 to 2.3 pF for a miss at tt (design notes, Phase margin
+  after the reference changed), and a second run of the limiter_loop bench
+  at those two crossings gave 45.5 and 46.0 degrees (signoff sim of
+  ``crossings/wharfrect.toml``, schematic). The table below keeps the first
+  run.
+- ``core_gate_drift`` is 0.12% at ss_passives_low, over the 0.1% that the
+  other crossings meet, for the slow gates of a cold chain (see the design
+  notes).
+- The detector misses the rows that it misses at the corners
+  (``ready_threshold_mismatch``, ``ready_down``, ``ready_down_mismatch``),
+  by similar margins. At ss_passives_low one of the 30 samples (sample 11)
+  did not raise READY on the bench's ramp to 1.05 V, so its threshold lies
+  above that, and that crossing gives no mismatch figure.
+- The overload bench, which holds the port shunt, was not run at the
+  crossings, because one run takes about 25 minutes of CPU. It is open.
+
+Every other row met its limit at every crossing: the drawn core's
+efficiency (13.7 to 16.4%), the reference's spread, the detector's threshold
+and hysteresis on the nominal sample, and every test-path row. The nominal
+threshold comes close to both ends of its window there (0.909 V at
+ff_passives_high, 0.998 V at ss_passives_low).
+
+Results
+-------
+
 .. include:: crossings_results.rst

@@ -278,6 +278,45 @@ Boost bench on the drawn core
    found again: 76.8 nH and 0.569 pF at 2.93 V, and 205.5 nH and 0.137 pF at
    5.51 V. The bench then settled in three windows at a gain of 0.526 (tt).
 
+Gates still drifting when VOUT had settled
+   The field benches stopped on VOUT alone. With every gate's mean judged as
+   well, the sensitivity bench at tt ended eight windows with VOUT drifting
+   0.03% but gate g6 drifting 0.73% of VOUT per 200 cycles, and n5, g5 and g6
+   still rising together by about 10 mV per 200 cycles. The gates settle
+   through their bias pairs with a time constant near 1800 cycles at tt, and
+   much longer at ss_cold, where the bare core's g1 and g6 still moved by
+   0.1 to 0.25% of VOUT after twelve windows. Three ways to speed the gates up
+   inside the bench did not work and were removed: holding each gate through
+   100 kohm at the level its window's thirds extrapolated to; holding every
+   slow node of the chain the same way; and carrying each node's drift over
+   the 1800-cycle time constant. The gates moved back within the next window
+   each time. What does work is a start near the settled level: the
+   efficiency and core benches start from the shares where the efficiency
+   bench ended at tt, and the efficiency bench then settled VOUT and every
+   gate in four windows at tt. The loop
+   now runs up to twelve windows, stops only when VOUT and every gate drift
+   under 0.7 of the limit (the loop's two-half estimate differs from the
+   post's line fit), and the worst gate drift is a figure with its own rows
+   (sensitivity_gate_drift, efficiency_gate_drift, core_gate_drift). VOUT's
+   figures are judged by the specification's rule on VOUT alone. Open: the
+   gates at ss_cold.
+
+Detector bench too long for its samples
+   With the brown-out cases, the dead starts into held levels and the fast
+   edges in one deck, one sample of the detector bench took over two minutes
+   of CPU, and the 30 samples of each corner would have taken an hour of
+   CI. The threshold ramp stays in ``detector``, which the locked rows
+   judge, and the other cases moved to ``detector_events``. Its brown-out
+   row runs 30 samples at ss_cold alone, where the slowest comparator and
+   the lowest threshold meet.
+
+Bench time-outs under a loaded machine
+   With twelve windows the sensitivity and efficiency benches take about 14
+   minutes of CPU, and with seven runs sharing the machine four of them were
+   stopped at their 30-minute limit after five or six windows. Their limit is
+   45 minutes now. The limit is wall time, so it must leave room for a
+   machine whose every core is busy.
+
 Decoupling on the wrong pin
    The decoupling was written with VOUT on the drain of an off nfet, so VOUT
    carried about 11 pF of junction and overlap instead of 60 pF. Its gate is
@@ -637,6 +676,16 @@ Divider too slow for the boost comparator
    0.13 pF across the top resistor now makes the divider follow VOUT within
    about 0.1 us, and a tail of 0.2 uA with a smaller driver gate brings the
    comparator's swing to about 0.3 us.
+
+Phase margin after the reference changed
+   Once the reference's new core and timer were merged with the limiter, the
+   limiter_loop bench gave 44.9 degrees at tt (1 uA of shunt current, the
+   chain open, 1 nF), where the limiter's own branch had 52.5 degrees; ss_cold
+   and ff_hot kept 52.4 and 54.6 degrees. A longer tail (L 6) gave 48.2
+   degrees at tt. The proportional capacitor at 2.3 pF in place of 1.6 pF
+   gave 51.7, 52.5 and 54.6 degrees at tt, ss_cold and ff_hot, and is built.
+   The overload and start-up figures in the README come from runs with
+   1.6 pF.
 
 Onset bench stalled in DC
    DC sweeps of the limiter with the reference in the deck stalled at

@@ -178,9 +178,13 @@ best figure.
      - high
      - The limiter was held off until REF_OK, so VOUT reached 2.1 V in a
        -12 dBm start-up and 7 V at +10 dBm from zero.
-     - @F2@
+     - A clamp beside the precise loop: a second 200/0.15 um shunt whose gate
+       is driven from a pfet_01v8 and nfet_01v8 diode stack on VOUT through
+       a tenfold mirror into 1 Mohm, armed while REF_OK and DIS are both low.
+       A boost comparator and a port shunt (G4, G5) cover steps from steady
+       state.
      - ``overload_vout`` and ``overload_stress`` over three starts at every
-       corner; ``startup_peak`` and ``startup_stress``.
+       corner; ``startup_vout_peak`` and ``startup_stress``.
    * - F3
      - high
      - REF_OK rose 13.8 us after a -12 dBm start at tt and not within 20 us
@@ -192,7 +196,10 @@ best figure.
      - high
      - At -8 dBm into 20 kohm READY stayed high while VOUT fell from 0.90 to
        0.50 V.
-     - @F4@
+     - A comparator with a pfet_01v8_lvt input pair on 0.48 uA of tail, about
+       23 mV of hysteresis and 0.45 pF across the divider's top resistor.
+       READY's pull-up is fed from the bias, and a check of VREF clears
+       REF_OK until the reference core runs.
      - Brown-out cases of the ``detector`` bench at 1 V/us and 1 V/ms
        (``ready_down``, ``ready_down_mismatch``).
    * - F5
@@ -242,7 +249,9 @@ best figure.
      - high
      - The falling trip sat at 0.947 of the rising one, and the second stage
        and mirror node took about 1 us, so READY fell near 0.7 V at 1 V/us.
-     - @G1@
+     - Hysteresis near 23 mV, 0.48 uA in the comparator, and a speed-up
+       capacitor that makes the tap lead VOUT's share on a fast fall. The
+       path from the crossing to READY still takes about 150 ns.
      - ``ready_down_mismatch`` over 30 samples at every corner.
    * - G2
      - medium
@@ -256,19 +265,25 @@ best figure.
      - A reference-free clamp with a gain near 1 climbs 0.6 to 0.7 V from
        onset to 5 mA, and disabling the reference would re-arm it in the
        leakage screen.
-     - @G3@
+     - The clamp's stack drives its shunt through a tenfold mirror, so the
+       gate has gain. DIS opens the clamp together with the precise loop.
      - ``overload`` from zero at every corner; ``chain_leakage`` at ff_hot.
    * - G4
      - high
      - From steady state at -5 dBm the 12 nA driver slews the 1.15 pF shunt
        gate at about 10 mV/us.
-     - @G4@
+     - A comparator on a tap 5% under the amplifier's, with VREF low-passed
+       and a 0.2 pF lead from VOUT, drives about 10 uA into the clamp's gate
+       once VOUT passes the precise level by about 60 mV. Its 0.26 uA tail
+       keeps the limiter's idle draw under 0.3 uA.
      - The third start of the ``overload`` bench, from steady state at
        -5 dBm into 20 kohm.
    * - G5
      - high
      - A port shunt on the ground-referenced error node conducts only once
        the port swing is already too large.
-     - @G5@
+     - A port shunt (nfet_01v8, W 40 um) across RFP and RFN. Its gate driver in
+       the limiter copies both shunts at 1/200 of their current, four times
+       into 3 Mohm, and swings to VOUT.
      - ``overload`` prints the chain's worst gate-cathode peak and the port
        amplitude.

@@ -33,8 +33,10 @@ xmld2 gate mirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 
 xmshunt VOUT gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 
 * proportional path: VOUT edges couple straight into the shunt gate, which holds
-* the phase margin where the amplifier alone would not
-xcff VOUT gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
+* the phase margin where the amplifier alone would not. 2.3 pF: with 1.6 pF the
+* margin at 1 uA of shunt current and 1 nF fell to 44.9 deg at tt once the
+* reference's bias rose (limiter_loop bench)
+xcff VOUT gate sky130_fd_pr__cap_mim_m3_1 w=34 l=34 m=1
 
 * start-up hold: until the reference has settled, an inverter of REF_OK turns on
 * a pull-down of the shunt gate. Without it the coupling from VOUT lifts the gate
@@ -44,7 +46,7 @@ xcff VOUT gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
 xmpnr notready REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnnr notready REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pull-down: nfet_01v8_lvt, 10 nA/um at VGS 0.35 V and 1 uA/um at 0.56 V (tt table,
-* L 1), so it holds the gate near VSS against the 0.5 uA that 1.6 pF couples from
+* L 1), so it holds the gate near VSS against the 0.7 uA that 2.3 pF couples from
 * a 0.3 V/us start-up while VOUT is still near 0.5 V
 xmhold gate notready VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

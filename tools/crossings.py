@@ -2,8 +2,8 @@
 """Each block's shortest bench at the crossings of the specification's ranges"""
 
 import argparse
-import csv
 import datetime
+import re
 import subprocess
 import sys
 import tomllib
@@ -35,47 +35,47 @@ def block_benches():
     return benches
 
 
+ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+FIGURE = re.compile(r"^(\S+) (\S*) ?\((.*)\) at (.+)$")
+
+
+def rows_of(log, bench, corner, returncode):
+    """The rows that signoff printed for one run, as table lines; a run with none is a line of its own."""
+    rows = []
+    for line in log.read_text().splitlines():
+        found = ROW_LINE.match(line)
+        if not found:
+            continue
+        name, status, rest = found.groups()
+        figure = FIGURE.match(rest)
+        if figure:
+            value, unit, limit, _ = figure.groups()
+            rows.append((bench, corner, name, f"{float(value):.4g} {unit}".strip(), limit, status))
+        else:
+            rows.append((bench, corner, name, "", "", f"{status}: {rest[:80]}"))
+    if not rows:
+        rows.append((bench, corner, "(no row printed)", "", "", f"exit {returncode}, see {log.name}"))
+    return rows
+
+
 def run_bench(key, corners):
     """One bench over the crossings, one corner after another, since they share a folder."""
     config, bench = key
     rows = []
-    folder = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec"
     for corner in corners:
         log = LOGS / f"{bench}_{corner}.log"
         print(f"crossings: {bench} at {corner}", flush=True)
         with log.open("w") as out:
             result = subprocess.run(["signoff", "sim", CONFIGS[config], bench, "--corner", corner], cwd=ROOT,
                                     stdout=out, stderr=subprocess.STDOUT)
-        values = folder / "values.csv"
-        found = []
-        if values.exists():
-            with values.open() as handle:
-                found = [row for row in csv.DictReader(handle) if row["where"] == corner]
-        table = {}
-        if (folder / "table.md").exists():
-            for line in (folder / "table.md").read_text().splitlines()[2:]:
-                cells = [cell.strip() for cell in line.strip("|").split("|")]
-                if len(cells) == 8:
-                    table[cells[0]] = cells
-        if result.returncode != 0 and not found:
-            rows.append((bench, corner, "(run failed)", "", "", f"exit {result.returncode}, see {log.name}", ""))
-            continue
-        statuses = list(table.values())
-        for index, row in enumerate(found):
-            status = statuses[index][7] if index < len(statuses) else ""
-            limit = statuses[index][1] if index < len(statuses) else ""
-            rows.append((bench, corner, row["row"], f"{float(row['value']):.4g} {row['unit']}", limit, status,
-                         row.get("netlist", "")))
-        if not found:
-            rows.append((bench, corner, "(no row printed)", "", "", f"exit {result.returncode}, see {log.name}", ""))
+        rows += rows_of(log, bench, corner, result.returncode)
     return rows
 
 
 def write_results(rows, benches, corners):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    header = ["Bench", "Crossing", "Row", "Figure", "Limit", "Status", "Netlist"]
-    rows = [row if row[6] else row[:6] + ("",) for row in rows]
+    header = ["Bench", "Crossing", "Row", "Figure", "Limit", "Status"]
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
     lines = [
@@ -97,17 +97,25 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4, help="benches run at once")
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--logs", action="store_true", help="write the table from the logs of the last runs")
     args = parser.parse_args()
 
     LOGS.mkdir(parents=True, exist_ok=True)
     corners = crossing_corners()
     benches = block_benches()
     keys = [key for key in benches if not args.bench or key[1] in args.bench]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda key: run_bench(key, corners), keys))
-    rows = [row for bench_rows in results for row in bench_rows]
+    if args.logs:
+        rows = [row for key in keys for corner in corners
+                for row in rows_of(LOGS / f"{key[1]}_{corner}.log", key[1], corner, "unknown")
+                if (LOGS / f"{key[1]}_{corner}.log").exists()]
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(lambda key: run_bench(key, corners), keys))
+        rows = [row for bench_rows in results for row in bench_rows]
     write_results(rows, benches, corners)
     missed = [row for row in rows if not row[5].startswith("met")]
+    for row in missed:
+        print(f"crossings: {row[0]} at {row[1]}: {row[2]} {row[3]} {row[5]}", flush=True)
     print(f"crossings: {len(rows)} rows, {len(missed)} not met or not run", flush=True)
     return 0
 

@@ -20,13 +20,15 @@ VOUT on one analog pin and load VOUT with a binary-weighted sink.
                                               |      ipvm: C1, 1:2 transformer,
                                               |      centre tap grounded for RF
                                               |                  | GP, GN, CT
-                                              +-- igr_core: 3-stage differential Dickson
+                                              +-- igr_core (drawn): 3-stage differential Dickson
                                                   (5 nfet_01v8_lvt in own deep n-wells,
                                                    top pfet_01v8), C_A/C_B 0.7 pF,
                                                    C_C 25 fF, pseudo-resistor gate bias
                                                     | S1 S2             | VOUT --> storage C (off macro)
    vref --> ready_det --> READY                     |                   |   + 60 pF decap
-     +----> limiter (shunt on VOUT) <---------------+-------------------+
+     +----> limiter: precise shunt on VREF, <-------+-------------------+
+            reference-free clamp, boost comparator
+            +--> PORT_GATE --> port_shunt across RFP, RFN
    VDDT, TMODE, TCLK --> sequencer --> level_shift --> test_mux --> ATEST
                                       vref_buffer (VDDT) --+  +--> load_sink (on VOUT)
                                                   +--> DIS (vref, ready_det, limiter)
@@ -341,6 +343,10 @@ whose every core is busy.
 ## Repository
 
 Files are one block each in `spice/`, hand-written, with the reason for each
-size beside the device. Benches are in `bench/`, the sequencer in `rtl/`, the
-measurement module in `wharfrect/`, and the design review and design notes in
-`doc/`.
+size beside the device. The drawn core's gdstk script is in `layout/`, and a
+picture of it is `doc/igr_core.png`. Benches are in `bench/`, the sequencer
+in `rtl/`, the measurement module in `wharfrect/`, the crossing corners in
+`crossings/`, and the design review, the design notes and the crossing
+results in `doc/`.
+
+![igr_core layout](doc/igr_core.png)
