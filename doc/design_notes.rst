@@ -314,7 +314,8 @@ Bench time-outs under a loaded machine
    With twelve windows the sensitivity and efficiency benches take about 14
    minutes of CPU, and with seven runs sharing the machine four of them were
    stopped at their 30-minute limit after five or six windows. Their limit is
-   45 minutes now. The limit is wall time, so it must leave room for a
+   60 minutes now, and 90 minutes for the overload and start-up benches,
+   which took 21 to 31 minutes of CPU. The limit is wall time, so it must leave room for a
    machine whose every core is busy.
 
 Decoupling on the wrong pin

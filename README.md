@@ -39,144 +39,79 @@ synthesised to sky130_fd_sc_hd cells.
 
 ## Results
 
-Every figure below comes from the schematic of the whole macro in ngspice
-(`signoff sim signoff/wharfrect.toml BENCH --corner CORNER`), from the runs
-before igr_core was drawn, and the model is not built yet. The drawn core now
-stands behind igr_core in every bench. On its own configuration
-(`signoff sim signoff/igr_core.toml core`), the extracted chain with its IPVM
-model converts 15.2% at tt, 13.0% at ss_cold and 16.4% at ff_hot at -5 dBm
-into 20 kohm, against a limit of 12%.
+The figures below come from `signoff sim` runs of each bench at each corner,
+one bench at one corner, on commit 0eeff1b (the limiter's proportional
+capacitor then 1.6 pF, now 2.3 pF) and started between 04:03 and 04:51 on
+2026-12-21. igr_core is drawn, and its extraction stands behind igr_core in
+every bench. The other blocks are schematics. The boost row compares two
+schematics by its definition. The core rows come from `signoff sim
+signoff/igr_core.toml core` on the extraction. A cell marked "detector run"
+is from the detector's own run at tt on the same circuits. An empty cell is a
+corner that the row does not name. Mismatch rows use 30 fixed-seed samples.
+`signoff run` in CI judges every row again. The model is not built yet
+(model_m12 and model_m5), and the logic and flow rows were not run again,
+because the sequencer has not changed since the last CI run (55451 checks,
+no failure, no unknown output after reset; no route violation, 13.10 ns of
+setup and 0.10 ns of hold slack).
 
-The figures are from `signoff sim` runs of each bench on the schematic, one
-bench at one corner, after the last change to the chain (the gate-bias pairs
-of pfet_01v8_lvt, L 0.4 um). The benches that do not hold the chain (vref,
-detector, quiescent, limiter_loop, testmode, logic and flow) were not run
-again, and their figures are from the runs before that change, except the
-reference, detector, quiescent and start-up rows, which are from runs after
-the change to the reference's start-up and timer. `signoff run` in CI judges every row
-again. Mismatch rows use 30 fixed-seed samples.
-
-After the limiter's clamp, boost comparator and port shunt were added, the
-limiter_loop, onset, quiescent and leakage benches, the startup bench at tt,
-sensitivity at ff_hot and efficiency at tt were run again. The overload
-figures at tt come from a plain ngspice run of the deck that `signoff sim`
-writes, with the final limiter, and the limiter's mismatch figures from 30
-plain runs of the onset deck with the kit's mismatch switched on (seeds 1 to
-30).
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_tt: VOUT at -12 dBm into 2 uA (whole macro) | at least 1.0 V | 1.778 V | | | met |
-| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.778 V | 1.823 V | 1.676 V | met on the schematic, held by the limiter |
-| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 0.9998 | 0.9999 | 0.9998 | met |
-| sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | 1.684 V | not settled in eight windows, near 1.25 V | 1.707 V | stretch, not measured at ss_cold |
-| efficiency at -5 dBm into 20 kohm | at least 12% | 18.5% | 18.4% | 19.5% | met on the schematic |
-| efficiency_stretch | at least 20% | 18.5% | 18.4% | 19.5% | stretch, missed |
-| overload_vout at +10 dBm, worst of three starts | at most 1.9 V | 1.923 V | not run | not run | open |
-| overload_stress at +10 dBm, worst of three starts | at most 1.95 V | 2.78 V | not run | not run | open |
-| overload_gate_cathode at +10 dBm | at most 1.95 V | 2.03 V | not run | not run | open |
-| boost_gain against the diode-connected chain | at least 1.5 | 0.533 | | | open |
-| chain_leakage, step 37 | at most 100 nA | | | 54.5 nA | met |
-| quiescent at VOUT of 1.2 V | at most 3 uA | 0.70 uA | | 0.91 uA | met |
-| quiescent_disabled at VOUT of 1.2 V, DIS high | at most 40 nA | 0.23 nA | | 6.7 nA | met |
-| vref_spread over VOUT 0.85 to 1.9 V and 0 to 70 C | at most 4% | 1.39% | 1.46% | 0.95% | met |
-| ready_threshold, rising | 0.9 to 1.0 V | 0.969 V | 0.987 V | 0.948 V | met |
-| ready_threshold_mismatch | 0.9 to 1.0 V | 0.943 to 0.994 V | 0.800 to 1.015 V | not run | open |
-| ready_hysteresis | at least 0.02 V | 0.061 V | 0.063 V | 0.058 V | met |
-| ready_down: lowest VOUT with READY high, falls at 1 V/us and 1 V/ms | at least 0.85 V | 0.30 V | 0.30 V | 0.30 V | open |
-| ready_held_low: V(READY)/VOUT, dead start into 0.3 to 0.85 V | at most 0.1 | 1.04 (at 0.6 V) | 1.03 (at 0.7 V) | 0.058 | open |
-| limiter_phase_margin | at least 45 deg | 41.4 deg | 48.1 deg | 39.3 deg | open |
-| startup, -12 dBm from zero to READY | at most 20 us | 10.2 us | 14.7 us | 8.1 us | met |
-| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 1.41 V | 1.27 V | 1.31 V | met |
-| chain_leakage, step 37 | at most 100 nA | | | 57.3 nA | met |
-| quiescent at VOUT of 1.2 V | at most 3 uA | 0.71 uA | | 0.96 uA | met |
-| quiescent_disabled at VOUT of 1.2 V | at most 40 nA | 0.41 nA | | 12.8 nA | met |
-| ready_threshold, rising | 0.9 to 1.0 V | 0.970 V | 0.993 V | 0.948 V | met |
-| ready_threshold_mismatch | 0.9 to 1.0 V | 0.893 to 1.030 V | | 0.876 to 1.006 V | open |
-| ready_hysteresis | at least 0.02 V | 0.060 V | 0.062 V | 0.058 V | met |
-| limiter_phase_margin, precise loop and clamp | at least 45 deg | 52.5 deg | 52.4 deg | 45.6 deg | met |
-| limiter_clamp_onset: VOUT at 1 uA, REF_OK low | at least 1.1 V | 1.455 V | 1.596 V | 1.222 V | met |
-| limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.790 V | 1.849 V | 1.728 V | met |
-| limiter_clamp_onset_mismatch, 30 samples | at least 1.1 V | | | 1.161 to 1.278 V | met at ff_hot |
-| limiter_full_current_mismatch, 30 samples | at most 1.9 V | | 1.771 to 1.952 V | 1.660 to 1.824 V | open at ss_cold |
-| startup, -12 dBm from zero to READY | at most 20 us | 15.7 us | READY not up by 20 us | 6.2 us | open at ss_cold |
-| startup_vout_peak, run on 10 us past READY | at most 1.9 V | 1.781 V | not run | not run | met at tt |
-| startup_stress | at most 1.95 V | 2.33 V | not run | not run | open |
-| ready_no_early_startup: lowest VOUT with READY high | at least 0.9 V | 1.516 V | not measured | 2.05 V | open at ss_cold |
-| field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 35.1% | 45.1% | 32.8% | open |
-| field_loss_bias: gate and common-mode bias loss at -12 dBm | at most 2% | 0.10% | 0.04% | 1.37% | met |
-| model_m12, model_m5 | at most 10% | | | | model not built |
-| logic checks, failures, unknown outputs after reset | at least 1, 0, 0 | 55451, 0, 0 | | | met |
-| flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 13.10 ns, 0.10 ns | | | met |
-
-The figures at -12 dBm sit at the limiter's level because the chain has power
-to spare there. A 25 us run of the macro at -12 dBm into 2 uA at tt (the
-schematic in plain ngspice, outside the benches) held VOUT between 1.771 and
-1.796 V, with every gate within 8 mV of its source after 8 us. Until the
-reference has settled the limiter is held off. In a start-up at -12 dBm READY
-now rises 8.1 to 14.7 us after the start, with VOUT at 1.27 to 1.41 V, and
-VOUT reaches 6.3 to 7.0 V when a dead macro enters +10 dBm. A clamp that needs no reference is not built yet, and
-until it is the macro must not be exposed to more than -12 dBm from a dead
-start. At -12 dBm the port shows R_p of 3.74 kohm and C_p of 415 fF at tt (the
-reference has settled, the limiter's clamp holds VOUT near 1.5 V at tt (READY
-rose at 1.516 V after 15.7 us), and the precise loop then takes VOUT to its
-level. The limiter section below gives the levels and the open overload rows.
-At -12 dBm the port shows R_p of 3.74 kohm and C_p of 415 fF at tt (the
-board's capacitor included), the match loses 0.032 dB, the inductor takes
-18.2% of the available power and the IPVM's windings take 35.1% of the port
-power. The gate and common-mode bias pairs take 0.10%.
-
-The gate-boost gain is 0.533 at tt. The bare gate-boosted chain settles at
-2.94 V and the diode-connected chain at 5.53 V, each on the conjugate match of
-its own port. The diode-connected chain's port is 72 kohm against 5.2 kohm, so
-it swings further at the same delivered power, and it keeps that lead even
-though its steep match loses 60% of the available power in the inductor.
-
-Rows that are not met yet are listed with their best figure in
-`signoff/pending`, which `signoff run` prints.
-
-## Limiter
-
-The limiter holds VOUT with two shunts of nfet_01v8 (W 200 um, L 0.15 um)
-on VOUT. A reference-free clamp acts from the first charge, before NBIAS and
-VREF exist, and the precise loop on VREF takes over once REF_OK is high. DIS
-opens both paths. The levels below are from the onset bench, which ramps VOUT
-slowly with REF_OK forced and reads the limiter's own current.
-
-| Path | Active while | Set by | VOUT at 1 uA (tt, ss_cold, ff_hot) | VOUT at 5 mA (tt, ss_cold, ff_hot) |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Clamp | REF_OK and DIS low | a pfet_01v8 and an nfet_01v8 diode, mirrored into 1 Mohm | 1.455, 1.596, 1.222 V | 1.580, 1.685, 1.438 V |
-| Precise loop | REF_OK high, DIS low | VREF against a divider of VOUT | 1.742, 1.802, 1.657 V | 1.790, 1.849, 1.728 V |
+| function_tt: VOUT at -12 dBm into 2 uA, whole macro | at least 1.0 V | 1.577 V | | |
+| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.577 V | not settled: 1.116 V, falling 0.17% per 200 cycles | 1.601 V |
+| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 0.9999 | no figure | 0.9999 |
+| sensitivity_gate_drift: worst gate drift | at most 0.1% | 0.52% | no figure | 0.016% |
+| field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 54.0% | no figure | 42.7% |
+| field_loss_bias: bias-pair loss at -12 dBm | at most 2% | 0.12% | no figure | 1.79% |
+| sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | not run | not run | not run |
+| efficiency at -5 dBm into 20 kohm | at least 12% | 13.06 % | 12.21 % | 14.15 % |
+| efficiency_stretch | at least 20% | 13.06 % | 12.21 % | 14.15 % |
+| efficiency_gate_drift | at most 0.1% | 0.07036 % | 0.09265 % | 0.0456 % |
+| core_efficiency: drawn chain alone, -5 dBm into 20 kohm | at least 12% | 15.42 % | 14.67 % | 16.41 % |
+| core_gate_drift | at most 0.1% | under 0.1% | 0.151% | under 0.1% |
+| overload_vout at +10 dBm, worst of three starts | at most 1.9 V | 1.498 to 1.916 V | 1.534 to 1.981 V | 1.38 to 1.7 V |
+| overload_stress at +10 dBm, worst of three starts | at most 1.95 V | 4.789 V | 4.761 V | 4.761 V |
+| overload_gate_cathode at +10 dBm | at most 1.95 V | 2.096 V | 2.229 V | 1.927 V |
+| ready_no_early_overload: VOUT at READY, +10 dBm from zero | at least 0.9 V | 9.994 V | 9.993 V | 9.995 V |
+| startup: -12 dBm from zero to READY | at most 20 us | READY never rose | READY never rose | READY never rose |
+| ready_no_early_startup: VOUT at READY | at least 0.9 V | no figure | no figure | no figure |
+| startup_vout_peak: VOUT peak in 20 us | at most 1.9 V | 0.269 V | 0.024 V | 0.609 V |
+| startup_stress | at most 1.95 V | 0.8488 V | 0.7472 V | 1.214 V |
+| boost_gain against the diode-connected chain (schematic) | at least 1.5 | 0.526 | | |
+| chain_leakage, leakage screen | at most 100 nA | | | 128.6 nA |
+| leakage_screen_state | at least 1 | | | 1 |
+| quiescent at VOUT of 1.2 V | at most 3 uA | 1.33 uA | | (1.86 uA) |
+| quiescent_disabled, DIS high | at most 40 nA | | | 15.4 nA |
+| vref_spread | at most 4% | 1.142 % | 1.149 % | 0.9516 % |
+| ready_threshold, rising | 0.9 to 1.0 V | 0.9562 V | 0.9751 V | 0.9349 V |
+| ready_threshold_mismatch, 30 samples | 0.9 to 1.0 V | 0.9022 to 1.01 V | 0.9189 to 1.03 V | 0.8829 to 0.9872 V |
+| ready_hysteresis | at least 0.02 V | 0.02259 V | 0.02297 V | 0.02153 V |
+| ready_no_early_ramp: VOUT at READY on 70 ns and 1 us ramps | at least 0.9 V | 1.90 V (detector run) | 1.90 V | 1.90 V |
+| ready_down: lowest VOUT with READY high on a fall | at least 0.85 V | 0.789 V (detector run) | 0.699 V | 0.833 V |
+| ready_down_mismatch, 30 samples | at least 0.85 V | | 0.30 to 0.779 V | |
+| ready_held_low: V(READY)/VOUT held at 0.3 to 0.85 V | at most 0.1 | 0.034 (detector run) | 0.034 | 0.052 |
+| limiter_phase_margin, 10 pF to 1 nF | at least 45 deg | 51.7 deg (44.9 deg with 1.6 pF) | 52.5 deg | 54.6 deg |
+| limiter_clamp_onset: VOUT at 1 uA, REF_OK low | at least 1.1 V | 1.382 V | 1.557 V | 1.036 V |
+| limiter_clamp_onset_mismatch, 30 samples | at least 1.1 V | 1.356 to 1.406 V | 1.543 to 1.571 V | 5 of 30 samples gave no figure |
+| limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.787 V | 1.839 V | 1.728 V |
+| limiter_full_current_mismatch, 30 samples | at most 1.9 V | 1.758 to 1.837 V | 1.808 to 1.893 V | 5 of 30 samples gave no figure |
 
-Each shunt gate has 1.6 pF from VOUT, which carries fast edges straight to the
-gate and sets the loop's phase margin (52.5, 52.4 and 45.6 degrees at tt,
-ss_cold and ff_hot, from onset to 5 mA with 10 pF to 1 nF and the 60 pF
-decoupling). The precise loop's amplifier has a 12 nA tail, so it moves its
-gate at about 10 mV/us. For a fast overload, a comparator on a second tap
-fires once VOUT passes the precise level by about 60 mV and drives about
-10 uA into the clamp's gate, whose 1 Mohm lets the charge go again. The
-comparator draws 0.26 uA at tt and is held off until REF_OK.
+Three faults came up when the reference, the detector and the limiter, each
+of which met its own rows on its own, were merged:
 
-A port shunt (nfet_01v8, W 40 um) across RFP and RFN has its own gate driver
-in the limiter: replicas of both shunts at 1/200 of their current are
-mirrored into 3 Mohm, so PORT_GATE swings to VOUT once the shunts carry some
-50 uA. The port's common mode sits near
-VOUT/2, so a gate on VOUT gives the shunt about 0.9 V of VGS.
+- The macro no longer starts at -12 dBm with 500 kohm on VOUT. VOUT stands at
+  0.27, 0.02 and 0.61 V after 20 us at tt, ss_cold and ff_hot. A 4 us run at
+  ff_hot reached 0.43 V without the port shunt and 0.30 V with it, so the
+  port shunt costs part of it, but not all.
+- The leakage screen reads 128.6 nA at ff_hot, against 57.3 nA with the
+  limiter alone. The cause has not been found.
+- The worst stress at +10 dBm is now 4.79 V across source and body of a
+  device in the reference's low-VOUT stack, in the start from zero.
 
-The overload bench steps the source to +10 dBm over 1 us from three states.
-
-| Start | Highest VOUT | Worst stress | Gate-cathode peak | Port, differential |
-|---|---|---|---|---|
-| From 1.7 V, just under the precise level, 2 uA | 1.923 V | 2.78 V | 1.90 V | 1.31 V |
-| From every node at zero, 2 uA | 1.506 V | 2.49 V | 1.93 V | 1.34 V |
-| From -5 dBm into 20 kohm (VOUT 1.08 V, REF_OK high) | 1.657 V | 2.65 V | 2.03 V | 1.42 V |
-
-These are at tt, from the schematic. Every worst stress is the junction of the
-chain node below the top pfet (xcore.xds5).
-
-The stress rows stay open: the chain node below the top pfet peaks about
-0.55 V above VOUT whenever the top pfet conducts, which is 2.33 V already at
--12 dBm (startup bench, tt). The design notes record each attempt.
+Until these are mended the macro must not be used from a dead start. At
+-5 dBm into 20 kohm the extracted core converts 12.2 to 14.2% in the macro
+and 14.7 to 16.4% alone, against 18.4 to 19.5% on the schematic before it
+was drawn. Every row that is not met is listed with its best figure and
+reason in `signoff/pending`, which `signoff run` prints.
 
 ## Ports
 
@@ -311,34 +246,28 @@ limiter, so with RF still on VOUT would rise past its stress limit.
 
 ## Bench CPU time
 
-CPU time of one run of each bench at one corner, from `time` around
-`signoff sim` on this machine. The benches that hold the chain were timed in
-the runs that gave the results above, with up to seven runs sharing the
-machine; the others are from the runs before the last change to the chain.
-Each bench's `minutes` in `signoff/wharfrect.toml` leaves room for a machine
-whose every core is busy.
+CPU time of one run of each bench at one corner, from `time` around `signoff
+sim` in the runs that gave the results above (seven to eight runs shared the
+machine's eight cores, which stretches wall time but hardly CPU time). A
+bench with 30-sample rows runs its samples in the same command. Each
+bench's `minutes` in `signoff/wharfrect.toml` is a wall-time limit and
+leaves room for a machine whose every core is busy.
 
-| Bench | CPU time per corner | minutes |
+| Bench | CPU time per corner (tt, ss_cold, ff_hot) | minutes |
 |---|---|---|
-| sensitivity | 3.5 to 6.1 min | 20 |
-| sensitivity15 | 1.3 to 10 min | 20 |
-| efficiency | 6.5 to 8.1 min | 25 |
-| boost (tt) | 28 s | 10 |
-| overload (two 3 us runs) | 12.5 to 14.1 min | 35 |
-| startup (to READY or 20 us) | 13 to 16 min | 45 |
-| leakage (ff_hot) | 6.5 min | 15 |
-| testmode | 2.5 min | 8 |
-| detector | 26 to 38 s | 6 |
-| vref, quiescent, limiter_loop | 5 to 20 s | 2 |
-| overload (runs of 3, 3 and 4.5 us) | about 25 min at tt | 60 |
-| startup (to READY or 20 us, then 10 us more) | about 18 min at tt | 60 |
-| leakage (ff_hot) | 6.5 min | 15 |
-| testmode | 2.5 min | 8 |
-| detector | 22 s, and 30 samples at tt in 7.5 min | 3 |
-| vref, quiescent | 5 to 20 s | 2 |
-| limiter_loop (60 cases), onset | 20 to 40 s | 3, 2 |
-| logic, logic_gates | under 1 s | 2 |
-| flow | about 4 min | 15 |
+| sensitivity (twelve windows at most) | 27, 26 and 6 min | 60 |
+| efficiency | 20, 28 and 9 min | 60 |
+| overload (three starts) | 29, 31 and 29 min | 90 |
+| startup (20 us, READY never rose) | 23, 21 and 22 min | 90 |
+| onset, with its 30 samples | 13, 13 and 13 min | 4 a run |
+| detector with its 30 samples, before the split into detector and detector_events | 3 min (tt, nominal and samples in one deck), 20 min at the other corners | 3 and 10 |
+| leakage (ff_hot) | 4.5 min | 15 |
+| limiter_loop | 36 to 46 s | 3 |
+| vref, quiescent | 7 to 17 s | 2 |
+| core (signoff/igr_core.toml) | 1.2 to 1.5 min in earlier runs | 20 |
+| boost (tt) | about 1 min in an earlier run | 10 |
+
+sensitivity15, testmode, logic, logic_gates and flow were not timed again.
 
 ## Repository
 
