@@ -310,6 +310,16 @@ Detector bench too long for its samples
    row runs 30 samples at ss_cold alone, where the slowest comparator and
    the lowest threshold meet.
 
+Drawn core does not start from zero
+   After the merge the startup bench (extracted core) left VOUT at 0.27 V
+   at tt, 0.02 V at ss_cold and 0.61 V at ff_hot after 20 us. Runs of 4 us
+   at tt separate the parts: the extracted core reached 0.054 V, the same
+   macro with the core's schematic 0.79 V, and with the schematic that still
+   held the well diodes 0.67 V. The reference and detector of the first pass
+   gave the same 0.054 V, and leaving out the port shunt raised it to
+   0.17 V. The extracted core runs from a precharge in every field bench, so
+   the fault lies in how it starts from zero. Open.
+
 Bench time-outs under a loaded machine
    With twelve windows the sensitivity and efficiency benches take about 14
    minutes of CPU, and with seven runs sharing the machine four of them were

@@ -95,13 +95,15 @@ setup and 0.10 ns of hold slack).
 | limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.787 V | 1.839 V | 1.728 V |
 | limiter_full_current_mismatch, 30 samples | at most 1.9 V | 1.758 to 1.837 V | 1.808 to 1.893 V | 5 of 30 samples gave no figure |
 
-Three faults came up when the reference, the detector and the limiter, each
-of which met its own rows on its own, were merged:
+Three faults came up when the drawn core, the reference, the detector and the
+limiter, each of which met its own rows on its own, were merged:
 
 - The macro no longer starts at -12 dBm with 500 kohm on VOUT. VOUT stands at
-  0.27, 0.02 and 0.61 V after 20 us at tt, ss_cold and ff_hot. A 4 us run at
-  ff_hot reached 0.43 V without the port shunt and 0.30 V with it, so the
-  port shunt costs part of it, but not all.
+  0.27, 0.02 and 0.61 V after 20 us at tt, ss_cold and ff_hot. In 4 us runs
+  at tt the extracted core reached 0.054 V, its schematic 0.79 V and the
+  schematic that still held the well diodes 0.67 V, so the drawn core fails
+  to start from zero although it runs from a precharge. The port shunt costs
+  a part as well (0.30 against 0.43 V in 4 us at ff_hot).
 - The leakage screen reads 128.6 nA at ff_hot, against 57.3 nA with the
   limiter alone. The cause has not been found.
 - The worst stress at +10 dBm is now 4.79 V across source and body of a
