@@ -316,8 +316,8 @@ Drawn core does not start from zero
    at tt separate the parts: the extracted core reached 0.054 V, the same
    macro with the core's schematic 0.79 V, and with the schematic that still
    held the well diodes 0.67 V. The reference and detector of the first pass
-   gave the same 0.054 V, and leaving out the port shunt raised it to
-   0.17 V. The extracted core runs from a precharge in every field bench, so
+   gave the same 0.054 V, and leaving out the port shunt (with the
+   limiter's earlier 1.6 pF) raised it to 0.17 V. The extracted core runs from a precharge in every field bench, so
    the fault lies in how it starts from zero. Open.
 
 Bench time-outs under a loaded machine
