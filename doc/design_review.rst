@@ -214,11 +214,13 @@ best figure.
      - medium
      - A field bench stopped when VOUT settled while the gates still
        drifted 13 to 39 mV per 200 cycles.
-     - The window loop and ``bench/field_post.py`` judge every gate's mean
-       level as a share of VOUT with the same 0.1% limit, and the benches
-       start from the shares where they settled at tt.
-     - ``gate_drift_pct`` of every field bench; a bench whose gates have not
-       settled gives no figure.
+     - The window loop runs on while any gate's mean drifts by more than
+       the limit (as a share of VOUT), up to twelve windows, and the
+       efficiency and core benches start from the shares where they settled
+       at tt.
+     - ``gate_drift_pct`` of every field bench, judged by its own rows
+       (``sensitivity_gate_drift``, ``efficiency_gate_drift``,
+       ``core_gate_drift``).
    * - F7
      - high
      - The boost bench never settled, and each chain's match was chosen at
