@@ -202,7 +202,8 @@ add at most about 10 fF of its own capacitance across the secondary.
 
 ngspice has no harmonic balance, so every field figure comes from a transient
 with VOUT precharged. The chain's nodes, gates and secondary start from shares
-of VOUT, taken where the same bench settled at tt. One transient runs in
+of VOUT (in the efficiency and core benches, and in the boost bench, the
+shares where that bench settled at tt). One transient runs in
 windows of 400 RF cycles. At the end of each window the bench judges the
 drift of VOUT and of every gate's mean level over the last 200 cycles, the
 gates' as a share of VOUT. While VOUT drifts by more than 0.3% (0.1% in the
@@ -212,12 +213,14 @@ secant across windows). The charge is sized for 66 pF, the storage and the
 55 to 57 pF that `tools/vout_cap.py` (`make vout-cap`) finds on the macro's
 VOUT from 0.9 to 1.8 V. Every other node settles by itself, so the limiter
 and the gate bias keep their real dynamics. The bench stops once VOUT and
-every gate drift by less than 0.1% per 200 cycles and gives up after eight
-windows. The run is written to a raw file, and `bench/field_post.py` computes
-the figures from its last 200 cycles with `wharfrect.measure`, which refuses
-a record whose VOUT or gate drift is over the limit. The gates settle through
-their bias pairs with a time constant near 1800 cycles, so a bench whose
-precharge is far from its level runs out of windows.
+every gate drift by less than 0.7 of the limit of 0.1% per 200 cycles and
+gives up after twelve windows. The run is written to a raw file, and
+`bench/field_post.py` computes the figures from its last 200 cycles with
+`wharfrect.measure`, which refuses a record whose VOUT drifts by more than
+the limit. The worst gate drift is a figure of its own, judged by its own
+rows. The gates settle through their bias pairs with a time constant near
+1800 cycles at tt and longer when cold, so a bench whose precharge is far
+from its level runs out of windows.
 
 ngspice signs a MOS channel current by the device's own source and drain,
 which swap when a device conducts backwards, and leaves the junctions out.
