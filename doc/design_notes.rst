@@ -320,6 +320,24 @@ Drawn core does not start from zero
    limiter's earlier 1.6 pF) raised it to 0.17 V. The extracted core runs from a precharge in every field bench, so
    the fault lies in how it starts from zero. Open.
 
+Leakage screen doubled after the merge
+   The leakage bench read 128.6 nA at ff_hot (127.5 nA with the core's
+   schematic) after the reference, detector and limiter were merged, where
+   the limiter's own branch gave 57.3 nA and the disabled housekeeping draws
+   15.4 nA. The cause is not found. Open.
+
+Stress moved into the reference
+   In the overload bench's start from zero the worst stress is now 4.79 V at
+   tt across source and body of a device in the reference's low-VOUT stack
+   (xmln1), and the test mux sees 2.33 to 2.38 V from the stage nodes. The
+   cause is not found. Open.
+
+Clamp onset under 1.1 V at ff_hot
+   After the merge the onset bench gave 1.036 V at ff_hot for 1 uA in the
+   clamp, where the limiter's own branch gave 1.222 V, and 5 of the 30
+   samples there gave no onset inside the ramp. The cause is not found.
+   Open.
+
 Bench time-outs under a loaded machine
    With twelve windows the sensitivity and efficiency benches take about 14
    minutes of CPU, and with seven runs sharing the machine four of them were
@@ -638,7 +656,7 @@ Peak after a step from just under the precise level
      and 2.22 V at ss_cold, where the comparator swung about 0.2 us after its
      crossing.
    - A smaller comparator with a 0.26 uA tail: 1.98 V.
-   - 0.2 pF of lead onto the comparator's tap: 1.923 V.
+   - a 0.2 pF speed-up capacitor onto the comparator's tap: 1.923 V.
 
    The remaining 23 mV comes from the comparator's delay and the clamp gate's
    charging time at 10 uA. Open.

@@ -14,7 +14,7 @@ xctop top tap sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
 * bottom split for the boost comparator's tap, 5% under the amplifier's
 xrbot1 tap tap_low VSS sky130_fd_pr__res_high_po w=0.35 l=232
 xrbot2 tap_low VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4398
-* lead: 0.2 pF more from the top lifts tap_low on a fast rise of VOUT, so the
+* speed-up: 0.2 pF more from the top lifts tap_low on a fast rise of VOUT, so the
 * comparator fires about 0.1 V earlier on the 1.7 V/us rise of a +10 dBm step,
 * and lets go earlier on the fall that follows; slow drifts see the divider alone
 xclead top tap_low sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1

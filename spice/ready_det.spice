@@ -17,7 +17,7 @@ xmhys lower readyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * the tap follows a 1 V/us fall through xctop rather than through 11 Mohm.
 * xctop is about 0.63 of the tap's whole capacitance, against a resistor
 * ratio of 0.48, so on a fast fall the tap leads VOUT's share by some 40 mV.
-* The lead outruns VREF's own sag on the same fall (20 to 25 mV) and the
+* That margin outruns VREF's own sag on the same fall (20 to 25 mV) and the
 * comparator's delay, and it decays within a few microseconds.
 xctop top tap sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 
