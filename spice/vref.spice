@@ -67,7 +67,7 @@ xmnsu3 pgate kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd
 
 * low-VOUT stack
 * low is high while VOUT is under about 0.5 V, where three lvt pfets in series
-* outrun two long nfets gated by VOUT. The pfets' gate sits one diode under VOUT
+* outrun a long nfet gated by VOUT. The pfets' gate sits one diode under VOUT
 * while NBIAS is up, so their draw stays near a few nA at any VOUT, and falls to
 * VSS once low is high, with or without bias.
 xmgd lowgate lowgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -78,8 +78,9 @@ xmlp1 lowa DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.12
 xmlp2 lowb lowgate lowa VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlp3 lowc lowgate lowb VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlp4 low lowgate lowc VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmln1 low VOUT lowd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmln2 lowd VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* one nfet at the model's longest L of 20, not two of L 15 in series: the node between them had no
+* path of its own and rose to 4.8 V in the +10 dBm start from zero
+xmln low VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * clear the core too, so that it restarts through the kick
 xmlnb NBIAS low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
