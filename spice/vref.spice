@@ -78,9 +78,10 @@ xmlp1 lowa DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.12
 xmlp2 lowb lowgate lowa VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlp3 lowc lowgate lowb VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlp4 low lowgate lowc VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* one nfet at the model's longest L of 20, not two of L 15 in series: the node between them had no
-* path of its own and rose to 4.8 V in the +10 dBm start from zero
-xmln low VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* one nfet at L 18, not two of L 15 in series: the node between them had no
+* path of its own and rose to 4.8 V in the +10 dBm start from zero. L 19 and
+* 20 fail the kit's parameter check at ss_cold (negative pclm)
+xmln low VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * clear the core too, so that it restarts through the kick
 xmlnb NBIAS low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
