@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sensitivity gmid benches benches-fresh match pair-sweep vout-cap crossings rtl layout layout-png logic flow test check signoff clean
+.PHONY: all sensitivity gmid benches benches-fresh match match-board pair-sweep vout-cap crossings rtl layout layout-png logic flow test check signoff clean
 
 all: sensitivity
 
@@ -24,6 +24,12 @@ benches:
 match:
 	$(PYTHON) tools/find_match.py igr --lser 76.8e-9 --cshunt 0.569e-12 --vpre 2.93
 	$(PYTHON) tools/find_match.py diode --lser 205.5e-9 --cshunt 0.137e-12 --vpre 5.55
+
+# product board: the macro on the drawn core's extraction, which a signoff sim
+# of the sensitivity bench leaves behind
+match-board:
+	$(PYTHON) tools/find_match.py macro --corner ss_cold --lser 76.05e-9 --cshunt 0.4656e-12 --vpre 1.64 \
+		--core build/signoff/wharfrect.sim.sensitivity/netlists/igr_core.spice
 
 pair-sweep:
 	$(PYTHON) tools/pair_sweep.py

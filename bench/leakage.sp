@@ -44,7 +44,7 @@ catest atest 0 10p
 vforce vout_pin 0 1.2
 rforce vout_pin vout 10
 cstore vout 0 10p
-xboard rfp rfn board dbm=-300 lser=72.5n cshunt=0.566p
+xboard rfp rfn board dbm=-300
 
 xdut rfp rfn vout ready atest tclk tmode vddt 0 wharfrect
 

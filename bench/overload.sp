@@ -1,5 +1,6 @@
 * overload: +10 dBm envelope steps from three states
 
+.include $ROOT/spice/board.spice
 .include $ROOT/spice/wharfrect_analog.spice
 
 .param vpre=1.7 dbm_low=-300 t_step=0 rl=1e12 il=2u
@@ -8,7 +9,7 @@
 .param a_high={0.5*sqrt(8*50*1e-3*pwr(10, 10/10))}
 
 * source: floating 50 ohm at dbm_low, stepped to +10 dBm over 915 cycles (1 us)
-* from t_step, and the board's L-section. The whole expression sits in one pair
+* from t_step, and the product board's L-section. The whole expression sits in one pair
 * of braces: ngspice drops braces that enclose part of it, and the sine then
 * multiplied the step alone, leaving -5 dBm as a DC offset.
 bsrcp sp cm v = {(a_low*min(1, time*freq/20) + (a_high - a_low)*min(1, max(0, (time - t_step)*freq/915)))*sin(2*3.14159265*freq*time)}
@@ -17,11 +18,11 @@ rsrcp sp ap 25
 rsrcn sn an 25
 rcm cm 0 1e9
 ccm cm 0 0.1p
-lserp ap bp 36.25n
-rserp bp rfp {2*3.14159265*freq*36.25e-9/40}
-lsern an bn 36.25n
-rsern bn rfn {2*3.14159265*freq*36.25e-9/40}
-cshunt rfp rfn 0.566p
+lserp ap bp {board_lser/2}
+rserp bp rfp {2*3.14159265*freq*board_lser/2/40}
+lsern an bn {board_lser/2}
+rsern bn rfn {2*3.14159265*freq*board_lser/2/40}
+cshunt rfp rfn {board_cshunt}
 
 * field: test supply and sequencer lines dead
 vvddt vddt 0 0

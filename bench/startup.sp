@@ -16,7 +16,7 @@ rdead7 code3 0 10meg
 rdead8 code4 0 10meg
 rdead9 dis 0 10meg
 
-xboard rfp rfn board dbm=-12 lser=72.5n cshunt=0.566p
+xboard rfp rfn board dbm=-12
 xdut rfp rfn vout ready atest vddt sel_s1 sel_s2 sel_vout sel_vref code0 code1 code2 code3 code4 dis 0 wharfrect_analog
 cstore vout 0 10p
 rload vout 0 500k

@@ -1,7 +1,12 @@
 * board
 * Bench board: a floating 50 ohm source with its available power set by the
 * parameter dbm, ramped up over 20 RF cycles, and the off-chip L-section.
-.subckt board RFP RFN dbm=-12 lser=100n cshunt=0.1p ramp_cycles=20 freq=915e6 q_ind=40
+* product board: the conjugate match of the macro's port, drawn core
+* extracted, at -12 dBm into 2 uA at ss_cold, where the margin is least
+* (tools/find_match.py macro --corner ss_cold)
+.param board_lser=76.05n board_cshunt=0.4656p
+
+.subckt board RFP RFN dbm=-12 lser={board_lser} cshunt={board_cshunt} ramp_cycles=20 freq=915e6 q_ind=40
 
 * source: open-circuit amplitude sqrt(8 R P) split in two halves about a
 * floating centre

@@ -5,6 +5,7 @@ import argparse
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,10 +23,14 @@ TOLERANCE = 0.01
 
 
 def chain(name, match, vpre, shares):
-    """One bare chain on its board at -12 dBm into 2 uA, with its port saved."""
+    """One chain on its board at -12 dBm into 2 uA, with its port saved."""
     values = {"lser": f"{match[0] * 1e9:.4g}n", "cshunt": f"{match[1] * 1e12:.4g}p"}
     load = make_benches.current_load("2u")
-    if name == "igr":
+    if name == "macro":
+        channel = make_benches.igr_channel("a", -12, load, vpre, make_benches.port_saves("a"), match=values,
+                                           shares=shares)
+        includes = ["board.spice", "wharfrect_analog.spice"]
+    elif name == "igr":
         channel = make_benches.igr_channel("a", -12, load, vpre, make_benches.port_saves("a"), bare=True,
                                            match=values, shares=shares)
         includes = ["board.spice"]
@@ -37,11 +42,22 @@ def chain(name, match, vpre, shares):
     return channel, includes
 
 
-def run_round(name, match, vpre, shares, folder):
+def cell_includes(core):
+    """Every cell of the macro from its schematic, igr_core from the netlist given."""
+    cells = tomllib.loads((ROOT / "signoff" / "wharfrect.toml").read_text())["library"]["cells"]
+    return [f".include {core}" if cell == "igr_core" else f".include {ROOT}/spice/{cell}.spice" for cell in cells]
+
+
+def run_round(name, match, vpre, shares, folder, core, corner):
     channel, includes = chain(name, match, vpre, shares)
-    text = make_benches.deck(f"find_match: {name} chain", [channel], includes, bare=name == "igr", ceiling=8.0,
-                             schematic=name == "igr")
-    header = [kit.corner_header("tt"), f".include {ROOT}/spice/ipvm.spice", f".include {ROOT}/spice/igr_core.spice"]
+    bare = name != "macro"
+    text = make_benches.deck(f"find_match: {name} chain", [channel], includes, bare=bare,
+                             ceiling=8.0 if bare else 1.9, schematic=name == "igr")
+    if bare:
+        header = [kit.corner_header(corner), f".include {ROOT}/spice/ipvm.spice",
+                  f".include {ROOT}/spice/igr_core.spice"]
+    else:
+        header = [kit.corner_header(corner)] + cell_includes(core)
     lines = text.replace("$ROOT", str(ROOT)).splitlines()
     deck = folder / "match.sp"
     deck.write_text("\n".join(lines[:2] + header + lines[2:]) + "\n")
@@ -77,19 +93,24 @@ def run_round(name, match, vpre, shares, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("chain", choices=["igr", "diode"])
+    parser.add_argument("chain", choices=["igr", "diode", "macro"])
+    parser.add_argument("--core", type=Path, help="netlist of igr_core for the macro, the drawn core's extraction")
     parser.add_argument("--lser", type=float, required=True, help="starting series inductance, H")
     parser.add_argument("--cshunt", type=float, required=True, help="starting board capacitance, F")
     parser.add_argument("--vpre", type=float, required=True, help="starting precharge of VOUT, V")
+    parser.add_argument("--corner", default="tt", help="corner of the kit")
     parser.add_argument("--rounds", type=int, default=6)
     args = parser.parse_args()
 
-    shares = dict(make_benches.IGR_NODES if args.chain == "igr" else make_benches.DIODE_NODES)
+    if args.chain == "macro" and not (args.core and args.core.is_file()):
+        parser.error("the macro needs --core, a netlist of igr_core")
+    shares = dict(make_benches.DIODE_NODES if args.chain == "diode" else make_benches.IGR_NODES)
     match = (args.lser, args.cshunt)
     vpre = args.vpre
     with tempfile.TemporaryDirectory(dir="/tmp") as folder:
         for round_number in range(1, args.rounds + 1):
-            vout, r_p, c_p, shares, settled = run_round(args.chain, match, vpre, shares, Path(folder))
+            vout, r_p, c_p, shares, settled = run_round(args.chain, match, vpre, shares, Path(folder),
+                                                        args.core and args.core.resolve(), args.corner)
             section = board.conjugate_l_section(r_p, c_p)
             new = (section.series_h, section.shunt_f)
             change = max(abs(new[0] / match[0] - 1), abs(new[1] - match[1]) / max(new[1], match[1]))

@@ -6,9 +6,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# match: series inductor (split over both legs) and shunt capacitor, one
-# board for every field bench; the diode-connected chain has its own
-MATCH_IGR = {"lser": "72.5n", "cshunt": "0.566p"}
 
 # boost bench: each bare chain on the conjugate match of its own port at its
 # own operating point, -12 dBm into 2 uA, from tools/find_match.py at tt
@@ -225,7 +222,13 @@ def replica_saves(tag):
     return [f"i(vrx{tag}_{device})" for device in RECTIFIERS]
 
 
-def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False, match=MATCH_IGR, shares=IGR_NODES,
+def board_line(tag, dbm, match):
+    """The source and L-section; with no match given, the product board of spice/board.spice."""
+    values = f" lser={match['lser']} cshunt={match['cshunt']}" if match else ""
+    return f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm}{values}"
+
+
+def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False, match=None, shares=IGR_NODES,
                 replicas=False):
     dut = f"xdut{tag}"
     if bare:
@@ -234,7 +237,7 @@ def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False, match=MATCH_IG
         instance = (f"{dut} rfp{tag} rfn{tag} vout{tag} ready{tag} atest{tag} vddt sel_s1 sel_s2 sel_vout sel_vref"
                     f" code0 code1 code2 code3 code4 dis 0 wharfrect_analog")
     lines = [
-        f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={match['lser']} cshunt={match['cshunt']}",
+        board_line(tag, dbm, match),
         instance,
         f"cstore{tag} vout{tag} 0 10p",
         f"inudge{tag} 0 vout{tag} dc 0",
@@ -256,7 +259,7 @@ def igr_channel(tag, dbm, load, vpre, extra_saves=(), bare=False, match=MATCH_IG
 def diode_channel(tag, dbm, load, vpre, match=MATCH_DIODE_BOOST, extra_saves=(), shares=DIODE_NODES):
     dut = f"xdiode{tag}"
     lines = [
-        f"xboard{tag} rfp{tag} rfn{tag} board dbm={dbm} lser={match['lser']} cshunt={match['cshunt']}",
+        board_line(tag, dbm, match),
         f"{dut} rfp{tag} rfn{tag} vout{tag} 0 diode_chain",
         f"cstore{tag} vout{tag} 0 10p",
         f"inudge{tag} 0 vout{tag} dc 0",
@@ -361,14 +364,22 @@ def control(channels, first_step_tau, ceiling, nudge_quiet=NUDGE_QUIET):
         out += [
             "",
             f"  * target of {tag}: an exponential through the tail's thirds, a secant across",
-            f"  * windows when that fails, kept inside the bracket of measured levels",
+            f"  * windows when that fails, kept inside the bracket of measured levels. A",
+            f"  * level that crosses the bracket's other end clears that end, because a",
+            f"  * dip while the limiter engages would otherwise hold VOUT under its level",
             f"  if slope_{tag} > 0",
             f"    if va_{tag} > lo_{tag}",
             f"      let lo_{tag} = va_{tag}",
             "    end",
+            f"    if lo_{tag} >= hi_{tag}",
+            f"      let hi_{tag} = {ceiling}",
+            "    end",
             "  else",
             f"    if va_{tag} < hi_{tag}",
             f"      let hi_{tag} = va_{tag}",
+            "    end",
+            f"    if hi_{tag} <= lo_{tag}",
+            f"      let lo_{tag} = 0.05",
             "    end",
             "  end",
             f"  let curve_{tag} = v1_{tag} + v3_{tag} - 2*v2_{tag}",

@@ -26,7 +26,7 @@ def deck(corner, level):
 {includes}
 vvddt vddt 0 0
 {dead}
-xboard rfp rfn board dbm=-100 lser=72.5n cshunt=0.566p
+xboard rfp rfn board dbm=-100
 xdut rfp rfn vout ready atest vddt sel_s1 sel_s2 sel_vout sel_vref code0 code1 code2 code3 code4 dis 0 wharfrect_analog
 cready ready 0 20f
 vforce vout 0 dc {level} ac 1
