@@ -62,7 +62,12 @@ xrvs VREF vref_slow VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xcvs vref_slow VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=1
 * tail: 22 NBIAS units, 0.26 uA at tt, which with the amplifier's 12 nA keeps the
 * driver's idle draw under 0.3 uA
-xmbtail btail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xmbtail btail NBIAS btail_switch VSS sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* tail switch: cuts the tail until REF_OK. The comparator is held off until then,
+* and its tail drew 0.24 uA of the 1 uA at the clamp's onset (onset bench,
+* ff_hot, schematic). The switch sits under the tail because the tail's drain
+* rests 9 to 33 mV above VSS, and it drops under 0.2 mV (same bench, schematic).
+xmbsw btail_switch REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair and mirror: small, so that fire carries about 5 fF and the comparator
 * swings within 0.1 us of its crossing; 4 um2 each for a 10 mV spread of the
 * firing level at VOUT
