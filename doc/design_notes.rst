@@ -342,22 +342,19 @@ Clamp onset under 1.1 V at ff_hot
    61 nA in the divider and 17 nA in the clamp's own stack, mirror and
    shunt. The clamp's sense was not the cause. The comparator is held off
    until REF_OK, so a switch under its tail now cuts the tail until then.
-   The onset bench gives 1.218 V at ff_hot and 1.433 V at tt, and 1.203 to
-   1.230 V and 1.424 to 1.443 V over the 30 samples. The precise level and
-   the clamp's current from 1.8 to 1.9 V are unchanged.
+   The onset bench gives 1.218, 1.433 and 1.576 V at ff_hot, tt and
+   ss_cold, and 1.203 to 1.230, 1.424 to 1.443 and 1.569 to 1.587 V over
+   the 30 samples of each. The precise level and the clamp's own current
+   from 1.8 to 1.9 V are unchanged.
 
 Reference without an operating point at ss_cold
-   Since the reference's low-VOUT stack became one nfet_01v8 of W 0.42 um and
-   L 20 um, the onset bench finds no operating point at ss_cold, and the
-   limiter_loop bench runs past its time limit there. The kit's ss model of
+   With the reference's low-VOUT stack on one nfet_01v8 of W 0.42 um and L
+   20 um, the onset bench found no operating point at ss_cold and the
+   limiter_loop bench ran past its time limit there. The kit's ss model of
    that device has a negative Pclm at L of 19 um and above. ngspice stops on
    it unless model checks are off, as they are in the benches, and the
-   reference then solves to NaN. With L 18 um in a copy of the reference
-   (plain ngspice runs of the decks that signoff wrote), the onset bench gives
-   1.576 V for the clamp's onset, 1.685 V for its 5 mA point and 1.856 V
-   for the highest full-current level at ss_cold, with 1.569 to 1.587 V,
-   1.678 to 1.697 V and 1.794 to 1.895 V over the 30 samples, and the
-   limiter_loop bench gives 52.5 degrees. Open, with the reference.
+   reference then solved to NaN. The nfet is now at L 18 um, and both
+   benches run at ss_cold.
 
 Bench time-outs under a loaded machine
    With twelve windows the sensitivity and efficiency benches take about 14

@@ -89,11 +89,11 @@ setup and 0.10 ns of hold slack).
 | ready_down: lowest VOUT with READY high on a fall | at least 0.85 V | 0.789 V (detector run) | 0.699 V | 0.833 V |
 | ready_down_mismatch, 30 samples | at least 0.85 V | | 0.30 to 0.779 V | |
 | ready_held_low: V(READY)/VOUT held at 0.3 to 0.85 V | at most 0.1 | 0.034 (detector run) | 0.034 | 0.052 |
-| limiter_phase_margin, 10 pF to 1 nF | at least 45 deg | 51.7 deg (44.9 deg with 1.6 pF) | 52.5 deg | 54.6 deg |
-| limiter_clamp_onset: VOUT at 1 uA, REF_OK low | at least 1.1 V | 1.382 V | 1.557 V | 1.036 V |
-| limiter_clamp_onset_mismatch, 30 samples | at least 1.1 V | 1.356 to 1.406 V | 1.543 to 1.571 V | 5 of 30 samples gave no figure |
-| limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.787 V | 1.839 V | 1.728 V |
-| limiter_full_current_mismatch, 30 samples | at most 1.9 V | 1.758 to 1.837 V | 1.808 to 1.893 V | 5 of 30 samples gave no figure |
+| limiter_phase_margin, 10 pF to 1 nF | at least 45 deg | 51.7 deg (44.9 deg with 1.6 pF) | 52.5 deg | 54.7 deg |
+| limiter_clamp_onset: VOUT at 1 uA, REF_OK low | at least 1.1 V | 1.433 V | 1.576 V | 1.218 V |
+| limiter_clamp_onset_mismatch, 30 samples | at least 1.1 V | 1.424 to 1.443 V | 1.569 to 1.587 V | 1.203 to 1.230 V |
+| limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.800 V | 1.856 V | 1.737 V |
+| limiter_full_current_mismatch, 30 samples | at most 1.9 V | 1.745 to 1.845 V | 1.794 to 1.895 V | 1.686 to 1.781 V |
 
 Three faults came up when the drawn core, the reference, the detector and the
 limiter, each of which met its own rows on its own, were merged:
