@@ -9,37 +9,38 @@ vddt_force vddt_pin 0 pwl(0 0 2u 0 3u {vdd})
 rvddt vddt_pin vddt_in 1
 vddt_meter vddt_in vddt 0
 
-* tester drivers: 50 ohm, 1 ns edges; TMODE rises at 5 us
+* tester drivers: 50 ohm, 1 ns edges; TMODE rises at 5 us. Steps 1 and 2 last 16 us,
+* because ATEST settles on S1 and S2 through the mux's stage filters (200 kohm)
 vtmode tmode_pin 0 pwl(0 0 5u 0 5.002u {vdd})
 rtmode tmode_pin tmode 50
 vtclk tclk_pin 0 pwl(
-+ 0 0 5.500u 0 5.501u {vdd} 5.511u {vdd} 5.512u 0 9.500u 0
-+ 9.501u {vdd} 9.511u {vdd} 9.512u 0 13.500u 0 13.501u {vdd} 13.511u {vdd}
-+ 13.512u 0 17.500u 0 17.501u {vdd} 17.511u {vdd} 17.512u 0 21.500u 0
-+ 21.501u {vdd} 21.511u {vdd} 21.512u 0 24.500u 0 24.501u {vdd} 24.511u {vdd}
-+ 24.512u 0 27.500u 0 27.501u {vdd} 27.511u {vdd} 27.512u 0 27.600u 0
-+ 27.601u {vdd} 27.611u {vdd} 27.612u 0 30.600u 0 30.601u {vdd} 30.611u {vdd}
-+ 30.612u 0 30.700u 0 30.701u {vdd} 30.711u {vdd} 30.712u 0 30.800u 0
-+ 30.801u {vdd} 30.811u {vdd} 30.812u 0 30.900u 0 30.901u {vdd} 30.911u {vdd}
-+ 30.912u 0 33.900u 0 33.901u {vdd} 33.911u {vdd} 33.912u 0 34.000u 0
-+ 34.001u {vdd} 34.011u {vdd} 34.012u 0 34.100u 0 34.101u {vdd} 34.111u {vdd}
-+ 34.112u 0 34.200u 0 34.201u {vdd} 34.211u {vdd} 34.212u 0 34.300u 0
-+ 34.301u {vdd} 34.311u {vdd} 34.312u 0 34.400u 0 34.401u {vdd} 34.411u {vdd}
-+ 34.412u 0 34.500u 0 34.501u {vdd} 34.511u {vdd} 34.512u 0 34.600u 0
-+ 34.601u {vdd} 34.611u {vdd} 34.612u 0 37.600u 0 37.601u {vdd} 37.611u {vdd}
-+ 37.612u 0 37.700u 0 37.701u {vdd} 37.711u {vdd} 37.712u 0 37.800u 0
-+ 37.801u {vdd} 37.811u {vdd} 37.812u 0 37.900u 0 37.901u {vdd} 37.911u {vdd}
-+ 37.912u 0 38.000u 0 38.001u {vdd} 38.011u {vdd} 38.012u 0 38.100u 0
-+ 38.101u {vdd} 38.111u {vdd} 38.112u 0 38.200u 0 38.201u {vdd} 38.211u {vdd}
-+ 38.212u 0 38.300u 0 38.301u {vdd} 38.311u {vdd} 38.312u 0 38.400u 0
-+ 38.401u {vdd} 38.411u {vdd} 38.412u 0 38.500u 0 38.501u {vdd} 38.511u {vdd}
-+ 38.512u 0 38.600u 0 38.601u {vdd} 38.611u {vdd} 38.612u 0 38.700u 0
-+ 38.701u {vdd} 38.711u {vdd} 38.712u 0 38.800u 0 38.801u {vdd} 38.811u {vdd}
-+ 38.812u 0 38.900u 0 38.901u {vdd} 38.911u {vdd} 38.912u 0 39.000u 0
-+ 39.001u {vdd} 39.011u {vdd} 39.012u 0 42.000u 0 42.001u {vdd} 42.011u {vdd}
-+ 42.012u 0 45.000u 0 45.001u {vdd} 45.011u {vdd} 45.012u 0 48.000u 0
-+ 48.001u {vdd} 48.011u {vdd} 48.012u 0 48.100u 0 48.101u {vdd} 48.111u {vdd}
-+ 48.112u 0
++ 0 0 5.500u 0 5.501u {vdd} 5.511u {vdd} 5.512u 0 21.500u 0
++ 21.501u {vdd} 21.511u {vdd} 21.512u 0 37.500u 0 37.501u {vdd} 37.511u {vdd}
++ 37.512u 0 41.500u 0 41.501u {vdd} 41.511u {vdd} 41.512u 0 45.500u 0
++ 45.501u {vdd} 45.511u {vdd} 45.512u 0 48.500u 0 48.501u {vdd} 48.511u {vdd}
++ 48.512u 0 51.500u 0 51.501u {vdd} 51.511u {vdd} 51.512u 0 51.600u 0
++ 51.601u {vdd} 51.611u {vdd} 51.612u 0 54.600u 0 54.601u {vdd} 54.611u {vdd}
++ 54.612u 0 54.700u 0 54.701u {vdd} 54.711u {vdd} 54.712u 0 54.800u 0
++ 54.801u {vdd} 54.811u {vdd} 54.812u 0 54.900u 0 54.901u {vdd} 54.911u {vdd}
++ 54.912u 0 57.900u 0 57.901u {vdd} 57.911u {vdd} 57.912u 0 58.000u 0
++ 58.001u {vdd} 58.011u {vdd} 58.012u 0 58.100u 0 58.101u {vdd} 58.111u {vdd}
++ 58.112u 0 58.200u 0 58.201u {vdd} 58.211u {vdd} 58.212u 0 58.300u 0
++ 58.301u {vdd} 58.311u {vdd} 58.312u 0 58.400u 0 58.401u {vdd} 58.411u {vdd}
++ 58.412u 0 58.500u 0 58.501u {vdd} 58.511u {vdd} 58.512u 0 58.600u 0
++ 58.601u {vdd} 58.611u {vdd} 58.612u 0 61.600u 0 61.601u {vdd} 61.611u {vdd}
++ 61.612u 0 61.700u 0 61.701u {vdd} 61.711u {vdd} 61.712u 0 61.800u 0
++ 61.801u {vdd} 61.811u {vdd} 61.812u 0 61.900u 0 61.901u {vdd} 61.911u {vdd}
++ 61.912u 0 62.000u 0 62.001u {vdd} 62.011u {vdd} 62.012u 0 62.100u 0
++ 62.101u {vdd} 62.111u {vdd} 62.112u 0 62.200u 0 62.201u {vdd} 62.211u {vdd}
++ 62.212u 0 62.300u 0 62.301u {vdd} 62.311u {vdd} 62.312u 0 62.400u 0
++ 62.401u {vdd} 62.411u {vdd} 62.412u 0 62.500u 0 62.501u {vdd} 62.511u {vdd}
++ 62.512u 0 62.600u 0 62.601u {vdd} 62.611u {vdd} 62.612u 0 62.700u 0
++ 62.701u {vdd} 62.711u {vdd} 62.712u 0 62.800u 0 62.801u {vdd} 62.811u {vdd}
++ 62.812u 0 62.900u 0 62.901u {vdd} 62.911u {vdd} 62.912u 0 63.000u 0
++ 63.001u {vdd} 63.011u {vdd} 63.012u 0 66.000u 0 66.001u {vdd} 66.011u {vdd}
++ 66.012u 0 69.000u 0 69.001u {vdd} 69.011u {vdd} 69.012u 0 72.000u 0
++ 72.001u {vdd} 72.011u {vdd} 72.012u 0 72.100u 0 72.101u {vdd} 72.111u {vdd}
++ 72.112u 0
 + )
 rtclk tclk_pin tclk 50
 
@@ -97,14 +98,14 @@ set num_threads=1
 save v(atest) v(s1) v(s2) v(vout) v(vref) v(vrefb) v(vddt) v(sel_s1) v(sel_s2) v(sel_vout) v(sel_vref)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(dis) i(vsink_meter) i(vblock_meter)
 + i(vmux_low_meter) i(vmux_high_meter) i(vddt_meter)
-tran 5n 50u 0 50n
+tran 5n 74u 0 50n
 
 let vdd_level = 1e9
-meas tran vdd_level find v(vddt) at=47.9e-6
+meas tran vdd_level find v(vddt) at=71.9e-6
 
 * check every line of the sequencer at the end of the steps it holds: reset with VDDT dead and live,
 * steps 1 to 6, 8, 12, 20, 35, 36, 37, and 37 again after two more clocks
-compose check_time values 1.9e-6 4.9e-6 9.4e-6 13.4e-6 17.4e-6 21.4e-6 24.4e-6 27.4e-6 30.5e-6 33.8e-6 37.5e-6 41.9e-6 44.9e-6 47.9e-6 49.9e-6
+compose check_time values 1.9e-6 4.9e-6 21.4e-6 37.4e-6 41.4e-6 45.4e-6 48.4e-6 51.4e-6 54.5e-6 57.8e-6 61.5e-6 65.9e-6 68.9e-6 71.9e-6 73.9e-6
 compose want_s1    values 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 compose want_s2    values 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0
 compose want_vout  values 0 0 0 0 1 0 1 1 1 1 1 1 0 0 0
@@ -149,7 +150,7 @@ while index < length(check_time)
 end
 
 * ATEST against the node each step selects: S1, S2, VOUT, then VREF itself through the buffer
-compose atest_time values 9.4e-6 13.4e-6 17.4e-6 21.4e-6 24.4e-6 27.4e-6 37.5e-6 41.9e-6
+compose atest_time values 21.4e-6 37.4e-6 41.4e-6 45.4e-6 48.4e-6 51.4e-6 61.5e-6 65.9e-6
 compose atest_node values 1 2 3 4 3 3 3 3
 let atest_err_mv = 0
 let index = 0
@@ -179,19 +180,19 @@ end
 
 * step 4: settling of ATEST from the VOUT that step 3 left on it, and its reading 2 us in
 let settle_final = 1e9
-meas tran settle_final find v(atest) at=21.4e-6
+meas tran settle_final find v(atest) at=45.4e-6
 let settle_error = abs(v(atest) - settle_final)
 let settle_cross = 1e9
-meas tran settle_cross when settle_error=1e-3 cross=last from=17.5e-6 to=21.4e-6
-let atest_settle_us = 1e6 * (settle_cross - 17.5e-6)
+meas tran settle_cross when settle_error=1e-3 cross=last from=41.5e-6 to=45.4e-6
+let atest_settle_us = 1e6 * (settle_cross - 41.5e-6)
 let reading_2us = 1e9
 let vref_2us = -1e9
-meas tran reading_2us find v(atest) at=19.5e-6
-meas tran vref_2us find v(vref) at=19.5e-6
+meas tran reading_2us find v(atest) at=43.5e-6
+meas tran vref_2us find v(vref) at=43.5e-6
 let atest_vref_2us_mv = 1000 * abs(reading_2us - vref_2us)
 
 * sink current against its code, as a share of 2 uA a unit
-compose sink_time values 24.4e-6 27.4e-6 30.5e-6 33.8e-6 37.5e-6 41.9e-6
+compose sink_time values 48.4e-6 51.4e-6 54.5e-6 57.8e-6 61.5e-6 65.9e-6
 compose sink_code values 1 2 4 8 16 31
 let sink_err_pct = 0
 let index = 0
@@ -213,7 +214,7 @@ end
 * Leakage is averaged over the last 0.9 us of a held state, because single time points of a meter
 * carry several nA of solver noise from the 15 uA that the stand-ins draw from VOUT.
 * sink with VDDT dead, in reset, and in steps 36 and 37
-compose window_end values 1.9e-6 4.9e-6 44.9e-6 47.9e-6 49.9e-6
+compose window_end values 1.9e-6 4.9e-6 68.9e-6 71.9e-6 73.9e-6
 let sink_off_na = 0
 let mux_off_na = 0
 let index = 0
@@ -239,7 +240,7 @@ end
 
 * draw of the level shifter and mux from VOUT in the leakage screen, and with VDDT dead
 let average = 1e9
-meas tran average avg i(vblock_meter) from=47e-6 to=47.9e-6
+meas tran average avg i(vblock_meter) from=71e-6 to=71.9e-6
 let vout_draw_na = 1e9 * abs(average)
 let average = 1e9
 meas tran average avg i(vblock_meter) from=1e-6 to=1.9e-6
@@ -253,12 +254,12 @@ let vref_peak = 1e9
 meas tran vref_peak max vref_shift from=2e-6 to=5e-6
 let vref_powerup_mv = 1000 * vref_peak
 let vref_peak = 1e9
-meas tran vref_peak max vref_shift from=5e-6 to=50e-6
+meas tran vref_peak max vref_shift from=5e-6 to=74e-6
 let vref_glitch_mv = 1000 * vref_peak
 
 * supply of the test logic and buffer in step 37
 let vddt_draw = 1e9
-meas tran vddt_draw find i(vddt_meter) at=47.9e-6
+meas tran vddt_draw find i(vddt_meter) at=71.9e-6
 let vddt_ua = 1e6 * vddt_draw
 
 echo "logic_errors = $&logic_errors"

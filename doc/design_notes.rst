@@ -317,20 +317,43 @@ Drawn core does not start from zero
    macro with the core's schematic 0.79 V, and with the schematic that still
    held the well diodes 0.67 V. The reference and detector of the first pass
    gave the same 0.054 V, and leaving out the port shunt (with the
-   limiter's earlier 1.6 pF) raised it to 0.17 V. The extracted core runs from a precharge in every field bench, so
-   the fault lies in how it starts from zero. Open.
+   limiter's earlier 1.6 pF) raised it to 0.17 V. The extracted core runs
+   from a precharge in every field bench, so the fault lies in how it starts
+   from zero.
+
+   The cause was the board. The extraction adds about 70 fF across the port
+   (the pump capacitors' bottom plates to the substrate and their fringe to
+   the chain's nodes), and the board (72.5 nH, 0.566 pF) had been matched to
+   the schematic. In the sensitivity bench at tt the port showed 7.14 kohm
+   and 2.4 dB of mismatch. 4 us runs at tt with a smaller board capacitor
+   reached 0.39, 0.67 and 0.85 V (0.53, 0.50 and 0.46 pF) against 0.054 V.
+   The board is now the conjugate match of the whole macro on the drawn
+   core's extraction, found by ``tools/find_match.py macro`` at ss_cold
+   (76.05 nH, 0.466 pF). A first step at 89.3 nH and 0.416 pF, from the
+   port seen at tt, already gave READY after 10.3, 17.6 and 7.7 us at tt,
+   ss_cold and ff_hot in the startup bench.
 
 Leakage screen doubled after the merge
    The leakage bench read 128.6 nA at ff_hot (127.5 nA with the core's
    schematic) after the reference, detector and limiter were merged, where
    the limiter's own branch gave 57.3 nA and the disabled housekeeping draws
-   15.4 nA. The cause is not found. Open.
+   15.4 nA. A copy of the leakage bench with a 0 V source in each block's
+   VOUT pin gives 70.8 nA in the detector, 37.7 nA in the reference,
+   14.0 nA in the chain and 5.8 nA in the limiter at ff_hot. With DIS high
+   the detector's and the reference's pfet_01v8_lvt mirrors and tails sit
+   near zero VSG, where a wide lvt device still conducts at 70 C.
 
 Stress moved into the reference
-   In the overload bench's start from zero the worst stress is now 4.79 V at
-   tt across source and body of a device in the reference's low-VOUT stack
-   (xmln1), and the test mux sees 2.33 to 2.38 V from the stage nodes. The
-   cause is not found. Open.
+   In the overload bench's start from zero the worst stress was 4.79 V at
+   tt across source and body of xmln1 in the reference's low-VOUT stack,
+   and the test mux saw 2.33 to 2.38 V from the stage nodes. xmln1 and xmln2
+   were two nfets of L 15 in series, both gated by VOUT, and the node
+   between them had no other path. It rose smoothly to 4.75 V at 0.4 us,
+   while VOUT was 0.57 V and every neighbour lay lower, and fell back once
+   VOUT turned the lower nfet on, so the model pushed it there through an
+   off channel. The pair is now one nfet of L 18. L 19 and 20 fail the
+   kit's parameter check at ss_cold (negative pclm), and at L 20 the onset
+   and sensitivity benches found no operating point there.
 
 Clamp onset under 1.1 V at ff_hot
    After the merge the onset bench gave 1.036 V at ff_hot for 1 uA in the
@@ -355,6 +378,25 @@ Reference without an operating point at ss_cold
    it unless model checks are off, as they are in the benches, and the
    reference then solved to NaN. The nfet is now at L 18 um, and both
    benches run at ss_cold.
+
+Test mux stressed by the stage swing
+   Once the reference's floating node was gone, the overload bench's worst
+   device was the mux's S1 switch, 2.17 to 2.58 V from drain to source and
+   from source to body over the corners, because S1 and S2 carry their
+   stage's RF swing and ATEST sits at VSS in the field. Each of them now
+   reaches its switches through 200 kohm and 0.5 pF, which pass the DC that
+   the tester reads and leave the RF a 100 ns time constant. The tester's
+   10 pF on ATEST settles through them in about 15 us, so steps 1 and 2 of
+   the testmode bench last 16 us, and ATEST reads S1 and S2 within 0.2 and
+   0.4 mV there (tt).
+
+Window loop held VOUT under the limiter's level
+   On the new board the sensitivity bench at ss_cold ended its twelve
+   windows at 1.780 V, still rising by 0.45% per 200 cycles, and VOUT moved
+   by under 1 mV a window. In window 3 VOUT dipped by 2.9% while the
+   limiter engaged, so the loop's bracket took 1.712 V as its upper end, and
+   every later nudge aimed at the middle of an inverted bracket, under VOUT.
+   A level that crosses one end of the bracket now clears that end.
 
 Bench time-outs under a loaded machine
    With twelve windows the sensitivity and efficiency benches take about 14

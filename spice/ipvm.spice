@@ -5,9 +5,9 @@
 xc1p RFP p1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1n RFN p2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* 1:2 transformer: L2 = 4 L1, k 0.8, Q 15 at 915 MHz. L1 of 150 nH keeps the
-* magnetising current, and with it the winding loss, near a tenth of the
-* port power at the 30 fF secondary load.
+* 1:2 transformer: L2 = 4 L1, k 0.8, Q 15 at 915 MHz. L2 of 600 nH keeps the
+* secondary's resonance with its gate load (about 40 fF) above 915 MHz, so
+* the gates swing in phase with their drains
 lpri p1 r1 150n
 rpri r1 p2 {2*3.14159265*915e6*150e-9/15}
 lsecp GP r2 150n

@@ -19,13 +19,24 @@ xdn_vref sel_vref_b SEL_VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 * ss_cold. The PMOS leaks 2 pA/um at ff_hot, against 6.5 nA/um at L 0.15 (gm/ID tables and a dc
 * sweep at VDS 1.2 V). All four channels together leak about 60 pA at ff_hot.
 
+* stage filters
+* S1 and S2 carry their stage's RF swing, which at +10 dBm put up to 2.4 V
+* across the off switches with ATEST at VSS. 200 kohm of res_high_po (1 kohm/um
+* at W 0.35) and 0.5 pF leave their DC, a 100 ns time constant against the
+* 1.1 ns RF period, and the tester's 10 pF on ATEST settles through them in
+* about 10 us
+xrs1 S1 s1_dc VSS sky130_fd_pr__res_high_po w=0.35 l=202
+xcs1 s1_dc VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
+xrs2 S2 s2_dc VSS sky130_fd_pr__res_high_po w=0.35 l=202
+xcs2 s2_dc VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
+
 * S1, near VOUT/3: the NMOS carries it, 2.1 kohm at ss_cold; minimum PMOS for S1 above 0.9 V
-xsn_s1 ATEST SEL_S1 S1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp_s1 ATEST sel_s1_b S1 VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn_s1 ATEST SEL_S1 s1_dc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp_s1 ATEST sel_s1_b s1_dc VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * S2, 0.6 to 1.2 V: W 2 on both sides, 5.9 kohm at 0.8 V and 17 kohm at 1.2 V, ss_cold
-xsn_s2 ATEST SEL_S2 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp_s2 ATEST sel_s2_b S2 VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn_s2 ATEST SEL_S2 s2_dc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp_s2 ATEST sel_s2_b s2_dc VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VOUT: the PMOS carries it, 8.9 kohm at 1.2 V and 53 kohm at 0.9 V, ss_cold; the NMOS helps
 * only near 0.9 V

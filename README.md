@@ -142,6 +142,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make gmid` | Regenerates the gm/ID tables in `gmid/` from the PDK. |
 | `make benches` | Regenerates the windowed field bench decks from `tools/make_benches.py`. |
 | `make match` | Runs `tools/find_match.py` for both chains of the boost bench at tt, from their present boards. |
+| `make match-board` | Runs `tools/find_match.py` for the product board on the whole macro at ss_cold, from its present values. |
 | `make layout` | Writes the drawn core, `build/gds/igr_core.gds`, from `layout/igr_core.py`. `make check` builds it before sign-off. |
 | `make layout-png` | Draws `doc/igr_core.png` from that GDS. |
 | `make pair-sweep` | Prints the loss, restoring conductance and end capacitance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
@@ -156,12 +157,18 @@ cycles. An off-chip L-section sits between the source and the port: a series
 inductor, split over both legs, with a Q of 40 at 915 MHz, and a capacitor
 across the port. The storage capacitor is 10 pF.
 
-The match was chosen from the port's fundamental at the -12 dBm operating
-point. With VOUT held at 1.2 V and a 0.6 V differential drive, the chain and
-the IPVM showed R_p of 3.53 kohm and a net C_p of -155 fF (the IPVM's primary
-is inductive). An L-section from 50 ohm to 3.53 kohm has a Q of 8.34, so the
-series inductor is 72.5 nH and the total shunt capacitance is 411 fF, of which
-566 fF is the board's capacitor.
+The board is the conjugate match of the whole macro's port, with the drawn
+core's extraction, at -12 dBm into 2 uA at ss_cold, the corner with the least
+margin, and with the inductor's loss included. `tools/find_match.py macro`
+finds it by repeating match and run in plain ngspice until neither part moves
+by 1% in a round whose VOUT has settled (`make match-board`, once a
+`signoff sim` of the sensitivity bench has left the extraction in
+`build/signoff`). From 89.3 nH and 0.416 pF it settled in two rounds at
+VOUT 1.643 V, where the port showed 4.93 kohm and -70.9 fF (the IPVM's primary
+is inductive), on 76.05 nH and 0.466 pF. At tt the same search came to
+71.4 nH and 0.496 pF after three rounds, with VOUT at the limiter's level, and
+was stopped there. The values are set once,
+in `spice/board.spice`, and every field bench takes them from there.
 
 The boost bench compares two bare chains, both from the schematic (the deck
 carries its own copy of igr_core's schematic, since every other bench gets the
@@ -186,8 +193,8 @@ the chains settled at 2.929 and 5.564 V in three windows, each match lost
 
 | Part | Value used in every bench |
 |---|---|
-| Series inductor of the L-section | 72.5 nH, split over both legs, Q 40 at 915 MHz |
-| Shunt capacitor across RFP and RFN | 0.566 pF |
+| Series inductor of the L-section | 76.05 nH, split over both legs, Q 40 at 915 MHz |
+| Shunt capacitor across RFP and RFN | 0.466 pF |
 | IPVM transformer | L1 150 nH, L2 600 nH (two 150 nH halves about a centre tap), k 0.8, Q 15 at 915 MHz |
 | Storage capacitor on VOUT | 10 pF to 1 nF |
 
