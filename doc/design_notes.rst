@@ -340,8 +340,10 @@ Leakage screen doubled after the merge
    15.4 nA. A copy of the leakage bench with a 0 V source in each block's
    VOUT pin gives 70.8 nA in the detector, 37.7 nA in the reference,
    14.0 nA in the chain and 5.8 nA in the limiter at ff_hot. With DIS high
-   the detector's and the reference's pfet_01v8_lvt mirrors and tails sit
-   near zero VSG, where a wide lvt device still conducts at 70 C.
+   the detector's pbias node was left to the leakage under it and sat
+   0.14 V under VOUT, so its W 20 tail and its feed conducted. A pfet on
+   DIS's inverse now holds pbias at VOUT while DIS is high, and the leakage
+   bench gives 65.2 nA at ff_hot. The reference's 37.7 nA is left as it is.
 
 Stress moved into the reference
    In the overload bench's start from zero the worst stress was 4.79 V at

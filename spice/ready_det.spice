@@ -24,6 +24,9 @@ xctop top tap sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 * bias: two NBIAS units into a pfet diode, 24 nA at tt
 xmbn pbias NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbp pbias pbias VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias off with DIS: pbias held at VOUT. Left to the leakage under it, pbias sat
+* 0.14 V under VOUT, and the tail and feed drew 71 nA at ff_hot (leakage bench)
+xmbo pbias disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * first stage, pfet_01v8_lvt pair against VREF
 * A pfet pair keeps its tail in saturation with a 0.45 V input at VOUT near
