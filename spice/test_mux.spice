@@ -24,10 +24,11 @@ xdn_vref sel_vref_b SEL_VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 * across the off switches with ATEST at VSS. 200 kohm of res_high_po (1 kohm/um
 * at W 0.35) and 0.5 pF leave their DC, a 100 ns time constant against the
 * 1.1 ns RF period, and the tester's 10 pF on ATEST settles through them in
-* about 10 us
-xrs1 S1 s1_dc VSS sky130_fd_pr__res_high_po w=0.35 l=202
+* about 15 us. Each resistor sits over an n-well on its filtered node, so its
+* body does not see the stage's peak against VSS either.
+xrs1 S1 s1_dc s1_dc sky130_fd_pr__res_high_po w=0.35 l=202
 xcs1 s1_dc VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
-xrs2 S2 s2_dc VSS sky130_fd_pr__res_high_po w=0.35 l=202
+xrs2 S2 s2_dc s2_dc sky130_fd_pr__res_high_po w=0.35 l=202
 xcs2 s2_dc VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 
 * S1, near VOUT/3: the NMOS carries it, 2.1 kohm at ss_cold; minimum PMOS for S1 above 0.9 V
