@@ -31,14 +31,23 @@ SENSITIVITY_SHARES = {
     "xcore.g6": 1.090, "gp": 0.519, "gn": 0.519, "ct": 0.519,
 }
 
-# -5 dBm into 20 kohm: shares where the efficiency bench ended at tt on the
-# extracted core (0.97 V). The top pfet drops about 0.6 V there, so n5 sits
-# well above VOUT.
-EFFICIENCY_VPRE = 0.97
+# -5 dBm into 20 kohm: shares where the efficiency bench ended at tt and
+# ss_cold on the product board, averaged (tools/field_shares.py, commit
+# 55ea6d6). The top pfet drops about 0.5 V there, so n5 sits well above VOUT.
+EFFICIENCY_VPRE = 1.08
 EFFICIENCY_SHARES = {
-    "xcore.n1": -0.109, "s1": 0.401, "mid": 0.740, "s2": 1.244, "xcore.n5": 1.593,
-    "xcore.g1": -0.075, "xcore.g2": 0.396, "xcore.g3": 0.776, "xcore.g4": 1.240, "xcore.g5": 1.625,
-    "xcore.g6": 1.604, "gp": 0.786, "gn": 0.786, "ct": 0.786,
+    "xcore.n1": -0.068, "s1": 0.421, "mid": 0.737, "s2": 1.220, "xcore.n5": 1.533,
+    "xcore.g1": -0.047, "xcore.g2": 0.409, "xcore.g3": 0.751, "xcore.g4": 1.209, "xcore.g5": 1.539,
+    "xcore.g6": 1.516, "gp": 0.725, "gn": 0.725, "ct": 0.725,
+}
+
+# the bare chain of the core bench on the same board, where it ended at tt
+# (tools/field_shares.py, commit 52b639b)
+CORE_VPRE = 1.15
+CORE_SHARES = {
+    "xcore.n1": -0.066, "s1": 0.380, "mid": 0.704, "s2": 1.146, "xcore.n5": 1.479,
+    "xcore.g1": -0.041, "xcore.g2": 0.368, "xcore.g3": 0.729, "xcore.g4": 1.136, "xcore.g5": 1.498,
+    "xcore.g6": 1.439, "gp": 0.697, "gn": 0.697, "ct": 0.697,
 }
 
 # slow nodes started at a level, not a share: the limiter's shunt gate near its
@@ -524,8 +533,8 @@ def main():
                                      shares=BOOST_SHARES_DIODE)],
                       ["board.spice", "diode_chain.spice"], bare=True, ceiling=8.0, schematic=True),
         "core": deck("core: the drawn chain with its IPVM model at -5 dBm into 20 kohm",
-                     [igr_channel("a", -5, resistor_load("20k"), 1.0, share_saves("a"), bare=True,
-                                  shares=EFFICIENCY_SHARES)],
+                     [igr_channel("a", -5, resistor_load("20k"), CORE_VPRE, share_saves("a"), bare=True,
+                                  shares=CORE_SHARES)],
                      ["board.spice", "ipvm.spice"], bare=True, ceiling=4.0),
     }
     for name, text in benches.items():
