@@ -61,6 +61,26 @@ IPVM loss over budget
    at -12 dBm into 2 uA the diode-connected chain reaches a higher VOUT and
    the gate-boost gain is below 1.
 
+   The plan's own estimate of the loss share, R_p A^2 w C_sec / Q, gives 12%
+   at 2 kohm and 30 fF, and 29 to 33% at the 4.3 to 4.9 kohm and 40 fF that
+   the sensitivity bench now shows, close to the 30 to 37% measured. With
+   a gain A of 2 and a Q of 15, 12% at this port needs C_sec under about
+   16 fF. Three attempts, all in the sensitivity bench at tt:
+
+   1. The IPVM's windings four times larger (recorded under the gate-boost
+      gain): the loss fell, but the secondary then resonates with its load
+      under 915 MHz, the gates swing out of phase and the efficiency fell
+      under 8%.
+   2. The product board matched again on the drawn core: the port fell from
+      7.14 to 4.28 kohm and the loss from 54.0 to 31.8% (extracted, commit
+      55ea6d6; 37.3% at ss_cold, 29.7% at ff_hot).
+   3. Rectifiers at half width (W 1.5, pfet 3.75) and C_C at half area, which
+      halves the gates' part of C_sec: VOUT fell to 0.49 V and was still
+      moving after twelve windows, against 1.51 V for the schematic as built
+      on the same board (schematic, plain copies of the tree).
+
+   The row stays open at 29.7 to 37.3%.
+
 Reference output too slow for start-up
    VREF took 8.7 us to settle at tt and 15.5 us at ss_cold, with about
    11 Mohm of res_high_po and 0.44 pF on its node. Scaling the whole core by
@@ -399,6 +419,17 @@ Window loop held VOUT under the limiter's level
    limiter engaged, so the loop's bracket took 1.712 V as its upper end, and
    every later nudge aimed at the middle of an inverted bracket, under VOUT.
    A level that crosses one end of the bracket now clears that end.
+
+Sensitivity bench started at its own level
+   Started at 1.74 V with the shares where its runs on the product board
+   had ended (tools/field_shares.py), the sensitivity bench no longer
+   settled at tt or ss_cold: VOUT rose by about 1% a window and fell by 3
+   to 13% every few windows, as the boost comparator fired above the
+   precise level and emptied VOUT through the clamp. From 1.6 V and the
+   generic shares VOUT reaches the precise level from below and settles
+   (1.745 V at tt, 1.800 V at ss_cold), so the bench keeps that start. The
+   gates then start far from their levels, which is why
+   sensitivity_gate_drift stays open (0.42% at tt and 0.28% at ss_cold).
 
 Bench time-outs under a loaded machine
    With twelve windows the sensitivity and efficiency benches take about 14

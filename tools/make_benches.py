@@ -20,17 +20,6 @@ IGR_NODES = {
     "gp": 0.5, "gn": 0.5, "ct": 0.5,
 }
 
-# -12 dBm into 2 uA: shares where the sensitivity bench ended at tt, ss_cold
-# and ff_hot on the extracted core and the product board, averaged
-# (tools/field_shares.py, commit 55ea6d6). The gates settle with a time
-# constant near 1800 cycles, so a start near their level saves windows.
-SENSITIVITY_VPRE = 1.74
-SENSITIVITY_SHARES = {
-    "xcore.n1": 0.092, "s1": 0.390, "mid": 0.620, "s2": 0.915, "xcore.n5": 1.125,
-    "xcore.g1": 0.111, "xcore.g2": 0.400, "xcore.g3": 0.616, "xcore.g4": 0.920, "xcore.g5": 1.112,
-    "xcore.g6": 1.090, "gp": 0.519, "gn": 0.519, "ct": 0.519,
-}
-
 # -5 dBm into 20 kohm: shares where the efficiency bench ended at tt and
 # ss_cold on the product board, averaged (tools/field_shares.py, commit
 # 55ea6d6). The top pfet drops about 0.5 V there, so n5 sits well above VOUT.
@@ -517,8 +506,8 @@ def main():
     top = ["board.spice", "wharfrect_analog.spice"]
     benches = {
         "sensitivity": deck("sensitivity: -12 dBm into 2 uA",
-                            [igr_channel("a", -12, current_load("2u"), SENSITIVITY_VPRE,
-                                         detail_saves("a"), replicas=True, shares=SENSITIVITY_SHARES)], top),
+                            [igr_channel("a", -12, current_load("2u"), 1.6,
+                                         detail_saves("a"), replicas=True)], top),
         "sensitivity15": deck("sensitivity15: -15 dBm into 2 uA",
                               [igr_channel("a", -15, current_load("2u"), 1.72)], top,
                               nudge_quiet=NUDGE_QUIET_SLOW),
