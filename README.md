@@ -95,25 +95,17 @@ setup and 0.10 ns of hold slack).
 | limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.800 V | 1.856 V | 1.737 V |
 | limiter_full_current_mismatch, 30 samples | at most 1.9 V | 1.745 to 1.845 V | 1.794 to 1.895 V | 1.686 to 1.781 V |
 
-Three faults came up when the drawn core, the reference, the detector and the
-limiter, each of which met its own rows on its own, were merged:
-
-- The macro no longer starts at -12 dBm with 500 kohm on VOUT. VOUT stands at
-  0.27, 0.02 and 0.61 V after 20 us at tt, ss_cold and ff_hot. In 4 us runs
-  at tt the extracted core reached 0.054 V, its schematic 0.79 V and the
-  schematic that still held the well diodes 0.67 V, so the drawn core fails
-  to start from zero although it runs from a precharge. The port shunt costs
-  a part as well (0.30 against 0.43 V in 4 us at ff_hot).
-- The leakage screen reads 128.6 nA at ff_hot, against 57.3 nA with the
-  limiter alone. The cause has not been found.
-- The worst stress at +10 dBm is now 4.79 V across source and body of a
-  device in the reference's low-VOUT stack, in the start from zero.
-
-Until these are mended the macro must not be used from a dead start. At
--5 dBm into 20 kohm the extracted core converts 12.2 to 14.2% in the macro
-and 14.7 to 16.4% alone, against 18.4 to 19.5% on the schematic before it
-was drawn. Every row that is not met is listed with its best figure and
-reason in `signoff/pending`, which `signoff run` prints.
+The macro starts from zero at every corner now that the board is matched
+on the drawn core's extraction (see The board), and the leakage screen holds
+since the detector's bias is parked at VOUT under DIS. The rows that remain
+open are listed with their best figure, their reason and their attempts in
+`signoff/pending`, which `signoff run` prints: the IPVM's winding loss, the
+gates' settling in the sensitivity and core benches, the +10 dBm rows (the
+port swings 1.4 to 1.6 V before the limiter's shunts take the chain's
+current), the gate-boost gain, the detector's brown-out edge and the model.
+Note that a start near the precise level with much spare power, as the
+sensitivity bench saw from a precharge of 1.74 V, can set off a relaxation
+between the boost comparator and the clamp (design notes).
 
 ## Ports
 
