@@ -11,10 +11,13 @@
 * would not fit VOUT of 0.85 V (lvt swept separately, 30 nA at VSG 0.43 V).
 * 0.42 Mohm of res_high_po under each source (40 mV at 96 nA) cuts the mirrors'
 * weak-inversion mismatch, which set most of VREF's 3.8% sigma
+* W 16, L 8 (128 um2 at the same W/L, so the same VSG): this pair still set
+* 1.4% of VREF's 1.42% sigma at W 8, L 4, and now sets about 0.7%. More
+* degeneration would cut it further but slows the start-up.
 xrp1 VOUT src1 VSS sky130_fd_pr__res_high_po w=0.35 l=425
-xmp1 cas1 pgate src1 VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1 cas1 pgate src1 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrp2 VOUT src2p VSS sky130_fd_pr__res_high_po w=0.35 l=425
-xmp2 pgate pgate src2p VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2 pgate pgate src2p VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc1 NBIAS pcas cas1 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * mn1: 12 nA/um, gm/ID 23 at L 4 (nfet_01v8 tt table), weak inversion for a clean PTAT step;
 * W 8 for 96 nA, so the degenerated mirror gate still settles within a microsecond
@@ -42,7 +45,8 @@ xcpg VOUT pgate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd
 * r2 and r3 set the level and cancel the diode's slope of -1 mV/K
 xrp3a VOUT src3 VSS sky130_fd_pr__res_high_po w=0.35 l=425
 xrp3b VOUT src3 VSS sky130_fd_pr__res_high_po w=0.35 l=425
-xmp3 cas3 pgate src3 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* twice xmp2, at its L
+xmp3 cas3 pgate src3 VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmc3 VREF pcas cas3 VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xr2 VREF diode VSS sky130_fd_pr__res_high_po w=0.35 l=975
 * diode: 2 nA/um, gm/ID 26 (nfet_01v8 tt table, L 1), small gate to keep VREF settling fast
