@@ -450,8 +450,8 @@ Threshold spread
    the divider set for 0.956 V at tt the nominal rises at 0.975 V at ss_cold
    and 0.935 V at ff_hot (detector bench, schematic). The corners alone take
    40 mV of the 70 mV window, which leaves about 15 mV either side for the
-   samples' spread of about 25 mV. The mismatch runs were not taken again.
-   Open.
+   samples' spread of about 25 mV. The second round is under Threshold
+   spread at the corners, below.
 
 READY high with VOUT held at 0.6 to 0.7 V
    In the detector bench (tt and ss_cold) a dead start into VOUT held at 0.6 V
@@ -517,6 +517,61 @@ READY does not follow a fast fall
       schematic, nominal). The tap
       crosses VREF near VOUT 0.94 V at tt, so the path from the crossing to
       READY still takes about 150 ns, three times the target. Open.
+
+Detector bench void at ss_cold
+   Once the low-VOUT nfet of the reference was one device at L 20, every run
+   of the detector bench at ss_cold stopped at the operating point with all
+   nodes at NaN. A single nfet_01v8 of W 0.42 at ss, 0 C returns NaN near zero
+   bias from L 19.5 up, and a current a thousand times too high at L 19.5
+   with 10 mV across it, while L 15 to 19 behave. The nfet is now L 18.
+
+Threshold spread at the corners
+   With the comparator of the previous entries, 30 samples of the detector
+   bench spanned 0.905 to 1.011 V at tt, 0.923 to 1.031 V at ss_cold and 0.883
+   to 0.989 V at ff_hot (schematic). Plain ngspice runs of the same 30 seeds
+   at tt, with the mismatch of all but one group of devices switched off,
+   split the 21 mV sigma at VOUT into 13.6 mV from VREF (1.42%), nearly all of
+   it from the core's pfet mirror, 11.5 mV from the comparator's nfet loads
+   and mirrors, 9.0 mV from its pfet mirror and 6.6 mV from the input pair.
+   The divider's resistors add under 1 mV. Of the 40 mV that the corners move
+   the nominal, VREF takes 32 mV (0.440 V at ff_hot to 0.455 V at ss_cold),
+   set by the process corner and not by temperature. Attempts, each judged by
+   those 30 seeds at tt and by the 1 V/us fall of the events bench:
+
+   1. Loads and mirrors at W 2, L 8 with the tail doubled. The comparator's
+      sigma fell from 17.5 to 10 mV at VOUT, but READY fell 10 mV later on
+      the fast fall at ff_hot (0.823 V). Kept, with the changes of 3 and 4.
+   2. Loads, mirrors or both at L 16 gave 7.7 to 9 mV, but READY fell at
+      0.63 to 0.81 V. Not kept.
+   3. The input pair at W 64 gave 8.7 mV, but its gate moved the tap's
+      crossing on the fast fall from VOUT 0.931 to 0.914 V. xctop raised
+      from 15 to 21 um square and the tail raised to sixty units restore it,
+      with 8.1 mV and READY falling at 0.845 V at tt. Kept.
+   4. The reference's core mirror at W 16, L 8, four times the area at the
+      same W/L, cut VREF's sigma to 0.78%, and its start-up to within 1% now
+      takes 13.5 us at tt against 7.9 us (vref bench). 65 mV of degeneration
+      on top gave 0.65% and 16.8 us. The first is kept.
+
+   The corners then move the nominal by 21 mV. The divider is set for
+   0.944 V at tt, and xrhys is raised to 380 because the comparator takes
+   9 mV of the hysteresis back at ff_hot. With VOUT held at 0.85 V at
+   ss_cold, READY then rose to 8% of VOUT, because the tail's gate, three
+   times wider, held pbias up for about 15 us after REF_OK. Three copies of
+   the bias branch fix it. The same branch drawn once at W 6 and W 3 moved
+   the threshold 23 mV up at ff_hot, because those widths fall in other
+   model bins than the W 1 unit, so the copies are made with m.
+
+   30 samples now span 0.920 to 0.970 V at tt, 0.938 to 0.989 V at ss_cold
+   and 0.914 to 0.970 V at ff_hot (detector bench, schematic), with the nominal
+   at 0.944, 0.962 and 0.941 V at tt, ss_cold and ff_hot, and a hysteresis
+   of 27.4, 27.1 and 22.8 mV. READY falls on the 1 V/us fall at 0.828 V at
+   tt, 0.788 V at ss_cold and 0.848 V at ff_hot (detector_events bench,
+   nominal), and at 0.744 to 0.823 V over the 30 samples at ss_cold. The tap
+   now crosses VREF near VOUT 0.93 to 0.94 V and READY follows 94 to 143 ns
+   later, so ready_down stays open. READY held low peaks at
+   0.034, 0.034 and 0.052 of VOUT, as before. The quiescent draw rises from
+   1.33 to 2.28 uA at tt (3.18 uA at ff_hot, where no row applies), and
+   VREF spreads by 1.34, 1.42 and 1.21% (vref bench).
 
 Test path and logic
 -------------------

@@ -20,7 +20,7 @@ xmhys lower readyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * the tap follows a 1 V/us fall through xctop rather than through 11 Mohm.
 * xctop takes a larger share of the tap's whole capacitance than the
 * resistor ratio of 0.49, so on a fast fall the tap leads VOUT's share and
-* crosses VREF near VOUT 0.96 V at tt. That margin outruns VREF's own sag on
+* crosses VREF near VOUT 0.94 V at tt. That margin outruns VREF's own sag on
 * the same fall (20 to 25 mV) and the comparator's delay, and it decays within
 * a few microseconds. It was raised from 15 um square when the wider input
 * pair loaded the tap.

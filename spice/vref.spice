@@ -11,9 +11,10 @@
 * would not fit VOUT of 0.85 V (lvt swept separately, 30 nA at VSG 0.43 V).
 * 0.42 Mohm of res_high_po under each source (40 mV at 96 nA) cuts the mirrors'
 * weak-inversion mismatch, which set most of VREF's 3.8% sigma
-* W 16, L 8 (128 um2 at the same W/L, so the same VSG): this pair still set
-* 1.4% of VREF's 1.42% sigma at W 8, L 4, and now sets about 0.7%. More
-* degeneration would cut it further but slows the start-up.
+* W 16, L 8 (128 um2 at the same W/L, so the same VSG): at W 8, L 4 this pair
+* still set most of VREF's 1.42% sigma, and the whole is now 0.78% (30 samples
+* at tt, VOUT 0.95 V). More degeneration would cut it further but slows the
+* start-up.
 xrp1 VOUT src1 VSS sky130_fd_pr__res_high_po w=0.35 l=425
 xmp1 cas1 pgate src1 VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrp2 VOUT src2p VSS sky130_fd_pr__res_high_po w=0.35 l=425
