@@ -363,7 +363,11 @@ Leakage screen doubled after the merge
    the detector's pbias node was left to the leakage under it and sat
    0.14 V under VOUT, so its W 20 tail and its feed conducted. A pfet on
    DIS's inverse now holds pbias at VOUT while DIS is high, and the leakage
-   bench gives 65.2 nA at ff_hot. The reference's 37.7 nA is left as it is.
+   bench gives 65.2 nA at ff_hot. Once the reference's mirrors grew to four
+   times their area for the threshold spread, the screen read 119.2 nA, of
+   which the reference drew 85.7 nA with its mirror gates left floating.
+   They are now held at VOUT under DIS as well, and the leakage bench gives
+   37.7 nA at ff_hot (commit after 4909700).
 
 Stress moved into the reference
    In the overload bench's start from zero the worst stress was 4.79 V at

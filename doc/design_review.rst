@@ -232,9 +232,12 @@ best figure.
      - medium
      - ``ready_threshold_mismatch`` spanned 0.876 to 1.030 V; the
        reference's own spread was about 3.5% (1 sigma).
-     - Source degeneration of 40 mV in each mirror leg of the reference
-       brings its spread to 1.2% (20 seeds, tt).
-     - ``ready_threshold_mismatch`` at every corner.
+     - Source degeneration of 40 mV in each mirror leg of the reference and
+       four times the mirror area bring its spread to 0.78%. The detector's
+       loads and mirrors are at L 8, its input pair at twice the area, and
+       the divider is centred for 0.944 V at tt.
+     - ``ready_threshold_mismatch`` at every corner (0.914 to 0.989 V over
+       the 30 samples of each).
    * - F9
      - low
      - The README's bench CPU times were two to four times those of a clean
