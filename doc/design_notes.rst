@@ -367,7 +367,7 @@ Leakage screen doubled after the merge
    times their area for the threshold spread, the screen read 119.2 nA, of
    which the reference drew 85.7 nA with its mirror gates left floating.
    They are now held at VOUT under DIS as well, and the leakage bench gives
-   37.7 nA at ff_hot (commit after 4909700).
+   37.7 nA at ff_hot (commit ca8be92).
 
 Stress moved into the reference
    In the overload bench's start from zero the worst stress was 4.79 V at
