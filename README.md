@@ -39,65 +39,76 @@ synthesised to sky130_fd_sc_hd cells.
 
 ## Results
 
-The figures below come from `signoff sim` runs of each bench at each corner,
-one bench at one corner, on commit 0eeff1b (the limiter's proportional
-capacitor then 1.6 pF, now 2.3 pF) and started between 04:03 and 04:51 on
+The figures below come from `signoff sim` runs, one bench at one corner, on
 2026-12-21. igr_core is drawn, and its extraction stands behind igr_core in
-every bench. The other blocks are schematics. The boost row compares two
-schematics by its definition. The core rows come from `signoff sim
-signoff/igr_core.toml core` on the extraction. A cell marked "detector run"
-is from the detector's own run at tt on the same circuits. An empty cell is a
-corner that the row does not name. Mismatch rows use 30 fixed-seed samples.
-`signoff run` in CI judges every row again. The model is not built yet
-(model_m12 and model_m5), and the logic and flow rows were not run again,
-because the sequencer has not changed since the last CI run (55451 checks,
-no failure, no unknown output after reset; no route violation, 13.10 ns of
-setup and 0.10 ns of hold slack).
+every bench; the other blocks are schematics, and the boost row compares two
+schematics by its definition. The runs were made on the product board of
+`spice/board.spice` as the design moved through these commits:
+
+| Commit | Benches |
+|---|---|
+| 4909700 (the merged reference, detector and limiter) | sensitivity at tt and ss_cold, startup, onset, quiescent, limiter_loop at tt, detector's nominal at tt |
+| ca8be92 (the reference's mirror gates held under DIS) | leakage |
+| d22a249 | efficiency, core (signoff/igr_core.toml) |
+| 52f0a72 (the test mux's stage filters) | overload at ss_cold |
+| 839dc60 | testmode at ss_cold and ff_hot |
+| 362300a (the detector's own branch) | detector with its 30 samples, detector_events, vref |
+| 55ea6d6 (the board matched again) | sensitivity at ff_hot, overload at tt and ff_hot |
+
+A figure in parentheses with a commit comes from that commit instead. An
+empty cell is a corner that the row does not name; quiescent is judged at tt
+alone, and its ff_hot figure is shown in parentheses. Mismatch rows use 30
+fixed-seed samples. `signoff run` in CI judges every row again. The model is
+not built yet (model_m12 and model_m5). The logic and flow rows were not run
+again, because the sequencer has not changed since the last CI run (55451
+checks, no failure, no unknown output after reset; no route violation,
+13.10 ns of setup and 0.10 ns of hold slack).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt: VOUT at -12 dBm into 2 uA, whole macro | at least 1.0 V | 1.577 V | | |
-| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.577 V | not settled: 1.116 V, falling 0.17% per 200 cycles | 1.601 V |
-| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 0.9999 | no figure | 0.9999 |
-| sensitivity_gate_drift: worst gate drift | at most 0.1% | 0.52% | no figure | 0.016% |
-| field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 54.0% | no figure | 42.7% |
-| field_loss_bias: bias-pair loss at -12 dBm | at most 2% | 0.12% | no figure | 1.79% |
+| function_tt: VOUT at -12 dBm into 2 uA, whole macro | at least 1.0 V | 1.74 V | 1.793 V | 1.664 V |
+| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.74 V | 1.793 V | 1.664 V |
+| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 1 | 1 | 0.9999 |
+| sensitivity_gate_drift: worst gate drift | at most 0.1% | 0.4184 % | 0.2639 % | 0.01429 % |
+| field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 31.58 % | 36.8 % | 29.73 % |
+| field_loss_bias: bias-pair loss at -12 dBm | at most 2% | 0.1061 % | 0.01866 % | 1.395 % |
 | sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | not run | not run | not run |
-| efficiency at -5 dBm into 20 kohm | at least 12% | 13.06 % | 12.21 % | 14.15 % |
-| efficiency_stretch | at least 20% | 13.06 % | 12.21 % | 14.15 % |
-| efficiency_gate_drift | at most 0.1% | 0.07036 % | 0.09265 % | 0.0456 % |
-| core_efficiency: drawn chain alone, -5 dBm into 20 kohm | at least 12% | 15.42 % | 14.67 % | 16.41 % |
-| core_gate_drift | at most 0.1% | under 0.1% | 0.151% | under 0.1% |
-| overload_vout at +10 dBm, worst of three starts | at most 1.9 V | 1.498 to 1.916 V | 1.534 to 1.981 V | 1.38 to 1.7 V |
-| overload_stress at +10 dBm, worst of three starts | at most 1.95 V | 4.789 V | 4.761 V | 4.761 V |
-| overload_gate_cathode at +10 dBm | at most 1.95 V | 2.096 V | 2.229 V | 1.927 V |
-| ready_no_early_overload: VOUT at READY, +10 dBm from zero | at least 0.9 V | 9.994 V | 9.993 V | 9.995 V |
-| startup: -12 dBm from zero to READY | at most 20 us | READY never rose | READY never rose | READY never rose |
-| ready_no_early_startup: VOUT at READY | at least 0.9 V | no figure | no figure | no figure |
-| startup_vout_peak: VOUT peak in 20 us | at most 1.9 V | 0.269 V | 0.024 V | 0.609 V |
-| startup_stress | at most 1.95 V | 0.8488 V | 0.7472 V | 1.214 V |
-| boost_gain against the diode-connected chain (schematic) | at least 1.5 | 0.526 | | |
-| chain_leakage, leakage screen | at most 100 nA | | | 128.6 nA |
+| efficiency at -5 dBm into 20 kohm | at least 12% | 19.12 % | 18.25 % | 19.08 % |
+| efficiency_stretch | at least 20% | 19.12 % | 18.25 % | 19.08 % |
+| efficiency_gate_drift | at most 0.1% | 0.06827 % | 0.04587 % | 0.04735 % |
+| core_efficiency: drawn chain alone, -5 dBm into 20 kohm | at least 12% | 20.79 % | 20.64 % | 21.32 % |
+| core_gate_drift | at most 0.1% | 0.0937 % | 0.2472 % | 0.018 % |
+| overload_vout at +10 dBm, worst of three starts | at most 1.9 V | 1.502 to 1.919 V | 1.543 to 1.986 V | 1.382 to 1.7 V |
+| overload_stress at +10 dBm, worst of three starts | at most 1.95 V | 2.385 V (test mux, before its filters) | 2.255 V | 2.167 V (test mux, before its filters) |
+| overload_gate_cathode at +10 dBm | at most 1.95 V | 2.134 V | 2.255 V | 1.961 V |
+| ready_no_early_overload: VOUT at READY, +10 dBm from zero | at least 0.9 V | 9.996 V | 9.995 V | 9.997 V |
+| startup: -12 dBm from zero to READY | at most 20 us | 9.884 us | 15 us | 7.567 us |
+| ready_no_early_startup: VOUT at READY | at least 0.9 V | 1.26 V | 1.182 V | 1.169 V |
+| startup_vout_peak: VOUT peak, run on past READY | at most 1.9 V | 1.693 V | 1.337 V | 1.545 V |
+| startup_stress | at most 1.95 V | 1.693 V | 1.344 V | 1.545 V |
+| boost_gain against the diode-connected chain (schematic) | at least 1.5 | 0.526 (0eeff1b) | | |
+| chain_leakage, leakage screen | at most 100 nA | | | 37.73 nA |
 | leakage_screen_state | at least 1 | | | 1 |
-| quiescent at VOUT of 1.2 V | at most 3 uA | 1.33 uA | | (1.86 uA) |
-| quiescent_disabled, DIS high | at most 40 nA | | | 15.4 nA |
-| vref_spread | at most 4% | 1.142 % | 1.149 % | 0.9516 % |
-| ready_threshold, rising | 0.9 to 1.0 V | 0.9562 V | 0.9751 V | 0.9349 V |
-| ready_threshold_mismatch, 30 samples | 0.9 to 1.0 V | 0.9022 to 1.01 V | 0.9189 to 1.03 V | 0.8829 to 0.9872 V |
-| ready_hysteresis | at least 0.02 V | 0.02259 V | 0.02297 V | 0.02153 V |
-| ready_no_early_ramp: VOUT at READY on 70 ns and 1 us ramps | at least 0.9 V | 1.90 V (detector run) | 1.90 V | 1.90 V |
-| ready_down: lowest VOUT with READY high on a fall | at least 0.85 V | 0.789 V (detector run) | 0.699 V | 0.833 V |
-| ready_down_mismatch, 30 samples | at least 0.85 V | | 0.30 to 0.779 V | |
-| ready_held_low: V(READY)/VOUT held at 0.3 to 0.85 V | at most 0.1 | 0.034 (detector run) | 0.034 | 0.052 |
-| limiter_phase_margin, 10 pF to 1 nF | at least 45 deg | 51.7 deg (44.9 deg with 1.6 pF) | 52.5 deg | 54.7 deg |
-| limiter_clamp_onset: VOUT at 1 uA, REF_OK low | at least 1.1 V | 1.433 V | 1.576 V | 1.218 V |
-| limiter_clamp_onset_mismatch, 30 samples | at least 1.1 V | 1.424 to 1.443 V | 1.569 to 1.587 V | 1.203 to 1.230 V |
-| limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.800 V | 1.856 V | 1.737 V |
-| limiter_full_current_mismatch, 30 samples | at most 1.9 V | 1.745 to 1.845 V | 1.794 to 1.895 V | 1.686 to 1.781 V |
+| quiescent at VOUT of 1.2 V | at most 3 uA | 2.28 uA | | (3.17 uA) |
+| quiescent_disabled, DIS high | at most 40 nA | 0.445 nA | | 18.4 nA |
+| vref_spread | at most 4% | 1.34 % | 1.42 % | 1.21 % |
+| ready_threshold, rising | 0.9 to 1.0 V | 0.9439 V | 0.962 V | 0.941 V |
+| ready_threshold_mismatch, 30 samples | 0.9 to 1.0 V | 0.920 to 0.970 V | 0.938 to 0.989 V | 0.914 to 0.970 V |
+| ready_hysteresis | at least 0.02 V | 0.02736 V | 0.0271 V | 0.0228 V |
+| ready_no_early_ramp: VOUT at READY on 70 ns and 1 us ramps | at least 0.9 V | 1.899 V | 1.899 V | 1.899 V |
+| ready_down: lowest VOUT with READY high on a fall | at least 0.85 V | 0.828 V | 0.788 V | 0.848 V |
+| ready_down_mismatch, 30 samples | at least 0.85 V | | 0.744 to 0.823 V | |
+| ready_held_low: V(READY)/VOUT held at 0.3 to 0.85 V | at most 0.1 | 0.034 | 0.034 | 0.052 |
+| limiter_phase_margin, 10 pF to 1 nF | at least 45 deg | 51.07 deg | 52.5 deg (e8b6feb) | 54.7 deg (e8b6feb) |
+| limiter_clamp_onset: VOUT at 1 uA, REF_OK low | at least 1.1 V | 1.432 V | 1.575 V | 1.217 V |
+| limiter_clamp_onset_mismatch, 30 samples | at least 1.1 V | 1.424 to 1.443 V (e8b6feb) | 1.569 to 1.586 V | 1.209 to 1.225 V |
+| limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.806 V | 1.865 V | 1.739 V |
+| limiter_full_current_mismatch, 30 samples | at most 1.9 V | 1.745 to 1.845 V (e8b6feb) | 1.825 to 1.896 V | 1.704 to 1.773 V |
 
 The macro starts from zero at every corner now that the board is matched
 on the drawn core's extraction (see The board), and the leakage screen holds
-since the detector's bias is parked at VOUT under DIS. The rows that remain
+since the detector's bias and the reference's mirror gates are held at
+VOUT under DIS. The rows that remain
 open are listed with their best figure, their reason and their attempts in
 `signoff/pending`, which `signoff run` prints: the IPVM's winding loss, the
 gates' settling in the sensitivity and core benches, the +10 dBm rows (the
@@ -251,27 +262,29 @@ limiter, so with RF still on VOUT would rise past its stress limit.
 ## Bench CPU time
 
 CPU time of one run of each bench at one corner, from `time` around `signoff
-sim` in the runs that gave the results above (seven to eight runs shared the
-machine's eight cores, which stretches wall time but hardly CPU time). A
-bench with 30-sample rows runs its samples in the same command. Each
-bench's `minutes` in `signoff/wharfrect.toml` is a wall-time limit and
-leaves room for a machine whose every core is busy.
+sim` in the runs that gave the results above. Eight to thirteen runs shared
+the machine's eight cores, which stretches wall time and adds a little CPU
+time. A bench with 30-sample rows runs its samples in the same command. Each
+bench's `minutes` in `signoff/wharfrect.toml` is a wall-time limit and leaves
+room for a machine whose every core is busy.
 
 | Bench | CPU time per corner (tt, ss_cold, ff_hot) | minutes |
 |---|---|---|
-| sensitivity (twelve windows at most) | 27, 26 and 6 min | 60 |
-| efficiency | 20, 28 and 9 min | 60 |
-| overload (three starts) | 29, 31 and 29 min | 90 |
-| startup (20 us, READY never rose) | 23, 21 and 22 min | 90 |
-| onset, with its 30 samples | 13, 13 and 13 min | 4 a run |
-| detector with its 30 samples, before the split into detector and detector_events | 3 min (tt, nominal and samples in one deck), 20 min at the other corners | 3 and 10 |
+| sensitivity (twelve windows at most) | 26, 26 and 5 min | 60 |
+| efficiency | 9, 6 and 9 min | 60 |
+| overload (three starts) | 23, 26 and 21 min | 90 |
+| startup (to READY, then 10 us on) | 22, 25 and 21 min | 90 |
+| onset, with its 30 samples | 11 and 9 min at ss_cold and ff_hot | 4 a run |
+| detector with its 30 samples | about 20 min at ss_cold and ff_hot in earlier runs | 3 |
 | leakage (ff_hot) | 4.5 min | 15 |
-| limiter_loop | 36 to 46 s | 3 |
+| testmode | 2 min at ss_cold and ff_hot | 8 |
+| limiter_loop | 49 s at tt | 3 |
 | vref, quiescent | 7 to 17 s | 2 |
-| core (signoff/igr_core.toml) | 1.2 to 1.5 min in earlier runs | 20 |
+| core (signoff/igr_core.toml) | 35 s, 1.7 min and 27 s | 20 |
 | boost (tt) | about 1 min in an earlier run | 10 |
 
-sensitivity15, testmode, logic, logic_gates and flow were not timed again.
+sensitivity15, detector_events, logic, logic_gates and flow were not timed
+again.
 
 ## Repository
 
