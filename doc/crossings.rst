@@ -47,8 +47,25 @@ corners of the specification alone:
   by similar margins. At ss_passives_low one of the 30 samples (sample 11)
   did not raise READY on the bench's ramp to 1.05 V, so its threshold lies
   above that, and that crossing gives no mismatch figure.
-- The overload bench, which holds the port shunt, was not run at the
-  crossings, because one run takes about 25 minutes of CPU. It is open.
+- The overload bench, which holds the port shunt, was left out of that
+  run. It was run later, at commit 4909700 on the product board matched
+  again (signoff sim of ``crossings/wharfrect.toml``, one run a crossing),
+  and it misses at every crossing, as at the corners:
+
+  ================  ==============  ===============  =====================
+  Crossing          overload_vout   overload_stress  overload_gate_cathode
+  ================  ==============  ===============  =====================
+  ss_hot_low        1.958 V         2.104 V          2.104 V
+  ff_hot_low        1.700 V         2.015 V          1.958 V
+  ff_cold_high      1.705 V         2.154 V          2.154 V
+  ff_passives_high  1.700 V         2.337 V          2.017 V
+  ss_passives_low   1.990 V         2.370 V          2.324 V
+  ================  ==============  ===============  =====================
+
+  The worst device is the chain's own gate and its coupling capacitor where
+  the two stress figures agree, and the reference's timer switch (xmnrl,
+  drain to gate) at ff_hot_low and ff_passives_high. ready_no_early_overload
+  is met at every crossing.
 
 Every other row met its limit at every crossing: the drawn core's
 efficiency (13.7 to 16.4%), the reference's spread, the detector's threshold
