@@ -416,6 +416,19 @@ Test mux stressed by the stage swing
    the testmode bench last 16 us, and ATEST reads S1 and S2 within 0.2 and
    0.4 mV there (tt).
 
+Stress at +10 dBm set by the port swing
+   Three steps bear on overload_stress, each run in the overload bench. The
+   reference's low-VOUT stack as one nfet took the worst stress from 4.79 V
+   to the test mux's 2.17 to 2.58 V. The mux's stage filters then left the
+   chain's own devices as the worst: m4 from drain to gate, 2.255 V at
+   ss_cold, which is overload_gate_cathode itself, and gate 6's coupling
+   capacitor at some crossings. The clamp, the boost comparator (five
+   attempts, under Peak after a step from just under the precise level)
+   and the port shunt bound VOUT, but the port still swings 1.4 to 1.6 V
+   differential before the shunts take the chain's current, and the IPVM
+   doubles that swing at the gates. A port shunt driven from the port's own
+   swing, rather than from the shunts' gates, is the step left. Open.
+
 Window loop held VOUT under the limiter's level
    On the new board the sensitivity bench at ss_cold ended its twelve
    windows at 1.780 V, still rising by 0.45% per 200 cycles, and VOUT moved
