@@ -4,6 +4,9 @@ Design notes
 Each entry is a failure met while the first cut was built, with its cause and
 the fix. Figures are from the schematic, at the typical corner unless an
 entry names another, from the bench or the plain ngspice run that it names.
+Once igr_core was drawn, every field bench ran on its extraction with the
+other blocks on the schematic, and the entries from then on give figures of
+those runs.
 
 Chain and multiplier
 --------------------
@@ -436,6 +439,15 @@ Window loop held VOUT under the limiter's level
    limiter engaged, so the loop's bracket took 1.712 V as its upper end, and
    every later nudge aimed at the middle of an inverted bracket, under VOUT.
    A level that crosses one end of the bracket now clears that end.
+
+Field benches started from the old board's shares
+   After the board was matched again, the core bench's gates drifted 0.287%
+   per 200 cycles at tt, where they had settled before, and the efficiency
+   bench's 0.113% at ss_cold, because both started from the shares of the
+   old board's efficiency run (0.97 V) and the chains now settle near 1.08
+   and 1.15 V. Each now starts from the shares where it ended on the new
+   board (tools/field_shares.py): the efficiency bench's gates drift 0.046
+   to 0.068% and the core bench's 0.094% at tt (extracted, commit d22a249).
 
 Sensitivity bench started at its own level
    Started at 1.74 V with the shares where its runs on the product board

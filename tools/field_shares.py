@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Node shares of VOUT at the end of field runs"""
 
-# The starting shares of tools/make_benches.py come from here. Where a run
-# saved only the gates, each chain node takes its gate's share, since every
-# gate settles on its own source's mean level.
+# The starting shares of tools/make_benches.py come from here. A run must have
+# saved every node it starts at a share (share_saves or detail_saves).
 
 import argparse
 import sys
@@ -19,10 +18,6 @@ from wharfrect import measure  # noqa: E402
 FREQ = 915e6
 CYCLES = 200
 
-# source of each chain node among the gates, and of the secondary's nodes
-GATE_OF = {"xcore.n1": "xcore.g1", "s1": "xcore.g2", "mid": "xcore.g3", "s2": "xcore.g4",
-           "xcore.n5": "xcore.g5", "gp": "xcore.g3", "gn": "xcore.g3", "ct": "xcore.g3"}
-
 
 def shares_of(path):
     """VOUT and each node's share over the run's last 200 cycles."""
@@ -34,7 +29,7 @@ def shares_of(path):
     for node in make_benches.IGR_NODES:
         name = f"xduta.{node}"
         if name not in waves.vectors:
-            name = f"xduta.{GATE_OF[node]}"
+            raise measure.MeasureError(f"{path}: node {name} was not saved")
         shares[node] = float(measure.cycle_means(time, waves[name], FREQ, t_start).mean()) / vout
     return vout, shares
 
