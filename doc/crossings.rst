@@ -49,7 +49,8 @@ corners of the specification alone:
   above that, and that crossing gives no mismatch figure.
 - The overload bench, which holds the port shunt, was left out of that
   run. It was run later, at commit 4909700 on the product board matched
-  again (signoff sim of ``crossings/wharfrect.toml``, one run a crossing),
+  again (signoff sim of ``crossings/wharfrect.toml``, one run a crossing,
+  the drawn core extracted and the other blocks on the schematic),
   and it misses at every crossing, as at the corners:
 
   ================  ==============  ===============  =====================
