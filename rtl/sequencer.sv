@@ -7,6 +7,7 @@
 module sequencer (
     input  logic       tclk,
     input  logic       tmode,
+    input  logic       por_n,
     output logic       sel_s1,
     output logic       sel_s2,
     output logic       sel_vout,
@@ -18,6 +19,7 @@ module sequencer (
     localparam logic [4:0] CODE_FIRST = 5'd1;
     localparam logic [4:0] CODE_LAST  = 5'd31;
 
+    logic run_n;
     logic park;
     logic idle;
     logic sweeping;
@@ -28,9 +30,14 @@ module sequencer (
     assign sweeping   = sel_vout && (code != 5'd0);
     assign sweep_next = sweeping && (code != CODE_LAST);
 
-    // advance one step per clock, held in reset while TMODE is low
-    always_ff @(posedge tclk or negedge tmode) begin
-        if (!tmode) begin
+    // hold in reset while TMODE is low or the test supply is still coming up.
+    // The power-on reset matters when TMODE rises with VDDT: the flip-flops
+    // then power up at random and TMODE alone would never clear them.
+    assign run_n = tmode && por_n;
+
+    // advance one step per clock
+    always_ff @(posedge tclk or negedge run_n) begin
+        if (!run_n) begin
             sel_s1   <= 1'b0;
             sel_s2   <= 1'b0;
             sel_vout <= 1'b0;

@@ -10,6 +10,7 @@ module sequencer_tb;
 
     logic       tclk = 1'b0;
     logic       tmode;
+    logic       por_n;
     logic       sel_s1;
     logic       sel_s2;
     logic       sel_vout;
@@ -26,6 +27,7 @@ module sequencer_tb;
     sequencer dut (
         .tclk(tclk),
         .tmode(tmode),
+        .por_n(por_n),
         .sel_s1(sel_s1),
         .sel_s2(sel_s2),
         .sel_vout(sel_vout),
@@ -97,7 +99,7 @@ module sequencer_tb;
     // one rising edge, checked half a period later
     task automatic clock_once(input string where);
         #(HALF_PERIOD) tclk = 1'b1;
-        if (tmode && model_step < LAST_STEP)
+        if (tmode && por_n && model_step < LAST_STEP)
             model_step++;
         #(HALF_PERIOD) tclk = 1'b0;
         check_outputs(where);
@@ -117,13 +119,36 @@ module sequencer_tb;
         check_outputs("tmode rising");
     endtask
 
+    // pulse the power-on reset between clock edges
+    task automatic pulse_por(input string where);
+        #(HALF_PERIOD / 2) por_n = 1'b0;
+        model_step = 0;
+        #(HALF_PERIOD / 4);
+        check_reset(where);
+        por_n = 1'b1;
+    endtask
+
     initial begin
-        // reset from power-up, with no clock edge
-        // TMODE starts unknown and is then driven low, as a tester does after power-up.
-        $display("reset test");
-        #(HALF_PERIOD / 4) tmode = 1'b0;
+        // power-up with TMODE already high: only the power-on reset clears the steps.
+        // Both start unknown, as with the supply off, and then the reset is driven low.
+        $display("reset test, TMODE high from power-up");
+        #(HALF_PERIOD / 4) tmode = 1'b1;
+        por_n = 1'b0;
         #(HALF_PERIOD);
-        check_reset("power-up reset");
+        check_reset("power-on reset, TMODE high");
+        clock_once("clock in power-on reset");
+        #(HALF_PERIOD / 4) por_n = 1'b1;
+        #(HALF_PERIOD / 4);
+        check_reset("power-on reset released, TMODE high");
+        for (int cycle = 0; cycle < 3; cycle++)
+            clock_once("sequence after power-on reset");
+
+        // TMODE driven low, as a tester does after power-up
+        $display("reset test, TMODE low");
+        #(HALF_PERIOD / 4) tmode = 1'b0;
+        model_step = 0;
+        #(HALF_PERIOD);
+        check_reset("reset by TMODE");
 
         // clocks while TMODE is low must not move the step
         for (int cycle = 0; cycle < 4; cycle++)
@@ -150,6 +175,9 @@ module sequencer_tb;
         $display("random runs, seed %0d", seed);
         raise_tmode();
         for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
+            if ($urandom(seed) % 211 == 0)
+                pulse_por("random power-on reset");
+            seed = seed + 1;
             if ($urandom(seed) % 53 == 0) begin
                 if (tmode)
                     drop_tmode("random reset");
