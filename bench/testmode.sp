@@ -65,7 +65,8 @@ vss_tie VSS 0 0
 catest atest 0 10p
 
 * device under test
-xsequencer tclk tmode sel_s1 sel_s2 sel_vout sel_vref code0 code1 code2 code3 code4 dis vddt VSS sequencer
+xpor vddt por_n VSS por
+xsequencer tclk tmode por_n sel_s1 sel_s2 sel_vout sel_vref code0 code1 code2 code3 code4 dis vddt VSS sequencer
 xlevel sel_s1 sel_s2 sel_vout sel_vref code0 code1 code2 code3 code4 dis vout_blocks VSS level_shift
 xmux atest s1 s2 vout_blocks vrefb sel_s1 sel_s2 sel_vout sel_vref VSS test_mux
 xbuffer vref vrefb vbn vddt VSS vref_buffer
@@ -95,9 +96,8 @@ xmux_high mux_high s1 s2 vout vrefb VSS VSS VSS VSS VSS test_mux
 
 .control
 set num_threads=1
-save v(atest) v(s1) v(s2) v(vout) v(vref) v(vrefb) v(vddt) v(sel_s1) v(sel_s2) v(sel_vout) v(sel_vref)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(dis) i(vsink_meter) i(vblock_meter)
-+ i(vmux_low_meter) i(vmux_high_meter) i(vddt_meter)
+* every node, for the stress of the test path in bench/testmode_post.py
+save all
 tran 5n 74u 0 50n
 
 let vdd_level = 1e9
@@ -275,6 +275,7 @@ echo "vout_draw_dead_na = $&vout_draw_dead_na"
 echo "vref_powerup_mv = $&vref_powerup_mv"
 echo "vref_glitch_mv = $&vref_glitch_mv"
 echo "vddt_ua = $&vddt_ua"
+write testmode.raw
 .endc
 
 .end

@@ -528,8 +528,12 @@ def kit_terminals(model, source, number):
     raise MeasureError(f"{source}:{number}: kit device {model} has no terminal list here")
 
 
-def stress(waveforms, netlist_paths, prefix="", plain=True):
-    """Worst instantaneous |V(a) - V(b)| of the devices under prefix in a titled deck and further files."""
+def stress(waveforms, netlist_paths, prefix="", plain=True, figure=None):
+    """Worst instantaneous |V(a) - V(b)| of the devices under prefix in a titled deck and further files.
+
+    figure, where given, turns one pair's |V(a) - V(b)| waveform into its figure
+    in place of the instantaneous peak.
+    """
     if isinstance(netlist_paths, (str, Path)):
         netlist_paths = [netlist_paths]
     prefix = prefix.lower().rstrip(".")
@@ -555,7 +559,8 @@ def stress(waveforms, netlist_paths, prefix="", plain=True):
         # Find the worst terminal pair
         worst = (-1.0, ())
         for a, b in itertools.combinations(range(len(voltages)), 2):
-            volts = float(np.max(np.abs(voltages[a] - voltages[b])))
+            across = np.abs(voltages[a] - voltages[b])
+            volts = figure(across) if figure else float(np.max(across))
             if volts > worst[0]:
                 worst = (volts, (device.terminals[a], device.terminals[b]))
         table[device.name] = worst
