@@ -1,4 +1,4 @@
-* startup: -12 dBm from all nodes at zero, run on 10 us past READY
+* startup: -12 dBm from all nodes at zero, run on 2 us past READY
 
 .include $ROOT/spice/board.spice
 .include $ROOT/spice/wharfrect_analog.spice
@@ -42,9 +42,10 @@ if vecmax(ready_high) > 0
   let v_ready_start = vecmin(v(vout) + 10*(1 - ready_high))
   print t_ready_us v_ready_start
 
-  * run on past READY, where the precise loop takes VOUT over from the clamp
+  * run on a little past READY; the handover from the clamp to the precise
+  * loop is judged on the housekeeping bench, which reaches it at far less cost
   delete all
-  let t_end = time[last] + 10u
+  let t_end = time[last] + 2u
   stop when time > $&t_end
   resume
 else

@@ -54,6 +54,27 @@ BOOST_SHARES_IGR = {
 }
 BOOST_SHARES_DIODE = {"n1": 0.053, "n2": 0.278, "n3": 0.503, "n4": 0.727, "n5": 0.952}
 
+# A deck knows its corner by the test supply that signoff sets for it (1.62,
+# 1.8 and 1.95 V), so a bench with a start for each corner picks it by vdd.
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def by_corner(values):
+    """A deck expression of one value, or of one value for each corner."""
+    if not isinstance(values, dict):
+        return f"{values}"
+    return f"{{vdd < 1.7 ? {values['ss_cold']} : (vdd > 1.9 ? {values['ff_hot']} : {values['tt']})}}"
+
+
+def corner_start(starts):
+    """VOUT and node shares for each corner, from (vpre, shares) pairs, as deck values."""
+    missing = [corner for corner in CORNERS if corner not in starts]
+    if missing:
+        raise SystemExit(f"make_benches: no start for {', '.join(missing)}")
+    nodes = {node: {corner: starts[corner][1][node] for corner in CORNERS} for node in starts["tt"][1]}
+    return {corner: starts[corner][0] for corner in CORNERS}, nodes
+
+
 DEAD_LINES = ["sel_s1", "sel_s2", "sel_vout", "sel_vref", "code0", "code1", "code2", "code3", "code4", "dis"]
 
 # nudge of VOUT between windows: the capacitance it charges (storage, and the
@@ -484,11 +505,11 @@ def deck(title, channels, includes, first_step_tau="2e-6", bare=False, ceiling=1
         lines += ["", "* the chain's schematic, renamed"] + schematic_core()
     if bare:
         lines.append(BARE_CHAIN.replace("igr_core", "igr_core_schematic") if schematic else BARE_CHAIN)
-    lines += ["", ".param " + " ".join(f"vpre_{c.tag}={c.vpre}" for c in channels)]
+    lines += ["", ".param " + " ".join(f"vpre_{c.tag}={by_corner(c.vpre)}" for c in channels)]
     for channel in channels:
         values = dict(channel.nodes)
         values.update(channel.levels)
-        lines.append(".param " + " ".join(f"{channel.param(n)}={value}" for n, value in values.items()))
+        lines += [f".param {channel.param(n)}={by_corner(value)}" for n, value in values.items()]
     lines += ["", "* field: test supply and sequencer lines dead",
               "vvddt vddt 0 0"]
     lines += [f"rdead{index} {line} 0 10meg" for index, line in enumerate(DEAD_LINES)]
