@@ -530,7 +530,7 @@ def main():
                             [igr_channel("a", -12, current_load("2u"), 1.6,
                                          detail_saves("a"), replicas=True)], top),
         "sensitivity15": deck("sensitivity15: -15 dBm into 2 uA",
-                              [igr_channel("a", -15, current_load("2u"), 1.72)], top,
+                              [igr_channel("a", -15, current_load("2u"), 1.72, share_saves("a"))], top,
                               nudge_quiet=NUDGE_QUIET_SLOW),
         "efficiency": deck("efficiency: -5 dBm into 20 kohm",
                            [igr_channel("a", -5, resistor_load("20k"), EFFICIENCY_VPRE, detail_saves("a"), replicas=True,
