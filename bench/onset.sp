@@ -21,7 +21,7 @@ xlim2 vprecise vref2 nbias2 dis refok_high port_gate2 0 limiter
 .control
 set num_threads=1
 save v(ramp) i(vclamp) i(vprecise) v(vref2)
-tran 1u 10m 0 1u
+tran 10u 10m
 
 * onset at 1 uA through the limiter, full current at 5 mA
 meas tran v_clamp_on find v(ramp) when i(vclamp)=1u
