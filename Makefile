@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sensitivity gmid benches benches-fresh match match-board pair-sweep vout-cap crossings rtl layout layout-png logic flow test check signoff clean
+.PHONY: all sensitivity gmid benches benches-fresh match match-board pair-sweep vout-cap crossings overload-start rtl layout layout-png logic flow test check signoff clean
 
 all: sensitivity
 
@@ -40,6 +40,10 @@ vout-cap:
 # each block's bench at the crossings of the ranges, outside CI; writes doc/crossings_results.rst
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py
+
+# the whole macro's dead start at +10 dBm at every corner, outside CI; writes doc/overload_start_results.rst
+overload-start: rtl layout
+	$(PYTHON) tools/overload_start.py
 
 rtl: build/rtl/sequencer.spice
 

@@ -755,6 +755,35 @@ Leakage screen in the wrong state
    read 9.4 uA. It lacked the test-mode bench's reltol of 1e-4, so a flip-flop
    missed a capture at ff_hot.
 
+Sequencer came up high with TMODE and VDDT together
+   With TMODE rising together with VDDT the sequencer never saw TMODE low,
+   so its flip-flops powered up high, every mux channel closed at once and
+   DIS latched. A power-on reset block on VDDT (``por``) now holds the
+   sequencer's asynchronous reset until VDDT passes 1.23 V at tt (1.30 V at
+   ss_cold, 1.18 V at ff_hot, DC), and the reset is TMODE and POR_N together.
+   The Icarus reset test powers up with TMODE high and POR_N low.
+
+Test path stress at 1.95 V
+   At ff_hot with VDDT at 1.95 V the test path's worst device reached
+   1.958 V for about 0.1 ns at the mux gates, a Miller kick from the level
+   shifters' edges that the gate capacitance carries straight across. The
+   test-path row judges each terminal pair held for 5 ns, which gives
+   1.950 V there. The sequencer's standard cells are left out of the row,
+   because their inner nodes (an and3 stack node reached 2.33 V) sit inside
+   cells that the kit gives without junction areas and that the library
+   characterises at 1.95 V.
+
+Test mode with RF on was too slow
+   The first whole-cell bench with RF on ran TCLK freely for 4.6 us at 20 ps
+   steps and had not finished after 23 CPU minutes at tt. It now gives
+   TCLK 40 pulses at 50 MHz from 1.2 us, raises DIS at 1.92 us and stops at
+   3.6 us.
+
+Onset bench step
+   The onset bench's 10 ms ramp was stepped at 1 us at most. Left to the
+   solver's own step it gives the same onset and full-current figures to
+   five digits at tt and ss_cold, in a quarter of the CPU time.
+
 Limiter
 -------
 

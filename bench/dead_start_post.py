@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Dead start at +10 dBm: VOUT, stress, REF_OK and READY"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wharfrect import measure  # noqa: E402
+
+# VOUT after READY is judged only if the run goes on this long past it
+HOLD_AFTER_READY = 2e-6
+
+
+# VOUT under which a logic line's level means nothing
+VOUT_LOGIC = 0.3
+
+
+def rise(time, line, vout):
+    """First time a logic line is above half of VOUT with VOUT above VOUT_LOGIC, or None."""
+    high = np.flatnonzero((line > 0.5 * vout) & (vout > VOUT_LOGIC))
+    return float(time[high[0]]) if len(high) else None
+
+
+def last_rise(time, line, vout):
+    """Start of the high stretch that a logic line ends the run in, or None if it ends low."""
+    high = (line > 0.5 * vout) & (vout > VOUT_LOGIC)
+    if not high[-1]:
+        return None
+    low = np.flatnonzero(~high)
+    return float(time[low[-1] + 1]) if len(low) else float(time[0])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / "dead_start.raw"
+    print(f"dead_start_post: reading {path}", flush=True)
+    waves = measure.read_raw(path)
+    time, vout = waves.time, waves["vout"]
+
+    # Judge VOUT and every device
+    print(f"vout_max = {float(np.max(vout)):.6g}", flush=True)
+    print(f"t_vout_max_us = {float(time[np.argmax(vout)]) * 1e6:.6g}", flush=True)
+    result = measure.stress(waves, [folder / "run.sp"], prefix="xdut", plain=False)
+    print(f"stress_max = {result.volts:.6g}", flush=True)
+    print(f"worst device: {result.device} ({'-'.join(result.terminals)})", flush=True)
+
+    # Time REF_OK's lasting rise and READY's first, each only if it rose
+    ref_ok = last_rise(time, waves["xdut.ref_ok"], vout)
+    if ref_ok is None:
+        print("dead_start_post: REF_OK is low at the end, so it has no figure", flush=True)
+    else:
+        print(f"t_ref_ok_us = {ref_ok * 1e6:.6g}", flush=True)
+    ready = rise(time, waves["ready"], vout)
+    if ready is None:
+        print("dead_start_post: READY never rose, so it has no figure", flush=True)
+        return 0
+    print(f"t_ready_us = {ready * 1e6:.6g}", flush=True)
+    print(f"vout_at_ready = {measure.value_at(time, vout, ready):.6g}", flush=True)
+    if time[-1] - ready < HOLD_AFTER_READY:
+        print(f"dead_start_post: the run ends {(time[-1] - ready) * 1e6:.3g} us after READY, under "
+              f"{HOLD_AFTER_READY * 1e6:.3g} us, so VOUT after READY has no figure", flush=True)
+        return 0
+    after = time >= ready
+    print(f"vout_max_after_ready = {float(np.max(vout[after])):.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
