@@ -107,7 +107,8 @@ Gate-boost gain under 1
    (22% for the gate-boosted chain). The IPVM's windings take about 35% of the
    gate-boosted chain's port power. At this operating point both chains run
    at several volts, where the port swing and not the threshold limits them.
-   The row stays open with this figure.
+   The row stays open; its figure as built is 0.526, after both matches were
+   found again (below).
 
 Three attempts at a gate-boost gain of 1.5
    Each attempt changed the bare gate-boosted chain of the boost bench, found
@@ -127,7 +128,8 @@ Three attempts at a gate-boost gain of 1.5
       built, so the efficiency would fall from 19% to under 8%. It was not
       taken into the product.
 
-   The row stays open at 0.533 as built (1.12 at best, with attempt 3). Both
+   The row stays open at 0.526 as built (boost bench at tt once both matches
+   were found again, below; 1.12 at best, with attempt 3). Both
    bare chains run at several volts at this operating point, where the port
    swing and not the threshold limits them, so the diode-connected chain
    keeps most of the gate boost's advantage.
