@@ -777,9 +777,12 @@ Test path stress at 1.95 V
 
 Test mode with RF on was too slow
    The first whole-cell bench with RF on ran TCLK freely for 4.6 us at 20 ps
-   steps and had not finished after 23 CPU minutes at tt. It now gives
-   TCLK 40 pulses at 50 MHz from 1.2 us, raises DIS at 1.92 us and stops at
-   3.6 us.
+   steps and had not finished after 23 CPU minutes at tt. With 40 TCLK pulses
+   and 3.6 us at 40 ps it took 27 CPU minutes at tt, because the sequencer's
+   cells and the RF together force many short steps. The RF case now runs the
+   analog macro alone with the sequencer's lines from sources and DIS rising
+   as in step 37 (3.4 CPU minutes at tt), and the sequencer's reset with TMODE
+   rising together with VDDT has a bench of its own without RF (15 s).
 
 Onset bench step
    The onset bench's 10 ms ramp was stepped at 1 us at most. Left to the
