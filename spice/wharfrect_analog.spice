@@ -12,6 +12,7 @@ xvref VOUT VREF NBIAS DIS REF_OK VSS vref
 xready VOUT VREF NBIAS DIS READY REF_OK VSS ready_det
 xlimit VOUT VREF NBIAS DIS REF_OK PORT_GATE VSS limiter
 xport RFP RFN PORT_GATE VSS port_shunt
+xdet RFP RFN MID PORT_GATE VSS port_det
 
 * test path
 xshift SEL_S1 SEL_S2 SEL_VOUT SEL_VREF CODE0 CODE1 CODE2 CODE3 CODE4 DIS VOUT VSS level_shift
