@@ -51,6 +51,7 @@ cready ready 0 20f
 
 .control
 set num_threads=1
+save all @m.xdut.xport.xmport.msky130_fd_pr__nfet_01v8[id]
 
 * step from just under the precise loop's onset, 2 uA load
 tran 40p 3u 0 40p
@@ -58,7 +59,7 @@ meas tran vmax_warm max v(vout)
 meas tran refok_warm find v(xdut.ref_ok) at=0
 let vout_max = vmax_warm
 print vout_max refok_warm
-write overload_warm.raw all
+write overload_warm.raw
 
 * step into a dead macro: uic takes the .ic lines too, so the precharge is
 * set to zero first and every node starts at zero
@@ -66,26 +67,37 @@ alterparam vpre=0
 reset
 tran 40p 3u 0 40p uic
 meas tran vmax_cold max v(vout)
-* lowest VOUT while READY is high, 10 V if READY never rises
-let ready_high = v(ready) gt 0.5
-let v_ready_cold = vecmin(v(vout) + 10*(1 - ready_high))
 let vout_max = vmax_cold
-print vout_max v_ready_cold
-write overload_cold.raw all
+print vout_max
 
-* step from -5 dBm into 20 kohm, 1.5 us after a start at its level (1.1 V)
+* lowest VOUT while READY is high, printed only if READY rose
+let ready_high = v(ready) gt 0.5
+if vecmax(ready_high) > 0
+  let v_ready_cold = vecmin(v(vout) + 10*(1 - ready_high))
+  print v_ready_cold
+else
+  echo "cold: READY did not rise in the run"
+end
+write overload_cold.raw
+
+* step from the steady state at -5 dBm into 20 kohm (VOUT 1.1 V). Without
+* uic the operating point holds the chain at its .ic shares and solves the
+* reference, REF_OK and the clamp's arming from them.
 alterparam vpre=1.1
 alterparam dbm_low=-5
-alterparam t_step=1.5u
+alterparam t_step=0.1u
 alterparam rl=20k
 alterparam il=0
 reset
-tran 40p 4.5u 0 40p
+tran 40p 2.6u 0 40p
+meas tran refok_start find v(xdut.ref_ok) at=0
+meas tran vref_start find v(xdut.vref) at=0
+meas tran vout_start find v(vout) at=0
+let ref_ok_start = refok_start/vout_start
+print refok_start vref_start ref_ok_start
 meas tran vmax_steady max v(vout)
-meas tran vstep_steady find v(vout) at=1.5u
-meas tran refok_steady find v(xdut.ref_ok) at=1.5u
 let vout_max = vmax_steady
-print vout_max vstep_steady refok_steady
-write overload_steady.raw all
+print vout_max
+write overload_steady.raw
 .endc
 .end

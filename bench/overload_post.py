@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst device stress, gate-cathode peak and port amplitude over the overload runs"""
+"""Worst device stress, gate-cathode peak, port swing and port shunt current over the overload runs"""
 
 # Only the kit's devices are judged. The plain capacitors in the schematic are
 # wire estimates over field oxide, and the transformer belongs to the IPVM model.
@@ -12,9 +12,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wharfrect import measure  # noqa: E402
+from wharfrect import measure, port  # noqa: E402
 
 RUNS = ("warm", "cold", "steady")
+
+# REF_OK as a share of VOUT at the steady start, under which the start is not steady
+REF_OK_HIGH = 0.9
 
 # Gate and cathode of each rectifier: the source of nfets m1 to m5, VOUT for m6
 RECTIFIERS = {
@@ -32,7 +35,7 @@ def main():
     netlists = [folder / "run.sp"]
     worst = None
     gate_peak = (-1.0, "", "")
-    port_peak = (-1.0, "")
+    port_peaks = []
     for run in RUNS:
         path = folder / f"overload_{run}.raw"
         print(f"overload_post: reading {path}", flush=True)
@@ -51,18 +54,31 @@ def main():
             if volts > gate_peak[0]:
                 gate_peak = (volts, device, run)
 
-        # Take the port's differential peak
-        volts = float(np.max(np.abs(waves["rfp"] - waves["rfn"])))
+        # Take the port's differential peak and the port shunt's current
+        volts = port.differential_peak(waves)
+        current = port.shunt_current(waves)
         print(f"{run}: port differential peak {volts:.4f} V", flush=True)
-        if volts > port_peak[0]:
-            port_peak = (volts, run)
+        print(f"port_peak_{run} = {volts:.6g}", flush=True)
+        print(f"shunt_mean_ua_{run} = {current.mean * 1e6:.6g}", flush=True)
+        print(f"shunt_peak_ua_{run} = {current.peak * 1e6:.6g}", flush=True)
+        port_peaks.append((run, volts))
+
+        # Refuse a steady start whose reference has not settled
+        if run == "steady":
+            share = measure.value_at(waves.time, waves["xdut.ref_ok"] / waves["vout"], waves.time[0])
+            print(f"steady: REF_OK at {share:.4f} of VOUT at the start", flush=True)
+            if share < REF_OK_HIGH:
+                print("overload_post: REF_OK is low at the steady start, so the start is not steady",
+                      flush=True)
+                return 1
 
     print(f"stress_max = {worst.volts:.6g}", flush=True)
     print(f"worst device: {worst.device} ({'-'.join(worst.terminals)})", flush=True)
     print(f"gate_cathode_max = {gate_peak[0]:.6g}", flush=True)
     print(f"worst rectifier: {gate_peak[1]} in the {gate_peak[2]} run", flush=True)
-    print(f"port_amp_max = {port_peak[0]:.6g}", flush=True)
-    print(f"worst port swing in the {port_peak[1]} run", flush=True)
+    run, volts = port.worst(port_peaks)
+    print(f"port_amp_max = {volts:.6g}", flush=True)
+    print(f"worst port swing in the {run} run", flush=True)
     return 0
 
 
