@@ -3,7 +3,7 @@
 .include $ROOT/spice/board.spice
 .include $ROOT/spice/wharfrect_analog.spice
 
-.param vpre=1.7 freq=915e6 t_up=150n t_down=420n t_stop=700n
+.param vpre=1.5 freq=915e6 t_up=150n t_down=420n t_stop=700n
 .param a_12={0.5*sqrt(8*50*1e-3*pwr(10, -12/10))}
 .param a_10={0.5*sqrt(8*50*1e-3*pwr(10, 10/10))}
 .param a_5={0.5*sqrt(8*50*1e-3*pwr(10, -5/10))}
@@ -45,7 +45,9 @@ cstore vout 0 1n
 iload vout 0 2u
 cready ready 0 20f
 
-* precharge: chain nodes in proportion to VOUT, gates on their sources
+* precharge: chain nodes in proportion to VOUT, gates on their sources. VOUT
+* starts at 1.5 V, under the limiter's level at every corner, because at ff_hot
+* 1.7 V set the limiter and the replica driver of the port shunt going.
 .ic v(vout)={vpre} v(xdut.xcore.n1)={0.1*vpre} v(xdut.s1)={0.3*vpre} v(xdut.mid)={0.5*vpre}
 + v(xdut.s2)={0.7*vpre} v(xdut.xcore.n5)={0.9*vpre} v(xdut.xcore.g1)={0.1*vpre} v(xdut.xcore.g2)={0.3*vpre}
 + v(xdut.xcore.g3)={0.5*vpre} v(xdut.xcore.g4)={0.7*vpre} v(xdut.xcore.g5)={0.9*vpre} v(xdut.xcore.g6)={0.9*vpre}
