@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from wharfrect.measure import MeasureError, Waveforms
-from wharfrect.port import (FREQ, SHUNT_CURRENT, differential_peak, shunt_current, step_response,
-                            worst)
+from wharfrect.port import (FREQ, SHUNT_CURRENT, differential_peak, draw, knee, shunt_current,
+                            shunt_cycles, step_response, worst)
 
 OMEGA = 2 * math.pi * FREQ
 POINTS_PER_CYCLE = 64
@@ -129,3 +129,49 @@ def test_shunt_current_ends_at_t_stop():
     assert current.peak == pytest.approx(2e-6, rel=2e-3)
     with pytest.raises(MeasureError):
         shunt_current(waves, t_stop=60 / FREQ)
+
+
+# port ramping from 0.4 to 1.4 V over 200 cycles, shunt current rising past 1 V
+
+def ramped_port(cycles=200):
+    def amplitude(t):
+        return 0.4 + 1.0 * t * FREQ / cycles
+
+    def current(t):
+        return 1e-3 * np.clip(amplitude(t) - 1.0, 0, None) * np.sin(OMEGA * t)
+
+    return record(cycles, rfp=lambda t: 0.5 * amplitude(t) * np.sin(OMEGA * t),
+                  rfn=lambda t: -0.5 * amplitude(t) * np.sin(OMEGA * t), **{SHUNT_CURRENT: current})
+
+
+def test_shunt_cycles_of_a_sinusoid():
+    print("port: one-cycle means of a 3 mA sinusoid")
+    _, means = shunt_cycles(sinusoid_port())
+    assert np.allclose(means, 2 / math.pi * 3e-3, rtol=2e-3)
+
+
+def test_knee_of_a_ramp():
+    print("port: knee of a ramp whose shunt opens at 1.0 V")
+    # 3 uA mean needs 4.7 mV above 1.0 V, and one cycle adds 5 mV
+    assert knee(ramped_port(), 3e-6) == pytest.approx(1.0075, abs=6e-3)
+    assert knee(ramped_port(), 100e-6) == pytest.approx(1.157, abs=6e-3)
+
+
+def test_knee_must_start_below_and_be_reached():
+    print("port: a knee never reached, or passed before the span, must fail")
+    with pytest.raises(MeasureError):
+        knee(ramped_port(), 1.0)
+    with pytest.raises(MeasureError):
+        knee(ramped_port(), 3e-6, t_start=180 / FREQ)
+
+
+def test_draw_of_a_resistor_and_a_reversed_diode():
+    print("port: draw of 1 V across 1 Mohm plus a branch whose current sign is reversed")
+    waves = record(20, v=lambda t: np.sin(OMEGA * t), i=lambda t: 1e-6 * np.sin(OMEGA * t))
+    t = waves.time
+    resistor = (waves["v"], waves["i"])
+    reversed_sign = (waves["v"], -waves["i"])
+    assert draw(t, [resistor]) == pytest.approx(0.5e-6, rel=2e-3)
+    assert draw(t, [resistor, reversed_sign]) == pytest.approx(1e-6, rel=2e-3)
+    with pytest.raises(MeasureError):
+        draw(t, [])

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .measure import MeasureError, as_pair, resample
+from .measure import MeasureError, as_pair, cycle_means, resample
 
 FREQ = 915e6
 
@@ -52,6 +52,46 @@ def shunt_current(waves, freq=FREQ, cycles=100, t_stop=None, vector=SHUNT_CURREN
                            f"fewer than {cycles}")
     _, (samples,) = resample(t, freq, start, stop, np.abs(i))
     return ShuntCurrent(float(np.mean(samples)), float(np.max(samples)))
+
+
+def shunt_cycles(waves, freq=FREQ, t_start=None, t_stop=None, vector=SHUNT_CURRENT):
+    """Centre time and mean |id| of each whole cycle of the span."""
+    t, i = as_pair(waves.time, waves[vector])
+    grid, (samples,) = resample(t, freq, t_start, t_stop, np.abs(i))
+    return grid.mean(axis=1), samples.mean(axis=1)
+
+
+def knee(waves, current, freq=FREQ, t_start=None, t_stop=None, positive="rfp", negative="rfn",
+         vector=SHUNT_CURRENT):
+    """Port differential peak of the first cycle in which the shunt's mean |id| exceeds current.
+
+    The span must begin below the knee, so a record that starts above it, or
+    never reaches it, fails.
+    """
+    t, v = differential(waves, positive, negative)
+    _, peaks = envelope(t, v, freq, t_start, t_stop)
+    _, means = shunt_cycles(waves, freq, t_start, t_stop, vector)
+    above = np.flatnonzero(means > current)
+    if not len(above):
+        raise MeasureError(f"shunt never exceeds {current:.3g} A in the span")
+    if above[0] == 0:
+        raise MeasureError(f"shunt already exceeds {current:.3g} A in the span's first cycle")
+    return float(peaks[above[0]])
+
+
+def draw(t, branches, freq=FREQ, t_start=None, t_stop=None):
+    """Mean power dissipated in branches, each a pair of voltage across and current through it.
+
+    Each branch dissipates |v| |i|, which holds for a diode or resistor whose
+    current sign follows its own terminals (the kit's @m[id] does not).
+    """
+    if not branches:
+        raise MeasureError("no branch to take the draw of")
+    total = 0.0
+    for v, i in branches:
+        total += float(np.mean(cycle_means(t, np.abs(np.asarray(v)) * np.abs(np.asarray(i)), freq,
+                                           t_start, t_stop)))
+    return total
 
 
 def envelope(t, v, freq=FREQ, t_start=None, t_stop=None):
