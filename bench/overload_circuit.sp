@@ -1,7 +1,4 @@
-* overload: +10 dBm envelope steps from three states
-
-.include $ROOT/spice/board.spice
-.include $ROOT/spice/wharfrect_analog.spice
+* overload circuit: +10 dBm envelope step on the product board
 
 .param vpre=1.7 dbm_low=-300 t_step=0 rl=1e12 il=2u
 .param freq=915e6
@@ -49,55 +46,4 @@ cready ready 0 20f
 + v(xdut.xcore.g3)={0.5*vpre} v(xdut.xcore.g4)={0.7*vpre} v(xdut.xcore.g5)={0.9*vpre} v(xdut.xcore.g6)={0.9*vpre}
 + v(xdut.gp)={0.5*vpre} v(xdut.gn)={0.5*vpre} v(xdut.ct)={0.5*vpre} v(rfp)={0.5*vpre} v(rfn)={0.5*vpre}
 
-.control
-set num_threads=1
-save all @m.xdut.xport.xmport.msky130_fd_pr__nfet_01v8[id]
-
-* step from just under the precise loop's onset, 2 uA load
-tran 40p 3u 0 40p
-meas tran vmax_warm max v(vout)
-meas tran refok_warm find v(xdut.ref_ok) at=0
-let vout_max = vmax_warm
-print vout_max refok_warm
-write overload_warm.raw
-
-* step into a dead macro: uic takes the .ic lines too, so the precharge is
-* set to zero first and every node starts at zero
-alterparam vpre=0
-reset
-tran 40p 3u 0 40p uic
-meas tran vmax_cold max v(vout)
-let vout_max = vmax_cold
-print vout_max
-
-* lowest VOUT while READY is high, printed only if READY rose
-let ready_high = v(ready) gt 0.5
-if vecmax(ready_high) > 0
-  let v_ready_cold = vecmin(v(vout) + 10*(1 - ready_high))
-  print v_ready_cold
-else
-  echo "cold: READY did not rise in the run"
-end
-write overload_cold.raw
-
-* step from the steady state at -5 dBm into 20 kohm (VOUT 1.1 V). Without
-* uic the operating point holds the chain at its .ic shares and solves the
-* reference, REF_OK and the clamp's arming from them.
-alterparam vpre=1.1
-alterparam dbm_low=-5
-alterparam t_step=0.1u
-alterparam rl=20k
-alterparam il=0
-reset
-tran 40p 2.6u 0 40p
-meas tran refok_start find v(xdut.ref_ok) at=0
-meas tran vref_start find v(xdut.vref) at=0
-meas tran vout_start find v(vout) at=0
-let ref_ok_start = refok_start/vout_start
-print refok_start vref_start ref_ok_start
-meas tran vmax_steady max v(vout)
-let vout_max = vmax_steady
-print vout_max
-write overload_steady.raw
-.endc
 .end
