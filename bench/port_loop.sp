@@ -3,17 +3,18 @@
 .include $ROOT/spice/board.spice
 .include $ROOT/spice/wharfrect_analog.spice
 
-.param vpre=1.5 freq=915e6 t_up=150n t_down=420n t_stop=700n
+.param vpre=1.5 freq=915e6 t_up=150n t_down=420n t_again=700n t_stop=980n
 .param a_12={0.5*sqrt(8*50*1e-3*pwr(10, -12/10))}
 .param a_10={0.5*sqrt(8*50*1e-3*pwr(10, 10/10))}
 .param a_5={0.5*sqrt(8*50*1e-3*pwr(10, -5/10))}
 
-* source: floating 50 ohm at -12 dBm, stepped to +10 dBm at t_up and to
-* -5 dBm at t_down, each step over 20 RF cycles as in the board's start, and the product board's
+* source: floating 50 ohm at -12 dBm, stepped to +10 dBm at t_up, to -5 dBm
+* at t_down and back to +10 dBm at t_again, each step over 20 RF cycles as in
+* the board's start, and the product board's
 * L-section. The whole expression sits in one pair of braces, because ngspice
 * drops braces that enclose part of it.
-bsrcp sp cm v = {(a_12*min(1, time*freq/20) + (a_10 - a_12)*min(1, max(0, (time - t_up)*freq/20)) + (a_5 - a_10)*min(1, max(0, (time - t_down)*freq/20)))*sin(2*3.14159265*freq*time)}
-bsrcn cm sn v = {(a_12*min(1, time*freq/20) + (a_10 - a_12)*min(1, max(0, (time - t_up)*freq/20)) + (a_5 - a_10)*min(1, max(0, (time - t_down)*freq/20)))*sin(2*3.14159265*freq*time)}
+bsrcp sp cm v = {(a_12*min(1, time*freq/20) + (a_10 - a_12)*min(1, max(0, (time - t_up)*freq/20)) + (a_5 - a_10)*min(1, max(0, (time - t_down)*freq/20)) + (a_10 - a_5)*min(1, max(0, (time - t_again)*freq/20)))*sin(2*3.14159265*freq*time)}
+bsrcn cm sn v = {(a_12*min(1, time*freq/20) + (a_10 - a_12)*min(1, max(0, (time - t_up)*freq/20)) + (a_5 - a_10)*min(1, max(0, (time - t_down)*freq/20)) + (a_10 - a_5)*min(1, max(0, (time - t_again)*freq/20)))*sin(2*3.14159265*freq*time)}
 rsrcp sp ap 25
 rsrcn sn an 25
 rcm cm 0 1e9
@@ -55,11 +56,12 @@ cready ready 0 20f
 
 .control
 set num_threads=1
-save v(rfp) v(rfn) v(vout) v(xdut.mid) v(xdut.port_gate) v(xdut.ref_ok) v(xdut.vref) @m.xdut.xport.xmport.msky130_fd_pr__nfet_01v8[id]
-tran 40p 700n 0 40p
+save v(rfp) v(rfn) v(vout) v(xdut.mid) v(xdut.port_gate) @m.xdut.xport.xmport.msky130_fd_pr__nfet_01v8[id]
+tran 40p 980n 0 40p
 meas tran vout_up find v(vout) at=150n
 meas tran vout_down find v(vout) at=420n
-print vout_up vout_down
+meas tran vout_again find v(vout) at=700n
+print vout_up vout_down vout_again
 write port_loop.raw
 .endc
 .end

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wharfrect import measure, port  # noqa: E402
 
 # steps of bench/port_loop.sp: name, time of the step, end of its segment
-STEPS = (("up", 150e-9, 420e-9), ("down", 420e-9, 700e-9))
+STEPS = (("up", 150e-9, 420e-9), ("down", 420e-9, 700e-9), ("again", 700e-9, 980e-9))
 
 
 def main():
@@ -30,7 +30,7 @@ def main():
         print(f"port_{name}_residual = {response.residual_pct:.6g}", flush=True)
 
     # Report the shunt before the first step and at the end
-    for name, t_stop in (("12", STEPS[0][1]), ("5", STEPS[1][2])):
+    for name, t_stop in (("12", STEPS[0][1]), ("5", STEPS[1][2]), ("10", STEPS[2][2])):
         current = port.shunt_current(waves, t_stop=t_stop)
         print(f"shunt_mean_ua_{name} = {current.mean * 1e6:.6g}", flush=True)
         print(f"shunt_peak_ua_{name} = {current.peak * 1e6:.6g}", flush=True)

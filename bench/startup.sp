@@ -28,6 +28,7 @@ set num_threads=1
 * stop once READY has risen, or at 20 us; a 100 ps step ceiling keeps the run
 * inside its time, and the solver's error control still refines the conduction edges
 stop when v(ready) > 0.5
+save all @m.xdut.xport.xmport.msky130_fd_pr__nfet_01v8[id]
 tran 100p 20u 0 100p uic
 let last = length(v(vout)) - 1
 let vout_ready = v(vout)[last]

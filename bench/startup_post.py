@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst device stress in the -12 dBm start-up"""
+"""Worst device stress, port swing and port shunt current in the -12 dBm start-up"""
 
 # Only the kit's devices are judged, as in the overload bench.
 
@@ -9,16 +9,28 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wharfrect import measure  # noqa: E402
+import numpy as np  # noqa: E402
+
+from wharfrect import measure, port  # noqa: E402
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "startup.raw"
     print(f"startup_post: reading {path}", flush=True)
-    result = measure.stress(measure.read_raw(path), [folder / "run.sp"], prefix="xdut", plain=False)
+    waves = measure.read_raw(path)
+    result = measure.stress(waves, [folder / "run.sp"], prefix="xdut", plain=False)
     print(f"stress_max = {result.volts:.6g}", flush=True)
     print(f"worst device: {result.device} ({'-'.join(result.terminals)})", flush=True)
+
+    # Take the port's swing and the port shunt's current over the run
+    print(f"port_peak = {port.differential_peak(waves):.6g}", flush=True)
+    times, means = port.shunt_cycles(waves)
+    worst = int(np.argmax(means))
+    vout = measure.value_at(waves.time, waves["vout"], times[worst])
+    print(f"port shunt's largest one-cycle mean at {times[worst] * 1e6:.4f} us, VOUT {vout:.4f} V", flush=True)
+    print(f"shunt_cycle_max_ua = {means[worst] * 1e6:.6g}", flush=True)
+    print(f"shunt_mean_ua = {np.mean(means) * 1e6:.6g}", flush=True)
     return 0
 
 
