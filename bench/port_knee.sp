@@ -57,9 +57,10 @@ meas tran vout_start find v(vout) at=300n
 print vout_start
 write port_knee.raw
 
-* VOUT early in a start-up
+* VOUT early in a start-up; reset drops the device vectors from the save list
 alterparam vpre=0.3
 reset
+save v(rfp) v(rfn) v(vout) v(xdut.mid) v(xdut.port_gate) v(xdut.xdet.p1) v(xdut.xdet.p2) v(xdut.xdet.p3) v(xdut.xdet.p4) @m.xdut.xport.xmport.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd5.msky130_fd_pr__nfet_01v8[id] @r.xdut.xdet.xrb.rbody[i] @r.xdut.xlimit.xrpg.rbody[i]
 tran 40p 1500n 0 40p
 meas tran vout_start_low find v(vout) at=300n
 print vout_start_low
