@@ -905,3 +905,61 @@ Overload source without its sine
    offset of 0.18 V on each half. The steady start then fell from 1.1 to
    0.28 V before the step. The whole expression now sits in one pair of
    braces.
+
+Port limiter
+------------
+
+The figures in this section come from a short bench of the detector and the
+port shunt alone (ideal differential sine on RFP and RFN about VOUT/2, MID
+carrying RFP's swing, the limiter's 3 Mohm pull-down and its replica output
+pfet on PORT_GATE, amplitude ramped from 0.4 to 1.4 V over 2 us), unless an
+entry names a bench of the macro. The knee is the port's differential peak
+at which the port shunt's mean current passes 3 uA.
+
+Knee followed VOUT with the bleed on VSS
+   With the pump's 0.7 Mohm bleed to VSS the pump had to feed (VOUT/2)/R more
+   as VOUT rose, because PORT_GATE rides on MID. At ff_hot the knee moved
+   from 0.714 V at VOUT of 0.3 V to 0.902 V at 1.7 V. The bleed now goes to
+   MID, and the knee moved from 0.745 to 0.837 V with the same diodes. What
+   is left comes from the port shunt's body, which sits on VSS while its
+   source follows the port's low node, so the shunt's threshold still rises
+   with VOUT/2.
+
+Detector draw near 1 uW at ff_hot
+   With the bleed on MID and pump diodes of W/L 0.42/2, the detector
+   dissipated 0.99 uW at a 0.70 V port swing at ff_hot (VOUT 1.7 V). The
+   limiter's pull-down on PORT_GATE makes the pump carry about 0.3 uA
+   whatever the swing. Diodes of L 4 halve the pump's current under the knee:
+   0.66 uW, and the knee rose to 0.784 V (VOUT 0.3 V) and 0.883 V (VOUT
+   1.7 V) at ff_hot, 1.030 V at ss_cold.
+
+Overload start at zero flagged as failed
+   The first run of the overload command at ss_cold called the dead start a
+   failed simulation. Its deck measured REF_OK at time zero, which ngspice
+   cannot find in a run with uic, and the script treats every error line as
+   a failure. REF_OK at the steady start is now read from its raw file.
+
+Port held near 1.3 V at +10 dBm at ss_cold
+   In the overload bench at ss_cold (commit 60a4945, the circuit of this
+   section) the port settled near 1.30 V differential in every start, with
+   the port shunt at about 1.45 mA, where about 1.2 V was the aim. The
+   chain's worst gate-cathode peak fell to 1.90 to 1.91 V (2.255 V before),
+   but RFN reached 2.04 V above VSS across the port shunt's source and body
+   in the start from under the precise level, and the C_C of m6 saw 2.12 V in
+   the dead start. The pump's diodes carry about 1.7 uA at +10 dBm (0.58 V
+   across the bleed, and the limiter's 3 Mohm pull-down on PORT_GATE) and
+   drop about 1.05 V each at ss_cold. Stronger diodes or a weaker bleed lower
+   the level only a little and cost draw at ff_hot. On the detector's short
+   bench (VOUT 1.7 V), the port at 1.5 mA of shunt current sat at 1.156 V
+   with the built circuit, 1.142 V with a 1 Mohm bleed, 1.101 V with L 2
+   diodes and 1 Mohm, and 1.092 V with L 2 and 2 Mohm. The last two took
+   1.02 and 1.13 uW at a 0.70 V swing at ff_hot, against 0.66 uW as built.
+   A sixth diode gave 1.125 V. This case is still open.
+
+Port envelope overshoot at ff_hot
+   The port loop bench (commit 18d88f2) stepped the source from -12 to
+   +10 dBm over 20 cycles, and the port envelope overshot its level by
+   10.27% at ff_hot, 9.49% at tt and 9.45% at ss_cold, against a 10% row.
+   It settled within 22 cycles at every corner and ended with under 0.6%
+   of ripple, so the loop neither rings nor relaxes. The overshoot's cause
+   was not studied.

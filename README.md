@@ -29,6 +29,7 @@ VOUT on one analog pin and load VOUT with a binary-weighted sink.
      +----> limiter: precise shunt on VREF, <-------+-------------------+
             reference-free clamp, boost comparator
             +--> PORT_GATE --> port_shunt across RFP, RFN
+   port_det: pump on RFP, RFN from MID --> PORT_GATE (wired-OR)
    VDDT, TMODE, TCLK --> sequencer --> level_shift --> test_mux --> ATEST
                                       vref_buffer (VDDT) --+  +--> load_sink (on VOUT)
                                                   +--> DIS (vref, ready_det, limiter)
