@@ -940,8 +940,8 @@ Overload start at zero flagged as failed
    a failure. REF_OK at the steady start is now read from its raw file.
 
 Port held near 1.3 V at +10 dBm at ss_cold
-   In the overload bench at ss_cold (commit 60a4945, the circuit of this
-   section) the port settled near 1.30 V differential in every start, with
+   In the overload bench at ss_cold (commit 28e3446) the port settled near
+   1.30 V differential in every start, with
    the port shunt at about 1.45 mA, where about 1.2 V was the aim. The
    chain's worst gate-cathode peak fell to 1.90 to 1.91 V (2.255 V before),
    but RFN reached 2.04 V above VSS across the port shunt's source and body
