@@ -47,6 +47,9 @@ RECTIFIER = {
     "xm4": ("MID", "S2", "g4"), "xm5": ("S2", "n5", "g5"), "xm6": ("n5", "VOUT", "g6"),
 }
 
+# deep n-well of each nfet rectifier: its cathode, except m5's on VOUT
+DEEP_WELL = {"xm1": "n1", "xm2": "S1", "xm3": "MID", "xm4": "S2", "xm5": "VOUT"}
+
 # pump capacitors: node on the top plate, RF net on the bottom plate; C_A in
 # the upper row on RFP, C_B in the lower row on RFN
 PUMP = {"xca1": "n1", "xcb2": "S1", "xca3": "MID", "xcb4": "S2", "xca5": "n5"}
@@ -80,6 +83,12 @@ Y_GATE_PAIR = 10.0
 Y_TRACK_GATE = 11.9
 Y_PAIR = -10.5
 Y_TRACK_MID = -13.6
+Y_SWITCH = -6.5
+Y_WELL_ROUTE = -5.3
+Y_N5_RETURN = -4.6
+X_N5_DROP = 72.0
+X_VOUT_DROP = 80.5
+Y_VOUT_RETURN = -8.6
 
 PUMP_SIDE = 18.5
 
@@ -125,6 +134,11 @@ def label(layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
+def label_net(layer, text, x, y):
+    """Net name on a metal, with no pin, for a net inside the cell."""
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
 def via_stack(x, y, bottom, top, half=0.4):
     """Square pads from metal bottom to metal top (1 is met1) with 2 x 2 cuts."""
     metals = [MET1, MET2, MET3, MET4]
@@ -157,12 +171,13 @@ def gate_contact(x, y):
     rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def rectifier(x, width, kind):
+def rectifier(x, width, kind, well_on_cathode=True):
     """One rectifier in the device row: anode on the left, cathode on the right.
 
     Returns the gate contact's position. An nfet gets its own deep n-well with
-    an n-well ring tapped to the cathode and a p-well tap on the anode; the
-    pfet gets an n-well tapped to the cathode.
+    an n-well ring and a p-well tap on the anode. The ring is tapped to the
+    cathode, or below the row for a well that is routed elsewhere. The pfet's
+    n-well reaches down to its well switches, whose butted tap is its only one.
     """
     half = width / 2
     sd = 0.29
@@ -191,19 +206,32 @@ def rectifier(x, width, kind):
         contact_column(tap_x[0] + 0.12, -half, tap_x[1] - 0.12, half)
     else:
         rect(PSDM, x - 0.49, -half - 0.125, x + 0.49, half + 0.125)
-        rect(NWELL, x - PFET_WELL_W / 2, -PFET_WELL_H / 2, x + PFET_WELL_W / 2, PFET_WELL_H / 2)
-        ncut_x = (x + 1.4, x + 1.81)
+        rect(NWELL, x - PFET_WELL_W / 2, Y_SWITCH - PAIR_WELL_H / 2, x + PFET_WELL_W / 2, PFET_WELL_H / 2)
+        ncut_x = None
 
-    # n-well tap on the cathode
-    ntap_half = min(half, 3.5)
-    rect(TAP, ncut_x[0], -ntap_half, ncut_x[1], ntap_half)
-    rect(NSDM, ncut_x[0] - 0.125, -ntap_half - 0.125, ncut_x[1] + 0.125, ntap_half + 0.125)
-    contact_column(ncut_x[0] + 0.12, -ntap_half, ncut_x[1] - 0.12, ntap_half)
+    # n-well tap on the cathode, or a stub below the row
+    if ncut_x and well_on_cathode:
+        ntap = (-min(half, 3.5), min(half, 3.5))
+    elif ncut_x:
+        ntap = (-min(half, 3.5), -0.6)
+    if ncut_x:
+        rect(TAP, ncut_x[0], ntap[0], ncut_x[1], ntap[1])
+        rect(NSDM, ncut_x[0] - 0.125, ntap[0] - 0.125, ncut_x[1] + 0.125, ntap[1] + 0.125)
+        contact_column(ncut_x[0] + 0.12, ntap[0], ncut_x[1] - 0.12, ntap[1])
 
     # row line: anode to the left column, cathode to the right column
     rect(MET1, x - PITCH / 2, -0.2, x - 0.1, 0.2)
     rect(MET1, x + 0.1, -0.2, x + PITCH / 2, 0.2)
-    return gate_y
+
+    # well tap stub down to the routing below the row
+    if ncut_x and not well_on_cathode:
+        tap_x = (ncut_x[0] + ncut_x[1]) / 2
+        rect(MET1, tap_x - 0.13, Y_WELL_ROUTE - 0.175, tap_x + 0.13, ntap[1])
+        rect(MET1, tap_x - 0.175, Y_WELL_ROUTE - 0.175, tap_x + 0.175, Y_WELL_ROUTE + 0.175)
+        rect(VIA1, tap_x - 0.075, Y_WELL_ROUTE - 0.075, tap_x + 0.075, Y_WELL_ROUTE + 0.075)
+        rect(MET2, tap_x - 0.2, Y_WELL_ROUTE - 0.15, tap_x + 0.2, Y_WELL_ROUTE + 0.15)
+        return gate_y, tap_x
+    return gate_y, None
 
 
 def pair(px, py):
@@ -238,6 +266,51 @@ def pair(px, py):
     return pads
 
 
+def well_switch(px, py):
+    """Cross-coupled pfet_01v8_lvt pair that holds an n-well at the higher of two nets.
+
+    The shared middle diffusion is the well, tied to it by a butted n-tap below.
+    Returns the met1 pads of the well tap, of each gate and of each outer
+    diffusion.
+    """
+    rect(NWELL, px - PAIR_WELL_W / 2, py - PAIR_WELL_H / 2, px + PAIR_WELL_W / 2, py + PAIR_WELL_H / 2)
+    rect(DIFF, px - 0.82, py - 0.6, px + 0.82, py - 0.18)
+    rect(PSDM, px - 0.945, py - 0.745, px + 0.945, py + 0.55)
+    rect(LVTN, px - 0.945, py - 0.8, px + 0.945, py + 0.05)
+    rect(TAP, px - 0.3, py - 1.3, px + 0.3, py - 0.89)
+    rect(NSDM, px - 0.425, py - 1.425, px + 0.425, py - 0.745)
+    rect(LICON, px - 0.085, py - 1.18, px + 0.085, py - 1.01)
+    rect(LICON, px - 0.085, py - 0.475, px + 0.085, py - 0.305)
+    rect(LI, px - 0.085, py - 1.26, px + 0.085, py - 0.225)
+    rect(NPC, px - 0.65, py + 0.1, px + 0.65, py + 0.47)
+
+    # met1 on the tap, where the well's name is placed
+    rect(MCON, px - 0.085, py - 1.18, px + 0.085, py - 1.01)
+    rect(MET1, px - 0.175, py - 1.27, px + 0.175, py - 0.92)
+    pads = {"well": (px, py - 1.095)}
+    for side in (-1, 1):
+        gate = sorted((px + side * 0.15, px + side * 0.55))
+        rect(POLY, gate[0], py - 0.73, gate[1], py + 0.45)
+
+        # gate contact on the poly above the channel
+        gate_cut = px + side * 0.35
+        rect(LICON, gate_cut - 0.085, py + 0.2, gate_cut + 0.085, py + 0.37)
+        rect(LI, gate_cut - 0.085, py + 0.12, gate_cut + 0.085, py + 0.45)
+        rect(MCON, gate_cut - 0.085, py + 0.2, gate_cut + 0.085, py + 0.37)
+        rect(MET1, gate_cut - 0.175, py + 0.11, gate_cut + 0.175, py + 0.46)
+
+        # outer diffusion contact, mcon stacked on the licon
+        outer_cut = px + side * 0.69
+        rect(LICON, outer_cut - 0.085, py - 0.475, outer_cut + 0.085, py - 0.305)
+        rect(LI, outer_cut - 0.085, py - 0.555, outer_cut + 0.085, py - 0.225)
+        rect(MCON, outer_cut - 0.085, py - 0.475, outer_cut + 0.085, py - 0.305)
+        rect(MET1, outer_cut - 0.175, py - 0.535, outer_cut + 0.175, py - 0.245)
+        key = "left" if side < 0 else "right"
+        pads[f"{key}_gate"] = (gate_cut, py + 0.285)
+        pads[f"{key}_outer"] = (outer_cut, py - 0.39)
+    return pads
+
+
 def mim(x, y, side, top_net_metal=True):
     """One cap_mim_m3_1 unit centred at x, y: capm on a met3 plate, met4 on top."""
     half = side / 2
@@ -254,11 +327,49 @@ def main():
     # rectifier row
     print("igr_core: rectifier row", flush=True)
     gate_y = {}
+    stubs = []
     for name in DEVICES:
         kind = "pfet" if name == "xm6" else "nfet"
         width = 7.5 if kind == "pfet" else 3.0
-        gate_y[RECTIFIER[name][2]] = gate_y_value = rectifier(device_x[name], width, kind)
-        gate_y[name] = gate_y_value
+        on_cathode = DEEP_WELL[name] == RECTIFIER[name][1] if kind == "nfet" else True
+        gate_y_value, stub = rectifier(device_x[name], width, kind, on_cathode)
+        gate_y[RECTIFIER[name][2]] = gate_y[name] = gate_y_value
+        if stub is not None:
+            assert DEEP_WELL[name] == "VOUT", f"{name}: a routed deep n-well goes to VOUT only"
+            stubs.append(stub)
+
+    # well switches of the top rectifier under it: n5 on the left outer
+    # diffusion and the right gate, VOUT on the right outer diffusion and the
+    # left gate
+    print("igr_core: well switches", flush=True)
+    top_x = device_x["xm6"]
+    pads = well_switch(top_x, Y_SWITCH)
+    label_net(MET1, "well6", *pads["well"])
+    n5_x, vout_x = X_N5_DROP, X_VOUT_DROP
+
+    # route n5: left outer pad across, right gate up and across, then up to the row
+    (ox, oy), (gx, gy) = pads["left_outer"], pads["right_gate"]
+    rect(MET1, n5_x - 0.15, oy - 0.145, ox, oy + 0.145)
+    rect(MET1, gx - 0.15, gy, gx + 0.15, Y_N5_RETURN + 0.15)
+    rect(MET1, n5_x - 0.15, Y_N5_RETURN - 0.15, gx + 0.15, Y_N5_RETURN + 0.15)
+    rect(MET1, n5_x - 0.15, oy - 0.145, n5_x + 0.15, 0.2)
+
+    # route VOUT: right outer pad across, left gate on met2 under the pair
+    (ox, oy), (gx, gy) = pads["right_outer"], pads["left_gate"]
+    rect(MET1, ox, oy - 0.145, vout_x + 0.15, oy + 0.145)
+    rect(VIA1, gx - 0.075, gy - 0.075, gx + 0.075, gy + 0.075)
+    rect(MET2, gx - 0.15, Y_VOUT_RETURN - 0.15, gx + 0.15, gy + 0.16)
+    rect(MET2, gx - 0.15, Y_VOUT_RETURN - 0.15, vout_x + 0.2, Y_VOUT_RETURN + 0.15)
+    rect(MET1, vout_x - 0.175, Y_VOUT_RETURN - 0.175, vout_x + 0.175, Y_VOUT_RETURN + 0.175)
+    rect(VIA1, vout_x - 0.075, Y_VOUT_RETURN - 0.075, vout_x + 0.075, Y_VOUT_RETURN + 0.075)
+    rect(MET1, vout_x - 0.15, Y_VOUT_RETURN - 0.175, vout_x + 0.15, 0.2)
+
+    # deep n-wells on VOUT: met2 from each stub to the VOUT drop
+    for stub in stubs:
+        rect(MET2, stub - 0.2, Y_WELL_ROUTE - 0.15, vout_x + 0.2, Y_WELL_ROUTE + 0.15)
+    if stubs:
+        rect(MET1, vout_x - 0.175, Y_WELL_ROUTE - 0.175, vout_x + 0.175, Y_WELL_ROUTE + 0.175)
+        rect(VIA1, vout_x - 0.075, Y_WELL_ROUTE - 0.075, vout_x + 0.075, Y_WELL_ROUTE + 0.075)
 
     # row line ends: VSS to the guard ring, VOUT to its label
     for net in ("n1", "S1", "MID", "S2", "n5"):

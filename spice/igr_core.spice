@@ -4,16 +4,25 @@
 * rectifiers: gm/ID 15 (lvt, L 0.15) at the 0.6 V boosted gate peak gives
 * 20 uA per device in the conduction peak, so 3 uA average at a 15% angle.
 * W 3 keeps each gate near 5 fF for the secondary budget. Body on the anode,
-* deep n-well on the cathode.
+* deep n-well on the cathode, except m5's, which sits on VOUT because n5
+* peaks 2.2 to 2.3 V above the substrate at -12 dBm.
 xm1 VSS g1 n1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm2 n1 g2 S1 n1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm3 S1 g3 MID S1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm4 MID g4 S2 MID sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm5 S2 g5 n5 S2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* top rectifier: pfet, n-well on VOUT outside any deep n-well; 2.5x the
-* nfet width for its lower current density at the same overdrive
-xm6 VOUT g6 n5 VOUT sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* top rectifier: pfet outside any deep n-well; 2.5x the nfet width for its
+* lower current density at the same overdrive. Its n-well (well6) follows the
+* higher of n5 and VOUT, because n5 peaks about 0.55 V above VOUT and a well
+* on VOUT would forward bias the p+ on n5 into the substrate every cycle.
+xm6 VOUT g6 n5 well6 sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+
+* well switches: minimum lvt pfets, the bias pair's device, so that each turns
+* on within the 0.55 V by which n5 passes VOUT; one pulls well6 to n5, the
+* other to VOUT
+xw6n well6 VOUT n5 well6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw6v well6 n5 VOUT well6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * well junctions: Magic on this kit extracts no well diode, so they are not
 * instances here, where the drawn core must match. The extraction carries
