@@ -567,3 +567,92 @@ def stress(waveforms, netlist_paths, prefix="", plain=True, figure=None):
 
     name = max(table, key=lambda key: table[key][0])
     return Stress(table[name][0], name, table[name][1], table)
+
+
+# wells of the drawn core
+
+class WellStress(NamedTuple):
+    volts: float
+    well: str
+    against: str
+    table: dict
+
+
+SUBSTRATE = "substrate"
+
+# Wells of igr_core by the core's own net names. Each deep n-well is tapped to
+# a device net, so it carries that net's name in the extraction; a p-well sits
+# inside the deep n-well of the same rectifier.
+CORE_WELLS = {
+    "dnw1": "n1", "dnw2": "S1", "dnw3": "MID", "dnw4": "S2", "dnw5": "VOUT",
+    "pwell1": "VSS", "pwell2": "n1", "pwell3": "S1", "pwell4": "MID", "pwell5": "S2",
+    "nwell6": "well6",
+    "pair1": "xb1_well", "pair2": "xb2_well", "pair3": "xb3_well", "pair4": "xb4_well",
+    "pair5": "xb5_well", "pair6": "xb6_well", "pairp": "xbp_well", "pairn": "xbn_well",
+    "pairct": "xbct_well",
+}
+CORE_JUNCTIONS = [(f"pwell{k}", f"dnw{k}") for k in range(1, 6)]
+CORE_PORTS = ("RFP", "RFN", "GP", "GN", "CT", "MID", "S1", "S2", "VOUT", "VSS")
+
+
+def core_wells(core, vout, vss="0"):
+    """Bench node of each igr_core well, for the core placed at path core.
+
+    A port of the core takes its parent's net of the same name, as in
+    wharfrect_analog and the chain benches, except VOUT and VSS, which are given.
+    """
+    core = core.lower().rstrip(".")
+    parent = core.rsplit(".", 1)[0] if "." in core else ""
+    nodes = {}
+    for well, net in CORE_WELLS.items():
+        if net == "VOUT":
+            nodes[well] = vout
+        elif net == "VSS":
+            nodes[well] = vss
+        elif net in CORE_PORTS:
+            nodes[well] = f"{parent}.{net.lower()}" if parent else net.lower()
+        else:
+            nodes[well] = f"{core}.{net.lower()}"
+    return nodes
+
+
+def well_stress(waveforms, wells, junctions=None, substrate="0"):
+    """Worst instantaneous voltage of the named wells against the substrate and each other.
+
+    wells maps a well's name to its node. junctions lists the pairs of well
+    names whose voltage is judged, every pair when None. The substrate node
+    "0" is ground.
+    """
+    if not wells:
+        raise MeasureError("no wells given")
+    ground = np.zeros_like(waveforms.time)
+
+    # Read every well's node, refusing one the run did not save
+    voltages = {}
+    for name, node in list(wells.items()) + [(SUBSTRATE, substrate)]:
+        node = str(node).lower()
+        if node in GROUND:
+            voltages[name] = ground
+        elif node in waveforms:
+            voltages[name] = waveforms[node]
+        else:
+            raise MeasureError(f"well {name}: node {node} is not in {waveforms.path}")
+
+    if junctions is None:
+        junctions = itertools.combinations(wells, 2)
+    pairs = [(name, SUBSTRATE) for name in wells]
+    for first, second in junctions:
+        for name in (first, second):
+            if name not in wells:
+                raise MeasureError(f"junction names well {name}, which is not given")
+        pairs.append((first, second))
+
+    # Keep the worst pair of each well
+    table = {}
+    for first, second in pairs:
+        volts = float(np.max(np.abs(voltages[first] - voltages[second])))
+        for name, other in ((first, second), (second, first)):
+            if name != SUBSTRATE and (name not in table or volts > table[name][0]):
+                table[name] = (volts, other)
+    worst = max(table, key=lambda name: table[name][0])
+    return WellStress(table[worst][0], worst, table[worst][1], table)

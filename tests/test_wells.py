@@ -1,0 +1,90 @@
+"""Tests of the well stress measurement"""
+
+import math
+
+import numpy as np
+import pytest
+
+from wharfrect.measure import CORE_JUNCTIONS, MeasureError, Waveforms, core_wells, well_stress
+
+FREQ = 915e6
+TIME = np.linspace(0, 10 / FREQ, 2001)
+
+
+def record(**nodes):
+    """A record of the given node voltages on one time grid."""
+    return Waveforms("record", TIME, {name.lower(): np.asarray(value, dtype=float) for name, value in nodes.items()})
+
+
+def sine(mean, amplitude):
+    return mean + amplitude * np.sin(2 * math.pi * FREQ * TIME)
+
+
+# well on 1.2 V with 0.55 V of swing peaks at 1.75 V over the substrate
+
+def test_known_peak_against_substrate():
+    print("wells: one well with a known peak", flush=True)
+    result = well_stress(record(w=sine(1.2, 0.55)), {"nwell6": "w"})
+    assert result.volts == pytest.approx(1.75, abs=1e-3)
+    assert (result.well, result.against) == ("nwell6", "substrate")
+
+
+def test_well_below_substrate_counts():
+    print("wells: a well that dips under the substrate", flush=True)
+    result = well_stress(record(w=sine(-0.1, 0.3)), {"dnw1": "w"})
+    assert result.volts == pytest.approx(0.4, abs=1e-3)
+
+
+def test_junction_between_wells():
+    print("wells: a p-well in its deep n-well", flush=True)
+    pwell = sine(0.3, 0.4)
+    dnw = sine(0.5, -0.4)
+    result = well_stress(record(p=pwell, n=dnw), {"pwell": "p", "dnw": "n"}, [("pwell", "dnw")])
+
+    # Antiphase swings of 0.4 V add across the junction, 1.0 V at most,
+    # above either well's 0.9 V over the substrate
+    assert result.volts == pytest.approx(1.0, abs=1e-3)
+    assert {result.well, result.against} == {"pwell", "dnw"}
+    assert result.table["pwell"] == (pytest.approx(1.0, abs=1e-3), "dnw")
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_worst_well_in_both_orders(order):
+    print(f"wells: worst well given {order}", flush=True)
+    nodes = {"low": "a", "high": "b"} if order == "last" else {"high": "b", "low": "a"}
+    result = well_stress(record(a=sine(1.0, 0.2), b=sine(1.3, 0.6)), nodes, junctions=[])
+    assert result.well == "high"
+    assert result.volts == pytest.approx(1.9, abs=1e-3)
+    assert result.table["low"][0] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_every_pair_by_default():
+    print("wells: every pair when no junction is named", flush=True)
+    result = well_stress(record(a=sine(0.0, 0.5), b=sine(1.5, -0.5)), {"a": "a", "b": "b"})
+    assert result.volts == pytest.approx(2.5, abs=1e-3)
+    assert {result.well, result.against} == {"a", "b"}
+
+
+def test_missing_well_node_fails():
+    print("wells: a node the run did not save", flush=True)
+    with pytest.raises(MeasureError, match="xdut.xcore.well6"):
+        well_stress(record(w=sine(1.0, 0.1)), {"nwell6": "xdut.xcore.well6"})
+
+
+def test_unknown_junction_and_no_wells_fail():
+    print("wells: a junction on an unnamed well, and no wells", flush=True)
+    with pytest.raises(MeasureError, match="junction"):
+        well_stress(record(w=sine(1.0, 0.1)), {"a": "w"}, [("a", "b")])
+    with pytest.raises(MeasureError, match="no wells"):
+        well_stress(record(w=sine(1.0, 0.1)), {})
+
+
+def test_core_wells_as_a_bench_names_them():
+    print("wells: igr_core's wells under a bench", flush=True)
+    nodes = core_wells("xdut.xcore", "vout")
+    assert nodes["nwell6"] == "xdut.xcore.well6"
+    assert nodes["dnw5"] == "vout"
+    assert nodes["dnw2"] == "xdut.s1"
+    assert nodes["pwell1"] == "0"
+    assert nodes["pair5"] == "xdut.xcore.xb5_well"
+    assert all(first in nodes and second in nodes for first, second in CORE_JUNCTIONS)
