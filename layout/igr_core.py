@@ -62,7 +62,7 @@ GATE_CAP = {"xcc1": ("g1", "GN"), "xcc2": ("g2", "GP"), "xcc3": ("g3", "GN"),
 # cathode, and nothing else in the script names it.
 BIAS = {
     "xb1": ("g1", "n1"), "xb2": ("g2", "S1"), "xb3": ("g3", "MID"),
-    "xb4": ("g4", "S2"), "xb5": ("g5", "n5"), "xb6": ("g6", "n5"),
+    "xb4": ("g4", "S2"), "xb5": ("g5", "n5"), "xb6": ("g6", "VOUT"),
     "xbp": ("RFP", "MID"), "xbn": ("RFN", "MID"), "xbct": ("CT", "MID"),
 }
 

@@ -45,13 +45,18 @@ xcc4 g4 GP sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcc5 g5 GN sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcc6 g6 GN sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
-* gate bias to each device's own source
+* gate bias to each nfet's own source
 xb1 g1 n1 VSS pseudo_res
 xb2 g2 S1 VSS pseudo_res
 xb3 g3 MID VSS pseudo_res
 xb4 g4 S2 VSS pseudo_res
 xb5 g5 n5 VSS pseudo_res
-xb6 g6 n5 VSS pseudo_res
+
+* top gate biased to its cathode: with the gate on n5 only the boost drives
+* m6, whose channel then carries 46 uA at most at -5 dBm (tt), and the chain
+* had leaned on the p+ junction into a well on VOUT. On VOUT the gate also
+* gains n5's mean rise over VOUT, and it is off with no RF.
+xb6 g6 VOUT VSS pseudo_res
 
 * RF common mode from the mid node
 xbp RFP MID VSS pseudo_res
