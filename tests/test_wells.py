@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from wharfrect.measure import CORE_JUNCTIONS, MeasureError, Waveforms, core_wells, well_stress
+from wharfrect.measure import MeasureError, Waveforms, core_wells, well_stress
 
 FREQ = 915e6
 TIME = np.linspace(0, 10 / FREQ, 2001)
@@ -39,30 +39,32 @@ def test_junction_between_wells():
     print("wells: a p-well in its deep n-well", flush=True)
     pwell = sine(0.3, 0.4)
     dnw = sine(0.5, -0.4)
-    result = well_stress(record(p=pwell, n=dnw), {"pwell": "p", "dnw": "n"}, [("pwell", "dnw")])
+    result = well_stress(record(p=pwell, n=dnw), {"pwell": ("p", "dnw"), "dnw": "n"})
 
     # Antiphase swings of 0.4 V add across the junction, 1.0 V at most,
-    # above either well's 0.9 V over the substrate
+    # above the deep n-well's 0.9 V over the substrate
     assert result.volts == pytest.approx(1.0, abs=1e-3)
     assert {result.well, result.against} == {"pwell", "dnw"}
     assert result.table["pwell"] == (pytest.approx(1.0, abs=1e-3), "dnw")
+    assert result.table["dnw"] == (pytest.approx(1.0, abs=1e-3), "pwell")
+
+
+def test_inner_well_is_not_judged_against_the_substrate():
+    print("wells: a p-well far above the substrate inside a deep n-well that follows it", flush=True)
+    result = well_stress(record(p=sine(2.5, 0.1), n=sine(2.6, 0.1)), {"pwell": ("p", "dnw"), "dnw": "n"})
+    assert result.well == "dnw"
+    assert result.volts == pytest.approx(2.7, abs=1e-3)
+    assert result.table["pwell"][0] == pytest.approx(0.1, abs=1e-3)
 
 
 @pytest.mark.parametrize("order", ["first", "last"])
 def test_worst_well_in_both_orders(order):
     print(f"wells: worst well given {order}", flush=True)
     nodes = {"low": "a", "high": "b"} if order == "last" else {"high": "b", "low": "a"}
-    result = well_stress(record(a=sine(1.0, 0.2), b=sine(1.3, 0.6)), nodes, junctions=[])
+    result = well_stress(record(a=sine(1.0, 0.2), b=sine(1.3, 0.6)), nodes)
     assert result.well == "high"
     assert result.volts == pytest.approx(1.9, abs=1e-3)
     assert result.table["low"][0] == pytest.approx(1.2, abs=1e-3)
-
-
-def test_every_pair_by_default():
-    print("wells: every pair when no junction is named", flush=True)
-    result = well_stress(record(a=sine(0.0, 0.5), b=sine(1.5, -0.5)), {"a": "a", "b": "b"})
-    assert result.volts == pytest.approx(2.5, abs=1e-3)
-    assert {result.well, result.against} == {"a", "b"}
 
 
 def test_missing_well_node_fails():
@@ -71,10 +73,10 @@ def test_missing_well_node_fails():
         well_stress(record(w=sine(1.0, 0.1)), {"nwell6": "xdut.xcore.well6"})
 
 
-def test_unknown_junction_and_no_wells_fail():
-    print("wells: a junction on an unnamed well, and no wells", flush=True)
-    with pytest.raises(MeasureError, match="junction"):
-        well_stress(record(w=sine(1.0, 0.1)), {"a": "w"}, [("a", "b")])
+def test_unknown_outer_well_and_no_wells_fail():
+    print("wells: a well inside one that is not given, and no wells", flush=True)
+    with pytest.raises(MeasureError, match="not given"):
+        well_stress(record(w=sine(1.0, 0.1)), {"a": ("w", "b")})
     with pytest.raises(MeasureError, match="no wells"):
         well_stress(record(w=sine(1.0, 0.1)), {})
 
@@ -85,6 +87,6 @@ def test_core_wells_as_a_bench_names_them():
     assert nodes["nwell6"] == "xdut.xcore.well6"
     assert nodes["dnw5"] == "vout"
     assert nodes["dnw2"] == "xdut.s1"
-    assert nodes["pwell1"] == "0"
+    assert nodes["pwell1"] == ("0", "dnw1")
+    assert nodes["pwell5"] == ("xdut.s2", "dnw5")
     assert nodes["pair5"] == "xdut.xcore.xb5_well"
-    assert all(first in nodes and second in nodes for first, second in CORE_JUNCTIONS)

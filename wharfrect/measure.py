@@ -580,79 +580,81 @@ class WellStress(NamedTuple):
 
 SUBSTRATE = "substrate"
 
-# Wells of igr_core by the core's own net names. Each deep n-well is tapped to
-# a device net, so it carries that net's name in the extraction; a p-well sits
-# inside the deep n-well of the same rectifier.
+# Wells of igr_core by the core's own net names. Each deep n-well and n-well
+# sits in the substrate, and each is tapped to a net, whose name it carries
+# in the extraction. A p-well sits inside the deep n-well of its rectifier
+# and meets only that well.
 CORE_WELLS = {
     "dnw1": "n1", "dnw2": "S1", "dnw3": "MID", "dnw4": "S2", "dnw5": "VOUT",
-    "pwell1": "VSS", "pwell2": "n1", "pwell3": "S1", "pwell4": "MID", "pwell5": "S2",
+    "pwell1": ("VSS", "dnw1"), "pwell2": ("n1", "dnw2"), "pwell3": ("S1", "dnw3"),
+    "pwell4": ("MID", "dnw4"), "pwell5": ("S2", "dnw5"),
     "nwell6": "well6",
     "pair1": "xb1_well", "pair2": "xb2_well", "pair3": "xb3_well", "pair4": "xb4_well",
     "pair5": "xb5_well", "pair6": "xb6_well", "pairp": "xbp_well", "pairn": "xbn_well",
     "pairct": "xbct_well",
 }
-CORE_JUNCTIONS = [(f"pwell{k}", f"dnw{k}") for k in range(1, 6)]
 CORE_PORTS = ("RFP", "RFN", "GP", "GN", "CT", "MID", "S1", "S2", "VOUT", "VSS")
 
 
 def core_wells(core, vout, vss="0"):
-    """Bench node of each igr_core well, for the core placed at path core.
+    """Wells of igr_core as a bench names them, for the core placed at path core.
 
     A port of the core takes its parent's net of the same name, as in
     wharfrect_analog and the chain benches, except VOUT and VSS, which are given.
     """
     core = core.lower().rstrip(".")
     parent = core.rsplit(".", 1)[0] if "." in core else ""
-    nodes = {}
-    for well, net in CORE_WELLS.items():
+
+    def node(net):
         if net == "VOUT":
-            nodes[well] = vout
-        elif net == "VSS":
-            nodes[well] = vss
-        elif net in CORE_PORTS:
-            nodes[well] = f"{parent}.{net.lower()}" if parent else net.lower()
-        else:
-            nodes[well] = f"{core}.{net.lower()}"
-    return nodes
+            return vout
+        if net == "VSS":
+            return vss
+        if net in CORE_PORTS:
+            return f"{parent}.{net.lower()}" if parent else net.lower()
+        return f"{core}.{net.lower()}"
+
+    wells = {}
+    for well, entry in CORE_WELLS.items():
+        wells[well] = (node(entry[0]), entry[1]) if isinstance(entry, tuple) else node(entry)
+    return wells
 
 
-def well_stress(waveforms, wells, junctions=None, substrate="0"):
-    """Worst instantaneous voltage of the named wells against the substrate and each other.
+def well_stress(waveforms, wells, substrate="0"):
+    """Worst instantaneous voltage across the junction of each well.
 
-    wells maps a well's name to its node. junctions lists the pairs of well
-    names whose voltage is judged, every pair when None. The substrate node
-    "0" is ground.
+    wells maps a well's name to its node, for a well in the substrate, or to
+    a (node, outer well) pair, for a well that sits inside another and meets
+    only it. The substrate node "0" is ground.
     """
     if not wells:
         raise MeasureError("no wells given")
     ground = np.zeros_like(waveforms.time)
 
-    # Read every well's node, refusing one the run did not save
-    voltages = {}
-    for name, node in list(wells.items()) + [(SUBSTRATE, substrate)]:
+    def trace(name, node):
         node = str(node).lower()
         if node in GROUND:
-            voltages[name] = ground
-        elif node in waveforms:
-            voltages[name] = waveforms[node]
-        else:
+            return ground
+        if node not in waveforms:
             raise MeasureError(f"well {name}: node {node} is not in {waveforms.path}")
+        return waveforms[node]
 
-    if junctions is None:
-        junctions = itertools.combinations(wells, 2)
-    pairs = [(name, SUBSTRATE) for name in wells]
-    for first, second in junctions:
-        for name in (first, second):
-            if name not in wells:
-                raise MeasureError(f"junction names well {name}, which is not given")
-        pairs.append((first, second))
+    # Read every well's node, refusing one the run did not save
+    voltages = {SUBSTRATE: trace(SUBSTRATE, substrate)}
+    outer = {}
+    for name, entry in wells.items():
+        node, outer[name] = entry if isinstance(entry, tuple) else (entry, SUBSTRATE)
+        voltages[name] = trace(name, node)
+    for name, around in outer.items():
+        if around not in voltages:
+            raise MeasureError(f"well {name} sits in {around}, which is not given")
 
-    # Keep the worst pair of each well
+    # Judge each junction once, and keep the worst of each well
     table = {}
-    for first, second in pairs:
-        volts = float(np.max(np.abs(voltages[first] - voltages[second])))
-        for name, other in ((first, second), (second, first)):
-            if name != SUBSTRATE and (name not in table or volts > table[name][0]):
-                table[name] = (volts, other)
+    for name, around in outer.items():
+        volts = float(np.max(np.abs(voltages[name] - voltages[around])))
+        for well, other in ((name, around), (around, name)):
+            if well != SUBSTRATE and (well not in table or volts > table[well][0]):
+                table[well] = (volts, other)
     worst = max(table, key=lambda name: table[name][0])
     return WellStress(table[worst][0], worst, table[worst][1], table)
