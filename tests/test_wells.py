@@ -49,6 +49,26 @@ def test_junction_between_wells():
     assert result.table["dnw"] == (pytest.approx(1.0, abs=1e-3), "pwell")
 
 
+def test_forward_bias_by_side():
+    print("wells: forward bias of a deep n-well under the substrate and of a p-well over its well", flush=True)
+    dnw = sine(0.1, 0.4)
+    pwell = sine(1.0, 0.3)
+    n_well = sine(1.0, -0.2)
+    result = well_stress(record(d=dnw, p=pwell, n=n_well), {"dnw": "d", "pwell": ("p", "nwell"), "nwell": "n"})
+
+    # The p-well passes its well by 0.5 V, the deep n-well dips 0.3 V under the substrate
+    assert result.forward_well == "pwell"
+    assert result.forward_volts == pytest.approx(0.5, abs=1e-3)
+    alone = well_stress(record(d=dnw), {"dnw": "d"})
+    assert (alone.forward_well, alone.forward_volts) == ("dnw", pytest.approx(0.3, abs=1e-3))
+
+
+def test_reverse_bias_gives_negative_forward_figure():
+    print("wells: wells that never forward bias", flush=True)
+    result = well_stress(record(n=sine(1.5, 0.2), p=sine(0.5, 0.2)), {"nwell": "n", "pwell": ("p", "nwell")})
+    assert result.forward_volts < 0
+
+
 def test_inner_well_is_not_judged_against_the_substrate():
     print("wells: a p-well far above the substrate inside a deep n-well that follows it", flush=True)
     result = well_stress(record(p=sine(2.5, 0.1), n=sine(2.6, 0.1)), {"pwell": ("p", "dnw"), "dnw": "n"})

@@ -576,6 +576,8 @@ class WellStress(NamedTuple):
     well: str
     against: str
     table: dict
+    forward_volts: float
+    forward_well: str
 
 
 SUBSTRATE = "substrate"
@@ -621,11 +623,11 @@ def core_wells(core, vout, vss="0"):
 
 
 def well_stress(waveforms, wells, substrate="0"):
-    """Worst instantaneous voltage across the junction of each well.
+    """Worst instantaneous voltage across the junction of each well, and the worst forward bias.
 
-    wells maps a well's name to its node, for a well in the substrate, or to
-    a (node, outer well) pair, for a well that sits inside another and meets
-    only it. The substrate node "0" is ground.
+    wells maps a well's name to its node, for an n-well or deep n-well in the
+    p substrate, or to a (node, outer well) pair, for a p-well that sits
+    inside a deep n-well and meets only it. The substrate node "0" is ground.
     """
     if not wells:
         raise MeasureError("no wells given")
@@ -649,12 +651,17 @@ def well_stress(waveforms, wells, substrate="0"):
         if around not in voltages:
             raise MeasureError(f"well {name} sits in {around}, which is not given")
 
-    # Judge each junction once, and keep the worst of each well
+    # Judge each junction once, and keep the worst of each well. A well in
+    # the substrate is the n side of its junction, a well inside another the p side.
     table = {}
+    forward = {}
     for name, around in outer.items():
-        volts = float(np.max(np.abs(voltages[name] - voltages[around])))
+        across = voltages[name] - voltages[around]
+        volts = float(np.max(np.abs(across)))
+        forward[name] = float(np.max(-across if around == SUBSTRATE else across))
         for well, other in ((name, around), (around, name)):
             if well != SUBSTRATE and (well not in table or volts > table[well][0]):
                 table[well] = (volts, other)
     worst = max(table, key=lambda name: table[name][0])
-    return WellStress(table[worst][0], worst, table[worst][1], table)
+    leaky = max(forward, key=forward.get)
+    return WellStress(table[worst][0], worst, table[worst][1], table, forward[leaky], leaky)
