@@ -66,7 +66,7 @@ BIAS = {
     "xbp": ("RFP", "MID"), "xbn": ("RFN", "MID"), "xbct": ("CT", "MID"),
 }
 
-# well sizes, kept equal to the junctions of the schematic (xdw, xds)
+# well sizes
 DNW_W, DNW_H = 7.0, 8.0
 POCKET_W, POCKET_H = 4.0, 5.0
 PFET_WELL_W, PFET_WELL_H = 5.0, 8.0
