@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst device stress in the -12 dBm start-up"""
+"""Worst device and well stress in the -12 dBm start-up"""
 
 # Only the kit's devices are judged, as in the overload bench.
 
@@ -16,9 +16,16 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "startup.raw"
     print(f"startup_post: reading {path}", flush=True)
-    result = measure.stress(measure.read_raw(path), [folder / "run.sp"], prefix="xdut", plain=False)
+    waves = measure.read_raw(path)
+    result = measure.stress(waves, [folder / "run.sp"], prefix="xdut", plain=False)
     print(f"stress_max = {result.volts:.6g}", flush=True)
     print(f"worst device: {result.device} ({'-'.join(result.terminals)})", flush=True)
+
+    # wells of the drawn core, which the extraction holds as nets only
+    wells = measure.well_stress(waves, measure.core_wells("xdut.xcore", "vout"))
+    print(f"well_stress = {wells.volts:.6g}", flush=True)
+    print(f"worst well: {wells.well} against {wells.against}", flush=True)
+    print(f"largest forward bias: {wells.forward_well} ({wells.forward_volts:.3f} V)", flush=True)
     return 0
 
 

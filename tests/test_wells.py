@@ -1,6 +1,7 @@
 """Tests of the well stress measurement"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -110,3 +111,17 @@ def test_core_wells_as_a_bench_names_them():
     assert nodes["pwell1"] == ("0", "dnw1")
     assert nodes["pwell5"] == ("xdut.s2", "dnw5")
     assert nodes["pair5"] == "xdut.xcore.xb5_well"
+
+
+def test_sensitivity_deck_saves_every_well():
+    print("wells: the sensitivity deck saves the node of every well", flush=True)
+    deck = (Path(__file__).resolve().parent.parent / "bench" / "sensitivity.sp").read_text().lower()
+    saved = set()
+    for line in deck.splitlines():
+        if line.startswith("write field.raw"):
+            saved.update(line.split()[2:])
+    assert saved, "the sensitivity deck writes no field.raw"
+    for well, entry in core_wells("xduta.xcore", "vouta").items():
+        node = entry[0] if isinstance(entry, tuple) else entry
+        if node != "0":
+            assert f"v({node})" in saved, f"{well} on {node} is not written"
