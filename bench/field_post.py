@@ -150,9 +150,16 @@ def main():
     report("mismatch_db", -10 * math.log10((port_power + inductor_power) / available))
     report("loss_inductor_pct", 100 * inductor_power / available)
     report("loss_ipvm_pct", 100 * main_chain.ipvm_loss(port_power) / port_power)
-    report("loss_bias_pct", 100 * main_chain.bias_loss() / port_power)
 
+    # the replicas of the bias pairs and rectifiers stand in the sensitivity bench alone
     if args.bench == "sensitivity":
+        report("loss_bias_pct", 100 * main_chain.bias_loss() / port_power)
+
+        wells = measure.well_stress(waves, measure.core_wells("xduta.xcore", "vouta"))
+        report("well_stress", wells.volts)
+        print(f"worst well: {wells.well} against {wells.against}", flush=True)
+        print(f"largest forward bias: {wells.forward_well} ({wells.forward_volts:.3f} V)", flush=True)
+
         peaks = {device: measure.reverse_peak(main_chain.time, current, main_chain.t_start)
                  for device, current in main_chain.anode_currents().items()}
         for device, peak in peaks.items():

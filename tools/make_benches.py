@@ -5,6 +5,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wharfrect.measure import core_wells  # noqa: E402
 
 
 # boost bench: each bare chain on the conjugate match of its own port at its
@@ -30,14 +33,42 @@ EFFICIENCY_SHARES = {
     "xcore.g6": 1.516, "gp": 0.725, "gn": 0.725, "ct": 0.725,
 }
 
-# the bare chain of the core bench on the same board, where it ended at tt
-# (tools/field_shares.py, commit 52b639b)
-CORE_VPRE = 1.15
-CORE_SHARES = {
-    "xcore.n1": -0.066, "s1": 0.380, "mid": 0.704, "s2": 1.146, "xcore.n5": 1.479,
-    "xcore.g1": -0.041, "xcore.g2": 0.368, "xcore.g3": 0.729, "xcore.g4": 1.136, "xcore.g5": 1.498,
-    "xcore.g6": 1.439, "gp": 0.697, "gn": 0.697, "ct": 0.697,
+# the bare chain of the core bench on the same board, where it ended at each
+# corner with the top gate biased to VOUT, floating wells included
+# (tools/field_shares.py --wells). At ss_cold the wells took about 40 us to
+# settle, and the chain settled far from its shares at tt, so each corner
+# starts from its own; ss_cold's come from a 40 us run.
+CORE_STARTS = {
+    "tt": (1.165, {
+        "xcore.n1": -0.097, "s1": 0.322, "mid": 0.593, "s2": 1.009, "xcore.n5": 1.312,
+        "xcore.g1": -0.067, "xcore.g2": 0.314, "xcore.g3": 0.622, "xcore.g4": 1.002, "xcore.g5": 1.336,
+        "xcore.g6": 1.041, "gp": 0.649, "gn": 0.649, "ct": 0.649,
+        "xcore.well6": 1.410, "xcore.xb1_well": -0.251, "xcore.xb2_well": 0.143, "xcore.xb3_well": 0.437,
+        "xcore.xb4_well": 0.829, "xcore.xb5_well": 1.152, "xcore.xb6_well": 0.913, "xcore.xbp_well": 0.566,
+        "xcore.xbn_well": 0.450, "xcore.xbct_well": 0.549}),
+    "ss_cold": (1.183, {
+        "xcore.n1": -0.094, "s1": 0.315, "mid": 0.517, "s2": 0.922, "xcore.n5": 1.169,
+        "xcore.g1": -0.023, "xcore.g2": 0.307, "xcore.g3": 0.570, "xcore.g4": 0.914, "xcore.g5": 1.223,
+        "xcore.g6": 0.794, "gp": 0.623, "gn": 0.623, "ct": 0.623,
+        "xcore.well6": 1.313, "xcore.xb1_well": -0.200, "xcore.xb2_well": 0.153, "xcore.xb3_well": 0.398,
+        "xcore.xb4_well": 0.759, "xcore.xb5_well": 1.050, "xcore.xb6_well": 0.658, "xcore.xbp_well": 0.186,
+        "xcore.xbn_well": 0.215, "xcore.xbct_well": 0.262}),
+    "ff_hot": (1.184, {
+        "xcore.n1": -0.070, "s1": 0.303, "mid": 0.577, "s2": 0.947, "xcore.n5": 1.248,
+        "xcore.g1": -0.038, "xcore.g2": 0.301, "xcore.g3": 0.608, "xcore.g4": 0.945, "xcore.g5": 1.274,
+        "xcore.g6": 1.052, "gp": 0.579, "gn": 0.579, "ct": 0.579,
+        "xcore.well6": 1.299, "xcore.xb1_well": -0.203, "xcore.xb2_well": 0.141, "xcore.xb3_well": 0.442,
+        "xcore.xb4_well": 0.785, "xcore.xb5_well": 1.108, "xcore.xb6_well": 0.943, "xcore.xbp_well": 0.559,
+        "xcore.xbn_well": 0.456, "xcore.xbct_well": 0.542}),
 }
+
+# Floating wells of the drawn core: the top rectifier's and each bias pair's.
+# Only femtoamps of junction and channel current move them near their level,
+# so at ss_cold they drift for tens of microseconds and carry the gates and
+# the common mode with them. A start from a share set must set them too. The
+# names are the extraction's, so the schematic's decks do not use them.
+WELL_NODES = ["xcore.well6", "xcore.xb1_well", "xcore.xb2_well", "xcore.xb3_well", "xcore.xb4_well",
+              "xcore.xb5_well", "xcore.xb6_well", "xcore.xbp_well", "xcore.xbn_well", "xcore.xbct_well"]
 
 # slow nodes started at a level, not a share: the limiter's shunt gate near its
 # idle level
@@ -120,7 +151,7 @@ LOOP_MARGIN = 0.7
 # bias pairs of igr_core and the nodes at their ends; "@" marks a bench node
 BIAS_ENDS = {
     "xb1": ("xcore.g1", "xcore.n1"), "xb2": ("xcore.g2", "s1"), "xb3": ("xcore.g3", "mid"),
-    "xb4": ("xcore.g4", "s2"), "xb5": ("xcore.g5", "xcore.n5"), "xb6": ("xcore.g6", "xcore.n5"),
+    "xb4": ("xcore.g4", "s2"), "xb5": ("xcore.g5", "xcore.n5"), "xb6": ("xcore.g6", "@vout"),
     "xbp": ("@rfp", "mid"), "xbn": ("@rfn", "mid"), "xbct": ("ct", "mid"),
 }
 
@@ -151,18 +182,29 @@ def port_saves(tag):
 
 def share_saves(tag):
     """Every node that a run starts at a share of VOUT, for tools/field_shares.py."""
-    return [f"v(xdut{tag}.{node})" for node in IGR_NODES]
+    return [f"v(xdut{tag}.{node})" for node in list(IGR_NODES) + WELL_NODES]
 
 
-def detail_saves(tag):
+def detail_saves(tag, replicas=True):
     dut = f"xdut{tag}"
     saves = port_saves(tag) + [
         f"@r.{dut}.xipvm.rpri[i]", f"@r.{dut}.xipvm.rsecp[i]", f"@r.{dut}.xipvm.rsecn[i]",
         f"v({dut}.xipvm.r1)", f"v({dut}.xipvm.p2)", f"v({dut}.xipvm.r2)", f"v({dut}.xipvm.r3)",
         f"v({dut}.gp)", f"v({dut}.gn)", f"v({dut}.ct)", f"v({dut}.mid)", f"v({dut}.s1)", f"v({dut}.s2)"]
     saves += [f"v({dut}.xcore.{node})" for node in ("n1", "n5", "g1", "g2", "g3", "g4", "g5", "g6")]
-    for stack in BIAS_ENDS:
-        saves += [f"i(vrep{tag}_{stack}_a)", f"i(vrep{tag}_{stack}_b)"]
+    if replicas:
+        for stack in BIAS_ENDS:
+            saves += [f"i(vrep{tag}_{stack}_a)", f"i(vrep{tag}_{stack}_b)"]
+    return saves
+
+
+def well_saves(tag):
+    """Every node that carries a well of the drawn core, for the well stress."""
+    saves = []
+    for entry in core_wells(f"xdut{tag}.xcore", f"vout{tag}").values():
+        node = entry[0] if isinstance(entry, tuple) else entry
+        if node != "0":
+            saves.append(f"v({node})")
     return saves
 
 
@@ -525,15 +567,16 @@ def deck(title, channels, includes, first_step_tau="2e-6", bare=False, ceiling=1
 
 def main():
     top = ["board.spice", "wharfrect_analog.spice"]
+    core_vpre, core_shares = corner_start(CORE_STARTS)
     benches = {
         "sensitivity": deck("sensitivity: -12 dBm into 2 uA",
                             [igr_channel("a", -12, current_load("2u"), 1.6,
-                                         detail_saves("a"), replicas=True)], top),
+                                         detail_saves("a") + well_saves("a"), replicas=True)], top),
         "sensitivity15": deck("sensitivity15: -15 dBm into 2 uA",
                               [igr_channel("a", -15, current_load("2u"), 1.72, share_saves("a"))], top,
                               nudge_quiet=NUDGE_QUIET_SLOW),
         "efficiency": deck("efficiency: -5 dBm into 20 kohm",
-                           [igr_channel("a", -5, resistor_load("20k"), EFFICIENCY_VPRE, detail_saves("a"), replicas=True,
+                           [igr_channel("a", -5, resistor_load("20k"), EFFICIENCY_VPRE, detail_saves("a", replicas=False),
                                         shares=EFFICIENCY_SHARES)],
                            top),
         "boost": deck("boost: gate-boosted and diode-connected chains at -12 dBm into 2 uA",
@@ -543,8 +586,8 @@ def main():
                                      shares=BOOST_SHARES_DIODE)],
                       ["board.spice", "diode_chain.spice"], bare=True, ceiling=8.0, schematic=True),
         "core": deck("core: the drawn chain with its IPVM model at -5 dBm into 20 kohm",
-                     [igr_channel("a", -5, resistor_load("20k"), CORE_VPRE, share_saves("a"), bare=True,
-                                  shares=CORE_SHARES)],
+                     [igr_channel("a", -5, resistor_load("20k"), core_vpre, share_saves("a"), bare=True,
+                                  shares=core_shares)],
                      ["board.spice", "ipvm.spice"], bare=True, ceiling=4.0),
     }
     for name, text in benches.items():
