@@ -23,21 +23,14 @@ IGR_NODES = {
     "gp": 0.5, "gn": 0.5, "ct": 0.5,
 }
 
-# -5 dBm into 20 kohm: shares where the efficiency bench ended at tt and
-# ss_cold on the product board, averaged (tools/field_shares.py, commit
-# 55ea6d6). The top pfet drops about 0.5 V there, so n5 sits well above VOUT.
-EFFICIENCY_VPRE = 1.08
-EFFICIENCY_SHARES = {
-    "xcore.n1": -0.068, "s1": 0.421, "mid": 0.737, "s2": 1.220, "xcore.n5": 1.533,
-    "xcore.g1": -0.047, "xcore.g2": 0.409, "xcore.g3": 0.751, "xcore.g4": 1.209, "xcore.g5": 1.539,
-    "xcore.g6": 1.516, "gp": 0.725, "gn": 0.725, "ct": 0.725,
-}
-
 # the bare chain of the core bench on the same board, where it ended at each
 # corner with the top gate biased to VOUT, floating wells included
 # (tools/field_shares.py --wells). At ss_cold the wells took about 40 us to
 # settle, and the chain settled far from its shares at tt, so each corner
-# starts from its own; ss_cold's come from a 40 us run.
+# starts from its own; ss_cold's come from a 40 us run. The efficiency bench,
+# the same chain on the same board and load under the whole macro, ended at
+# tt within 0.02 of these shares but at 1.108 V, so it starts from them at its
+# own level, and at the other corners at the core's level scaled alike.
 CORE_STARTS = {
     "tt": (1.165, {
         "xcore.n1": -0.097, "s1": 0.322, "mid": 0.593, "s2": 1.009, "xcore.n5": 1.312,
@@ -61,6 +54,8 @@ CORE_STARTS = {
         "xcore.xb4_well": 0.785, "xcore.xb5_well": 1.108, "xcore.xb6_well": 0.943, "xcore.xbp_well": 0.559,
         "xcore.xbn_well": 0.456, "xcore.xbct_well": 0.542}),
 }
+
+EFFICIENCY_VPRE = {"tt": 1.108, "ss_cold": 1.125, "ff_hot": 1.126}
 
 # Floating wells of the drawn core: the top rectifier's and each bias pair's.
 # Only femtoamps of junction and channel current move them near their level,
@@ -576,8 +571,8 @@ def main():
                               [igr_channel("a", -15, current_load("2u"), 1.72, share_saves("a"))], top,
                               nudge_quiet=NUDGE_QUIET_SLOW),
         "efficiency": deck("efficiency: -5 dBm into 20 kohm",
-                           [igr_channel("a", -5, resistor_load("20k"), EFFICIENCY_VPRE, detail_saves("a", replicas=False),
-                                        shares=EFFICIENCY_SHARES)],
+                           [igr_channel("a", -5, resistor_load("20k"), EFFICIENCY_VPRE,
+                                        detail_saves("a", replicas=False) + share_saves("a"), shares=core_shares)],
                            top),
         "boost": deck("boost: gate-boosted and diode-connected chains at -12 dBm into 2 uA",
                       [igr_channel("a", -12, current_load("2u"), BOOST_VPRE_IGR, port_saves("a"), bare=True,
