@@ -905,3 +905,90 @@ Overload source without its sine
    offset of 0.18 V on each half. The steady start then fell from 1.1 to
    0.28 V before the step. The whole expression now sits in one pair of
    braces.
+
+Redrawn core and its wells
+--------------------------
+
+Bench decks behind the redrawn core
+   After m6's n-well moved to its own net (well6) and its gate bias to VOUT,
+   the committed decks no longer matched ``tools/make_benches.py``: the
+   rectifier replica of m6 still had its body on VOUT, and the bias replica
+   of gate 6 was still driven from n5, so field_loss_bias read the wrong
+   pair. The replica now runs between g6 and VOUT, and the decks are written
+   again.
+
+Top rectifier's well over 1.95 V
+   The sensitivity bench at tt (extracted core) gives 2.070 V of well
+   stress, on well6 against the substrate. The cross-coupled pfets pull
+   well6 to n5 whenever n5 passes VOUT by a threshold, and nothing pulls it
+   back, so it rides near n5's peak (n5 at 1.667 to 2.208 V, well6 at 2.034
+   to 2.070 V, VOUT at 1.746 V). Any well that keeps the p+ on n5 reverse
+   biased must follow that peak to within a few tenths of a volt, while
+   VOUT sits near the precise level, so the follower and the 1.95 V hold on
+   the wells cannot both be met as drawn. The next wells are gate 5's pair
+   (1.882 V) and m4's deep n-well on S2 (1.869 V). At ss_cold the switches
+   lift well6 only to 1.836 V against n5's 2.057 V, and m4's deep n-well
+   sets the figure at 1.931 V, 19 mV under the row. Open: a well held a few
+   tenths of a volt under n5's peak, for example through a diode-connected
+   device from n5 with a bleed to VOUT, forward biases the p+ by well under
+   the 0.55 V that H4 reported, and needs its own stress and leakage runs.
+
+Forward bias of a p-well in the start-up
+   In the -12 dBm start-up at tt the well stress is 1.577 V (m4's deep n-well
+   on S2), but m3's p-well (S1) passes its deep n-well (MID) by 0.735 V
+   while the chain charges, so that junction conducts from S1 to MID for a
+   while. It feeds no current into the substrate and is not held by a row.
+
+Core bench's gates after the top gate moved
+   The core bench started gate 6 at 1.44 VOUT, where it sat when its pair
+   went to n5, and it settles near 1.05 VOUT on VOUT, so core_gate_drift
+   read 0.102% at tt after twelve windows (20 ps). Started from the shares
+   where that run ended, the bench settled in seven windows with 0.068%.
+
+Gates slow at ss_cold: the floating wells
+   At ss_cold the core bench still crept after twelve windows (VOUT 0.06 to
+   0.09% per 200 cycles, gate 6 0.17 to 0.20%). The node that moves is each
+   bias pair's shared n-well, which floats and is charged only by femtoamps
+   of junction and channel current: over the twelve windows the centre tap
+   pair's well fell 115 mV, the port pairs' 60 mV and gate 6's pair's 50 mV,
+   nearly linearly, and the gates and the common mode followed. A 40 us run
+   from there settled at 1.183 V, with gate 6 at 0.79 VOUT instead of 1.07,
+   and the centre tap pair's well at 0.31 V, down from 0.76 V. Three times
+   the gate pairs' width made the drift worse (0.43%), because the gates
+   then follow the wells' drift more closely. The core bench now starts from
+   the state where each corner ended, wells included, and settles in four
+   windows at tt and three at ff_hot; at ss_cold it ends twelve windows with
+   0.092% of gate drift. The pairs themselves were not changed: a speed-up
+   of the wells needs more current at ss_cold without more loss at ff_hot,
+   where field_loss_bias has the least room.
+
+Coarser RF step on the core bench
+   At 40 ps the core bench at tt gave 21.78% and 1.174 V against 21.47% and
+   1.165 V at 20 ps, and its gates did not settle in twelve windows (0.152%),
+   for 3.4 s of CPU per window against 7 to 11 s. The benches keep 20 ps.
+
+Sensitivity bench from its own end state
+   The sensitivity bench at tt still ends twelve windows with 0.239% of gate
+   drift from its generic start (1.6 V), for 18.8 minutes of CPU. Started
+   from the shares where that run ended, wells included, it relaxed as
+   before: from 1.746 V, VOUT rose to 1.781 V and fell 11.8% in the second
+   window, and from 1.70 V it rose to 1.804 V and fell to 1.589 V in the
+   third. The precise shunt's gate starts at its idle level, so VOUT most
+   likely passes the precise level before the loop carries the chain's
+   current, and the boost comparator then empties it through the clamp, as
+   in the earlier start at 1.74 V. The bench keeps its
+   generic start until the boost comparator is gone. The end state at tt
+   (VOUT 1.746 V) was n1 0.061, S1 0.339, MID 0.584, S2 0.860, n5 1.109,
+   gates 0.082, 0.357, 0.605, 0.875, 1.122 and 0.983, GP, GN and CT 0.500,
+   well6 1.174, and the pairs' wells -0.025, 0.237, 0.496, 0.756, 1.015,
+   0.919 (gates 1 to 6), 0.568, 0.507 (port) and 0.517 (centre tap), all as
+   shares of VOUT.
+
+Efficiency bench started too high
+   Started from the core bench's shares and level at tt (1.165 V), the
+   efficiency bench took all twelve windows (0.084% of gate drift, 20.4
+   minutes of CPU), because the whole macro settles at 1.108 V, 5% lower,
+   with its nodes within 0.02 of the core's shares. Started from the same
+   shares at 1.108 V, it settled in eight windows with 0.048% (19.34%, 10.9
+   minutes of CPU). The efficiency bench also no longer carries the bias and
+   rectifier replicas, whose figures no row reads.
