@@ -66,28 +66,30 @@ checks, no failure, no unknown output after reset; no route violation,
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt: VOUT at -12 dBm into 2 uA, whole macro | at least 1.0 V | 1.74 V | 1.793 V | 1.664 V |
-| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.74 V | 1.793 V | 1.664 V |
-| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 1 | 1 | 0.9999 |
-| sensitivity_gate_drift: worst gate drift | at most 0.1% | 0.4184 % | 0.2639 % | 0.01429 % |
-| field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 31.58 % | 36.8 % | 29.73 % |
-| field_loss_bias: bias-pair loss at -12 dBm | at most 2% | 0.1061 % | 0.01866 % | 1.395 % |
+| function_tt: VOUT at -12 dBm into 2 uA, whole macro | at least 1.0 V | 1.746 V (8884f16) | 1.799 V (8884f16) | 1.661 V (8884f16) |
+| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.746 V (8884f16) | 1.799 V (8884f16) | 1.661 V (8884f16) |
+| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 1 (8884f16) | 0.99995 (8884f16) | 0.99994 (8884f16) |
+| sensitivity_gate_drift: worst gate drift | at most 0.1% | 0.2393 % (8884f16) | 0.1799 % (8884f16) | 0.005457 % (8884f16) |
+| field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 29.56 % (8884f16) | 34.75 % (8884f16) | 28.36 % (8884f16) |
+| field_loss_bias: bias-pair loss at -12 dBm | at most 2% | 0.08253 % (8884f16) | 0.01407 % (8884f16) | 1.208 % (8884f16) |
 | sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | not run | not run | not run |
-| efficiency at -5 dBm into 20 kohm | at least 12% | 19.12 % | 18.25 % | 19.08 % |
-| efficiency_stretch | at least 20% | 19.12 % | 18.25 % | 19.08 % |
-| efficiency_gate_drift | at most 0.1% | 0.06827 % | 0.04587 % | 0.04735 % |
-| core_efficiency: drawn chain alone, -5 dBm into 20 kohm | at least 12% | 20.79 % | 20.64 % | 21.32 % |
-| core_gate_drift | at most 0.1% | 0.0937 % | 0.2472 % | 0.018 % |
+| efficiency at -5 dBm into 20 kohm | at least 12% | 19.34 % (4178073) | 18.25 % | 19.49 % (4178073) |
+| efficiency_stretch | at least 20% | 19.34 % (4178073) | 18.25 % | 19.49 % (4178073) |
+| efficiency_gate_drift | at most 0.1% | 0.04837 % (4178073) | 0.04587 % | 0.03092 % (4178073) |
+| core_efficiency: drawn chain alone, -5 dBm into 20 kohm | at least 12% | 21.46 % (8884f16) | 21.81 % (8884f16) | 22.17 % (8884f16) |
+| core_gate_drift | at most 0.1% | 0.05591 % (8884f16) | 0.09207 % (8884f16) | 0.01534 % (8884f16) |
 | overload_vout at +10 dBm, worst of three starts | at most 1.9 V | 1.502 to 1.919 V | 1.543 to 1.986 V | 1.382 to 1.7 V |
 | overload_stress at +10 dBm, worst of three starts | at most 1.95 V | 2.385 V (test mux, before its filters) | 2.255 V | 2.167 V (test mux, before its filters) |
 | overload_gate_cathode at +10 dBm | at most 1.95 V | 2.134 V | 2.255 V | 1.961 V |
 | ready_no_early_overload: VOUT at READY, +10 dBm from zero | at least 0.9 V | 9.996 V | 9.995 V | 9.997 V |
-| startup: -12 dBm from zero to READY | at most 20 us | 9.884 us | 15 us | 7.567 us |
-| ready_no_early_startup: VOUT at READY | at least 0.9 V | 1.26 V | 1.182 V | 1.169 V |
-| startup_vout_peak: VOUT peak, run on past READY | at most 1.9 V | 1.693 V | 1.337 V | 1.545 V |
-| startup_stress | at most 1.95 V | 1.693 V | 1.344 V | 1.545 V |
+| startup: -12 dBm from zero to READY | at most 20 us | 9.408 us (8884f16) | 15 us | 7.567 us |
+| ready_no_early_startup: VOUT at READY | at least 0.9 V | 1.337 V (8884f16) | 1.182 V | 1.169 V |
+| startup_vout_peak: VOUT peak, run on past READY | at most 1.9 V | 1.508 V (8884f16) | 1.337 V | 1.545 V |
+| startup_stress | at most 1.95 V | 1.512 V (8884f16) | 1.344 V | 1.545 V |
+| startup_well_stress: any well junction of the drawn core | at most 1.95 V | 1.577 V (8884f16) | not run | not run |
+| sensitivity_well_stress: any well junction of the drawn core | at most 1.95 V | 2.070 V (8884f16) | 1.931 V (8884f16) | 1.892 V (8884f16) |
 | boost_gain against the diode-connected chain (schematic) | at least 1.5 | 0.526 (0eeff1b) | | |
-| chain_leakage, leakage screen | at most 100 nA | | | 37.73 nA |
+| chain_leakage, leakage screen | at most 100 nA | | | 37.69 nA (8884f16) |
 | leakage_screen_state | at least 1 | | | 1 |
 | quiescent at VOUT of 1.2 V | at most 3 uA | 2.28 uA | | (3.17 uA) |
 | quiescent_disabled, DIS high | at most 40 nA | 0.445 nA | | 18.4 nA |
@@ -212,8 +214,9 @@ add at most about 10 fF of its own capacitance across the secondary.
 
 ngspice has no harmonic balance, so every field figure comes from a transient
 with VOUT precharged. The chain's nodes, gates and secondary start from shares
-of VOUT (in the efficiency and core benches, and in the boost bench, the
-shares where that bench settled at tt). One transient runs in
+of VOUT (in the core and efficiency benches, the shares where the core bench
+settled at each corner, the drawn core's floating wells included, and in the
+boost bench, the shares where that bench settled at tt). One transient runs in
 windows of 400 RF cycles. At the end of each window the bench judges the
 drift of VOUT and of every gate's mean level over the last 200 cycles, the
 gates' as a share of VOUT. While VOUT drifts by more than 0.3% (0.1% in the
@@ -229,13 +232,14 @@ gives up after twelve windows. The run is written to a raw file, and
 `wharfrect.measure`, which refuses a record whose VOUT drifts by more than
 the limit. The worst gate drift is a figure of its own, judged by its own
 rows. The gates settle through their bias pairs with a time constant near
-1800 cycles at tt and longer when cold, so a bench whose precharge is far
-from its level runs out of windows.
+1800 cycles at tt, and at ss_cold each pair's floating n-well drifts for tens
+of microseconds, so a bench whose precharge is far from its level runs out of
+windows.
 
 ngspice signs a MOS channel current by the device's own source and drain,
 which swap when a device conducts backwards, and leaves the junctions out.
 So no loss or reverse current is taken from the devices themselves. The
-sensitivity and efficiency benches hold a copy of each bias pair and of each
+sensitivity bench holds a copy of each bias pair and of each
 rectifier, driven by the voltages at the real device's pins, with a 0 V
 source in series with the copy's anode (or the pair's ends). The bias loss
 and each rectifier's reverse peak are read from those currents
