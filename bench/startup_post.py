@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst device stress, port swing and port shunt current in the -12 dBm start-up"""
+"""Worst device and well stress, port swing and port shunt current in the -12 dBm start-up"""
 
 # Only the kit's devices are judged, as in the overload bench.
 
@@ -31,6 +31,12 @@ def main():
     print(f"port shunt's largest one-cycle mean at {times[worst] * 1e6:.4f} us, VOUT {vout:.4f} V", flush=True)
     print(f"shunt_cycle_max_ua = {means[worst] * 1e6:.6g}", flush=True)
     print(f"shunt_mean_ua = {np.mean(means) * 1e6:.6g}", flush=True)
+
+    # wells of the drawn core, which the extraction holds as nets only
+    wells = measure.well_stress(waves, measure.core_wells("xdut.xcore", "vout"))
+    print(f"well_stress = {wells.volts:.6g}", flush=True)
+    print(f"worst well: {wells.well} against {wells.against}", flush=True)
+    print(f"largest forward bias: {wells.forward_well} ({wells.forward_volts:.3f} V)", flush=True)
     return 0
 
 

@@ -567,3 +567,101 @@ def stress(waveforms, netlist_paths, prefix="", plain=True, figure=None):
 
     name = max(table, key=lambda key: table[key][0])
     return Stress(table[name][0], name, table[name][1], table)
+
+
+# wells of the drawn core
+
+class WellStress(NamedTuple):
+    volts: float
+    well: str
+    against: str
+    table: dict
+    forward_volts: float
+    forward_well: str
+
+
+SUBSTRATE = "substrate"
+
+# Wells of igr_core by the core's own net names. Each deep n-well and n-well
+# sits in the substrate, and each is tapped to a net, whose name it carries
+# in the extraction. A p-well sits inside the deep n-well of its rectifier
+# and meets only that well.
+CORE_WELLS = {
+    "dnw1": "n1", "dnw2": "S1", "dnw3": "MID", "dnw4": "S2", "dnw5": "VOUT",
+    "pwell1": ("VSS", "dnw1"), "pwell2": ("n1", "dnw2"), "pwell3": ("S1", "dnw3"),
+    "pwell4": ("MID", "dnw4"), "pwell5": ("S2", "dnw5"),
+    "nwell6": "well6",
+    "pair1": "xb1_well", "pair2": "xb2_well", "pair3": "xb3_well", "pair4": "xb4_well",
+    "pair5": "xb5_well", "pair6": "xb6_well", "pairp": "xbp_well", "pairn": "xbn_well",
+    "pairct": "xbct_well",
+}
+CORE_PORTS = ("RFP", "RFN", "GP", "GN", "CT", "MID", "S1", "S2", "VOUT", "VSS")
+
+
+def core_wells(core, vout, vss="0"):
+    """Wells of igr_core as a bench names them, for the core placed at path core.
+
+    A port of the core takes its parent's net of the same name, as in
+    wharfrect_analog and the chain benches, except VOUT and VSS, which are given.
+    """
+    core = core.lower().rstrip(".")
+    parent = core.rsplit(".", 1)[0] if "." in core else ""
+
+    def node(net):
+        if net == "VOUT":
+            return vout
+        if net == "VSS":
+            return vss
+        if net in CORE_PORTS:
+            return f"{parent}.{net.lower()}" if parent else net.lower()
+        return f"{core}.{net.lower()}"
+
+    wells = {}
+    for well, entry in CORE_WELLS.items():
+        wells[well] = (node(entry[0]), entry[1]) if isinstance(entry, tuple) else node(entry)
+    return wells
+
+
+def well_stress(waveforms, wells, substrate="0"):
+    """Worst instantaneous voltage across the junction of each well, and the worst forward bias.
+
+    wells maps a well's name to its node, for an n-well or deep n-well in the
+    p substrate, or to a (node, outer well) pair, for a p-well that sits
+    inside a deep n-well and meets only it. The substrate node "0" is ground.
+    """
+    if not wells:
+        raise MeasureError("no wells given")
+    ground = np.zeros_like(waveforms.time)
+
+    def trace(name, node):
+        node = str(node).lower()
+        if node in GROUND:
+            return ground
+        if node not in waveforms:
+            raise MeasureError(f"well {name}: node {node} is not in {waveforms.path}")
+        return waveforms[node]
+
+    # Read every well's node, refusing one the run did not save
+    voltages = {SUBSTRATE: trace(SUBSTRATE, substrate)}
+    outer = {}
+    for name, entry in wells.items():
+        node, outer[name] = entry if isinstance(entry, tuple) else (entry, SUBSTRATE)
+        voltages[name] = trace(name, node)
+    for name, around in outer.items():
+        if around not in voltages:
+            raise MeasureError(f"well {name} sits in {around}, which is not given")
+
+    # Judge each junction once, and keep the worst of each well. A well in
+    # the substrate is the n side of its junction, a well inside another the p side.
+    table = {}
+    forward = {}
+    for name, around in outer.items():
+        across = voltages[name] - voltages[around]
+        volts = float(np.max(np.abs(across)))
+        forward[name] = float(np.max(-across if around == SUBSTRATE else across))
+        for well, other in ((name, around), (around, name)):
+            if well != SUBSTRATE and (well not in table or volts > table[well][0]):
+                table[well] = (volts, other)
+    worst = max(table, key=lambda name: table[name][0])
+    leaky = max(forward, key=forward.get)
+    return WellStress(table[worst][0], worst, table[worst][1], table, forward[leaky], leaky)
