@@ -105,6 +105,11 @@ def judge(folder, name, deck):
     print(f"{name}: worst {result.device} {'-'.join(result.terminals)} at {result.volts:.4f} V", flush=True)
     figures["stress_max"] = result.volts
 
+    # Judge the drawn core's wells, which the extraction holds as nets only
+    wells = measure.well_stress(waves, measure.core_wells("xdut.xcore", "vout"))
+    print(f"{name}: worst well {wells.well} against {wells.against} at {wells.volts:.4f} V", flush=True)
+    figures["well_stress"] = wells.volts
+
     # Find the chain's gate-cathode peak
     peaks = []
     for device, (gate, cathode) in RECTIFIERS.items():
@@ -156,7 +161,7 @@ def main():
     for name, figures in results.items():
         for key, value in figures.items():
             print(f"{key}_{name} = {value:.6g}", flush=True)
-    for key in ("vout_max", "stress_max", "gate_cathode_max", "port_peak", "shunt_mean_ua"):
+    for key in ("vout_max", "stress_max", "well_stress", "gate_cathode_max", "port_peak", "shunt_mean_ua"):
         run, value = port.worst((name, figures[key]) for name, figures in results.items())
         print(f"{key} = {value:.6g}", flush=True)
         print(f"{key}: worst in the {run} start", flush=True)
