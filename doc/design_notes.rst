@@ -939,3 +939,55 @@ Overload source without its sine
    offset of 0.18 V on each half. The steady start then fell from 1.1 to
    0.28 V before the step. The whole expression now sits in one pair of
    braces.
+
+Handover and the precise loop
+-----------------------------
+
+Dead start at +10 dBm-class current overshoots past REF_OK
+   The handover bench (reference, detector, limiter, port shunt and
+   decoupling on the schematic, fed from zero through 300 ohm) reached
+   2.306 V at tt, 2.303 V at ss_cold and 2.135 V at ff_hot at 5 mA, and 2.079,
+   2.098 and 1.971 V at 1 mA (commit 7ca3b34). REF_OK rises on its timer at
+   4.7 to 5.8 us and disarms the clamp while the precise shunt's gate is
+   still at VSS, so VOUT stays above 1.9 V until 15 to 22 us, and past the
+   50 us of the run at ss_cold. READY itself rose at 4.1 to 6.0 us with VOUT
+   at 1.44 to 1.73 V. The fix is a REF_OK that waits for a settled VREF and a
+   clamp that stays armed until the precise loop carries the current. It is
+   not built yet.
+
+Push stage on the precise gate wound the gate up
+   The boost comparator was turned into a push stage: its pair on a tap 1.5%
+   under the amplifier's drove a pfet straight into the precise shunt's
+   gate. The limiter_loop bench kept 50.8 degrees at tt, since the push is
+   idle at every operating point of that bench. In a plain ngspice step at
+   tt (the chain's Thevenin source stepped from 1.5 V to 3.3 V behind 300
+   ohm in 1 us, 20 kohm and 1 nF on VOUT, REF_OK high) the push reached
+   12 uA and held the peak to 1.79 V, but it charged the gate to 0.84 V, so
+   VOUT then fell to 1.08 V and stayed there. Only the amplifier's 12 nA
+   discharges that gate, about 5 mV/us. The push was not kept.
+
+Push and pull with a dead band relaxed
+   A pull stage was added, an nfet on the same gate driven by a pair on a tap
+   1.5% above the amplifier's, so that both stages are idle within the band.
+   In the same step VOUT swung between 1.1 and 1.98 V, then between 1.56 and
+   1.88 V with both drivers cut to about 12 uA, and never settled. The two
+   stages act as relays around the gate's charge and the storage capacitor,
+   and the pull's tap lags VOUT through the divider. Note that a linear
+   integrator cannot help: the margin at 1 uA into 1 nF needs its unity gain
+   near 3 kHz, which limits the slew to about 5 mV/us however the
+   amplifier's current and capacitance are chosen. A driver whose current
+   rises with the error must therefore add no gain of its own inside the
+   loop's band, and must give back what it pushes. Neither stage was kept.
+
+Weak clamp for test mode, first sizing
+   A clamp that DIS does not open must hold VOUT under 1.9 V at ss_cold and
+   draw under 10 nA at 1.2 V at ff_hot. DC sweeps of candidates from VOUT
+   (plain ngspice, schematic) gave the following. A pfet_01v8 and nfet_01v8
+   diode sense at L 1 mirrored 1:1 into 1 Mohm and a 4 um shunt sank 10 uA at
+   1.802 V at ss_cold, 1.706 V at tt and 1.577 V at ff_hot, but drew 68 nA at
+   1.2 V at ff_hot and 0.21 mA at the 1.664 V that -12 dBm gives there. A
+   third diode (nfet_01v8_lvt) with a ten times mirror and a 10 um shunt drew
+   5.4 nA at 1.2 V at ff_hot and sank 10 uA at 1.897 V there, but needed over
+   2.1 V at tt and ss_cold. The 0.22 V spread of a threshold stack from
+   ss_cold to ff_hot leaves no room between the two bounds, so the clamp
+   needs a steeper knee than two diodes give. It is not built yet.
