@@ -956,23 +956,25 @@ Dead start at +10 dBm-class current overshoots past REF_OK
    not built yet.
 
 Push stage on the precise gate wound the gate up
-   The boost comparator was turned into a push stage: its pair on a tap 1.5%
+   The boost comparator was turned into a push stage: its pair on a tap 2.5%
    under the amplifier's drove a pfet straight into the precise shunt's
    gate. The limiter_loop bench kept 50.8 degrees at tt, since the push is
    idle at every operating point of that bench. In a plain ngspice step at
    tt (the chain's Thevenin source stepped from 1.5 V to 3.3 V behind 300
-   ohm in 1 us, 20 kohm and 1 nF on VOUT, REF_OK high) the push reached
-   12 uA and held the peak to 1.79 V, but it charged the gate to 0.84 V, so
-   VOUT then fell to 1.08 V and stayed there. Only the amplifier's 12 nA
+   ohm in 1 us, 20 kohm on VOUT, REF_OK high) the peak was 1.79 V with 1 nF
+   and 1.81 V with 10 pF, but the push charged the gate to 0.84 V, so VOUT
+   then fell to 1.20 and 1.42 V and stayed there. Only the amplifier's 12 nA
    discharges that gate, about 5 mV/us. The push was not kept.
 
 Push and pull with a dead band relaxed
    A pull stage was added, an nfet on the same gate driven by a pair on a tap
-   1.5% above the amplifier's, so that both stages are idle within the band.
-   In the same step VOUT swung between 1.1 and 1.98 V, then between 1.56 and
-   1.88 V with both drivers cut to about 12 uA, and never settled. The two
-   stages act as relays around the gate's charge and the storage capacitor,
-   and the pull's tap lags VOUT through the divider. Note that a linear
+   1.5% above the amplifier's, with the push's tap moved to 1.5% under it,
+   so that both stages are idle within the band. In the same step with 1 nF
+   the push peaked at 112 uA and VOUT at 2.01 V (2.46 V with 10 pF), and VOUT
+   swung down to 1.08 V. With both drivers cut to about 14 uA the peak was
+   1.97 V, and VOUT still swung between 1.56 and 1.88 V at the end of the
+   run. The two stages act as relays around the gate's charge and the
+   storage capacitor, and the pull's tap lags VOUT through the divider. Note that a linear
    integrator cannot help: the margin at 1 uA into 1 nF needs its unity gain
    near 3 kHz, which limits the slew to about 5 mV/us however the
    amplifier's current and capacitance are chosen. A driver whose current
