@@ -85,11 +85,11 @@ xmbhold fire REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as
 * disable
 xmdis gate DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference-free clamp, armed while REF_OK and DIS are both low
-* arm: NOR of REF_OK and DIS from VOUT, nothing static
-xmpa1 armp REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reference-free clamp, armed until the precise loop has taken its current
+* arm: NOR of handed and DIS from VOUT, nothing static
+xmpa1 armp handed VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpa2 arm DIS armp VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmna1 arm REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmna1 arm handed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmna2 arm DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * sense stack: a pfet_01v8 and an nfet_01v8 diode at L 1, 1.38, 1.53 and 1.63 V
@@ -106,6 +106,43 @@ xrcg cgate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xccff VOUT cgate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
 * clamp shunt: same device as the precise loop's shunt
 xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
+
+* handover to the precise loop
+* Once REF_OK is high, the clamp's sense also charges the precise shunt's gate,
+* ten times its stack current, so the precise shunt takes the clamp's current
+* at the clamp's level and the clamp's own gate drains. The clamp is disarmed
+* only then. Disarming it at REF_OK left the precise gate at VSS and VOUT ran
+* to 2.3 V. The amplifier then walks VOUT up to the precise level at about
+* 5 mV/us, the rate at which its 12 nA pulls the gate against 2.3 pF.
+xmtsw tietop notready VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtie gate sense tietop VOUT sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* handover check: the clamp's replica at 1/100 against the precise shunt's at
+* 1/200 and 16 NBIAS units, so the check passes once the precise shunt carries
+* twice the clamp's current, or at once if the clamp carries under about 20 uA.
+* The chain's spare current at -12 dBm is a few uA, and there the handover stays
+* as quick as a plain REF_OK, which the precise loop follows.
+xmqc cmirror cgate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqd cmirror cmirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqm clamped cmirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqp clamped gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqe clamped NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* held low under DIS, where NBIAS is down and clamped would float
+xmqx clamped DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* inverter: long channels limit the crowbar current while clamped is midway
+xmqip taken clamped VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmqin taken clamped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* handed latch: set by REF_OK and the check, cleared while REF_OK is low, so
+* the clamp does not re-arm when the precise shunt goes idle. Weak lvt pfets
+* at L 4 let the set and clear devices overpower the latch.
+xmhs1 handedb REF_OK hset VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhs2 hset taken VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhc handed notready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp1 handed handedb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhn1 handed handedb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp2 handedb handed VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhn2 handedb handed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * port shunt driver: replicas of both shunts at 1/200 of their current, mirrored
 * four times into 3 Mohm, so the port shunt starts to conduct once the shunts
