@@ -993,3 +993,38 @@ Weak clamp for test mode, first sizing
    2.1 V at tt and ss_cold. The 0.22 V spread of a threshold stack from
    ss_cold to ff_hot leaves no room between the two bounds, so the clamp
    needs a steeper knee than two diodes give. It is not built yet.
+
+Clamp disarmed before the precise shunt carried the current
+   The clamp's level lies under the precise level at every corner (5 mA at
+   1.44 to 1.69 V against 1.74 to 1.87 V), so a precise loop waiting beside an
+   armed clamp never conducts, and its amplifier alone would take about
+   100 us to raise the gate. The clamp now stays armed after REF_OK, and its
+   sense stack also charges the precise shunt's gate at ten times its stack
+   current. The precise shunt takes the clamp's current at the clamp's level
+   within a few microseconds, and a check of the clamp's replica against the
+   precise shunt's sets a latch that disarms the clamp and is cleared only by
+   REF_OK low. With one NBIAS unit as the check's offset, the handover bench
+   (tt, schematic) peaked at 1.597 V. The offset is 16 units, so that below
+   about 20 uA of clamp current, as at -12 dBm, the handover happens at REF_OK
+   as before. The handover bench (schematic, commit 9e913ad) then peaks at
+   1.626, 1.692 and 1.549 V at 5 mA and 1.602, 1.674 and 1.523 V at 1 mA at
+   tt, ss_cold and ff_hot, with READY at 4.1 to 6.1 us. The latch sets 8 to
+   12 us into the run, and VOUT then climbs at 1 to 3 mV/us towards the
+   precise level (1.63 V at 50 us at tt), because only the amplifier's 12 nA
+   lowers the gate. An undisabled 'clamped' node floated under DIS and drew
+   1.6 nA at tt, so it is held low by DIS.
+
+REF_OK still rises with VREF high
+   The kick pulls pgate and pcas to VSS on a fast VOUT edge, and the core
+   then recovers with a time constant near 3.5 us (about 5 pF of mirror gates
+   on the degenerated diode), so in the handover bench at tt VREF peaks at
+   1.21 V at 2 us and is still 0.748 V when the timer raises REF_OK at
+   4.7 us. The clamp's handover hides this at +10 dBm-class current, but a
+   softer source (2.2 V behind 30 kohm at tt, plain ngspice) that is handed
+   over at REF_OK reached 1.915 V while the precise level came down with VREF.
+   Two kicks were tried. Kick pull-downs of W 0.42 um and L 8 um only delayed
+   the kick, because kick follows VOUT to 1.3 V, and VREF still peaked at
+   1.11 V. A floor for the kick (an lvt pfet diode from VOUT at about 1 uA)
+   under the kick's nfets left the core dead, because the nfets' sources sat
+   at 1.1 V and body effect turned them off. A two-sided check of VREF, or a
+   kick with its floor on a pfet, is still to be built. Open.
