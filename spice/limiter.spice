@@ -144,6 +144,24 @@ xmhn1 handed handedb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.12
 xmhp2 handedb handed VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhn2 handedb handed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* test-mode clamp
+* DIS opens the precise loop and the clamp, and a tester may leave RF on, so
+* this weak clamp is armed by DIS itself. It needs no reference, and it must
+* draw under 10 nA at VOUT of 1.2 V at ff_hot for the leakage screen while
+* sinking the chain's few uA at -12 dBm under 1.9 V at ss_cold. A plain stack
+* mirrored into a shunt was too soft for both, so its copy is turned into a
+* gate voltage on 20 Mohm, which sets a knee of about 25 mV from 1 to 20 uA.
+* stack: pfet_01v8 and nfet_01v8 diodes at W 0.42 um, L 16 um, 0.35 nA at ss_cold
+* and 3.7 nA at ff_hot at 1.2 V (DC sweep, schematic)
+xmwp wsense wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwn wsense wsense wstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwa wstack DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* copy at 1:1, since a larger copy adds to the draw under the knee
+xmwm wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrwg wgate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20000
+* shunt: 20 uA near 0.8 V of gate (nfet_01v8, ss_cold table, L 0.15)
+xmws VOUT wgate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * port shunt driver: replicas of both shunts at 1/200 of their current, mirrored
 * four times into 3 Mohm, so the port shunt starts to conduct once the shunts
 * carry about 25 uA and PORT_GATE reaches VOUT near 50 uA
