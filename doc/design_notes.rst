@@ -1028,3 +1028,49 @@ REF_OK still rises with VREF high
    under the kick's nfets left the core dead, because the nfets' sources sat
    at 1.1 V and body effect turned them off. A two-sided check of VREF, or a
    kick with its floor on a pfet, is still to be built. Open.
+
+Test-mode clamp drew too much under its knee
+   The weak clamp is armed by DIS and needs no reference. A stack of a
+   pfet_01v8 and an nfet_01v8 diode at W 0.42 um, L 4 um, copied ten times
+   into 10 Mohm and a 1 um shunt, sank 5 uA at 1.69 V at ss_cold but drew
+   16 nA at 1.2 V at ff_hot (DC sweep, schematic): 7 nA in the stack and
+   9 nA in its copy. At L 16 um with a larger copy the draw was still 9 to
+   12 nA, because the copy multiplies whatever the stack draws under the
+   knee. The copy is now 1:1 into 20 Mohm with a 4 um shunt, and the gain
+   comes from the resistor. The testclamp bench (schematic, commit cbd5937)
+   puts 5 uA at 1.699, 1.771 and 1.580 V and 20 uA at 1.720, 1.790 and
+   1.606 V at tt, ss_cold and ff_hot. The quiescent bench's disabled draw at
+   ff_hot rose from 18.3 to 24.4 nA, and the leakage screen reads 44.0 nA at
+   ff_hot (37.7 nA before). It has not been run in the test-mode bench with
+   RF on.
+
+Class AB amplifier on the precise gate
+   This was the third attempt at a precise driver whose current rises with
+   the error. The boost comparator was removed, and the amplifier was made
+   symmetrical (a diode load on each side, the output pushed by a copy of
+   one side and pulled through an nfet mirror of the other) with a tail that
+   adds A times the difference of the two sides, so its current stays at
+   12 nA at balance and grows with the error. The step bench (plain ngspice,
+   schematic, tt: the chain's Thevenin source stepped from 1.5 to 3.3 V
+   behind 300 ohm in 1 us at 40 us, 20 kohm on VOUT, REF_OK high and VREF
+   settled) gave these peaks of VOUT from 1.477 V:
+
+   =====================================  ========  =========
+   Limiter                                1 nF      10 pF
+   =====================================  ========  =========
+   Boost comparator (commit 9e913ad)      1.877 V   1.889 V
+   Comparator removed, plain amplifier    2.161 V   2.160 V
+   Class AB, A = 0.8                      2.245 V
+   Class AB, A = 1.2                      2.246 V
+   Class AB, A = 2                        2.250 V   2.245 V
+   =====================================  ========  =========
+
+   With A = 1.2 the limiter_loop bench kept 52.3 degrees at tt. The
+   amplifier's output reached about 2 uA only once the tap was 100 mV
+   above VREF, with VOUT already at 2.07 V, and VREF itself rose 45 mV
+   with the step. With A = 2 the offsets between the copies ran the tail
+   away while VOUT sat under the precise level, and the pull-down it then
+   held on the gate slowed the start of the step. A driver that keeps the
+   amplifier's 0.32 uS at balance reaches 10 uA only with about 275 mV at
+   the tap, about 1 V at VOUT, so a soft characteristic cannot meet the
+   step. The boost comparator stays.
