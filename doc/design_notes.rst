@@ -1026,8 +1026,17 @@ REF_OK still rises with VREF high
    the kick, because kick follows VOUT to 1.3 V, and VREF still peaked at
    1.11 V. A floor for the kick (an lvt pfet diode from VOUT at about 1 uA)
    under the kick's nfets left the core dead, because the nfets' sources sat
-   at 1.1 V and body effect turned them off. A two-sided check of VREF, or a
-   kick with its floor on a pfet, is still to be built. Open.
+   at 1.1 V and body effect turned them off. A third kick was released as
+   soon as pgate came down, through an lvt pfet on pgate into 5 Mohm and an
+   nfet on kick. With the kick's pull-downs as built, VREF peaked at 0.92 V
+   and was 0.60 V at REF_OK (4.46 us). With pull-downs of W 0.42 um and L 2 um
+   as well, VREF peaked at only 0.50 V, but then sank to 0.37 V by REF_OK
+   (4.54 us) and was still 0.449 V at 20 us, because NBIAS, with its 3 to
+   4 pF of gates, is the core's slow variable either way. The release also
+   drew 140 nA at rest. None of these was kept. A timer is therefore not
+   enough with this core, and a check of VREF's own settling (its rate, or
+   the core's two branch currents against each other) is still to be built.
+   Open.
 
 Test-mode clamp drew too much under its knee
    The weak clamp is armed by DIS and needs no reference. A stack of a
