@@ -1006,7 +1006,7 @@ Clamp disarmed before the precise shunt carried the current
    REF_OK low. With one NBIAS unit as the check's offset, the handover bench
    (tt, schematic) peaked at 1.597 V. The offset is 16 units, so that below
    about 20 uA of clamp current, as at -12 dBm, the handover happens at REF_OK
-   as before. The handover bench (schematic, commit 9e913ad) then peaks at
+   as before. The handover bench (schematic, commit a60cc11) then peaks at
    1.626, 1.692 and 1.549 V at 5 mA and 1.602, 1.674 and 1.523 V at 1 mA at
    tt, ss_cold and ff_hot, with READY at 4.1 to 6.1 us. The latch sets 8 to
    12 us into the run, and VOUT then climbs at 1 to 3 mV/us towards the
@@ -1046,7 +1046,7 @@ Test-mode clamp drew too much under its knee
    9 nA in its copy. At L 16 um with a larger copy the draw was still 9 to
    12 nA, because the copy multiplies whatever the stack draws under the
    knee. The copy is now 1:1 into 20 Mohm with a 4 um shunt, and the gain
-   comes from the resistor. The testclamp bench (schematic, commit cbd5937)
+   comes from the resistor. The testclamp bench (schematic, commit cb3cbeb)
    puts 5 uA at 1.699, 1.771 and 1.580 V and 20 uA at 1.720, 1.790 and
    1.606 V at tt, ss_cold and ff_hot. The quiescent bench's disabled draw at
    ff_hot rose from 18.3 to 24.4 nA, and the leakage screen reads 44.0 nA at
@@ -1067,7 +1067,7 @@ Class AB amplifier on the precise gate
    =====================================  ========  =========
    Limiter                                1 nF      10 pF
    =====================================  ========  =========
-   Boost comparator (commit 9e913ad)      1.877 V   1.889 V
+   Boost comparator (commit cb3cbeb)      1.877 V   1.889 V
    Comparator removed, plain amplifier    2.161 V   2.160 V
    Class AB, A = 0.8                      2.245 V
    Class AB, A = 1.2                      2.246 V
