@@ -1083,3 +1083,24 @@ Class AB amplifier on the precise gate
    amplifier's 0.32 uS at balance reaches 10 uA only with about 275 mV at
    the tap, about 1 V at VOUT, so a soft characteristic cannot meet the
    step. The boost comparator stays.
+
+Test-mode clamp too slow on 20 Mohm
+   In the testmode_rf bench at ss_cold (schematic housekeeping, commit
+   cb3cbeb) VOUT reached 1.900 V 3.2 us after DIS rose and was still rising
+   26 mV in its last 0.5 us, because the 20 Mohm resistor's own capacitance
+   held the clamp's gate to a few microseconds. A plain ngspice step (4 uA
+   into 66 pF from 1.74 V, DIS rising at 0.3 us) peaked at 2.00 V there. The
+   copy is now four devices of the stack's size into 5 Mohm, which keeps the
+   DC knee, and the same step peaked at 1.79 V. At 20 uA it then relaxed
+   between 1.20 and 1.92 V, so 0.1 pF from VOUT to the gate adds a
+   proportional path, and an nfet held by DIS low keeps that coupling from
+   lifting the gate in a start-up. The 4 and 20 uA steps then peak at 1.786
+   and 1.881 V at ss_cold and settle at 1.76 and 1.78 V, and stay at the
+   starting 1.74 V at tt and ff_hot. The testclamp bench puts 5 uA at 1.693,
+   1.763 and 1.576 V at tt, ss_cold and ff_hot. In the testmode_rf bench at
+   ss_cold VOUT peaked at 1.841 V and rang down to 1.75 V by 8 us. The copy
+   costs draw: the quiescent bench's disabled draw at ff_hot is 30.0 nA
+   against 18.3 nA without the clamp, so the clamp takes 11.7 nA at 1.2 V,
+   over its budget of 10 nA, and the leakage screen reads 47.8 nA at ff_hot.
+   Three copies into 6.7 Mohm would draw about 9.8 nA but peaked at 2.01 V
+   on the 20 uA step.

@@ -150,15 +150,29 @@ xmhn2 handedb handed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.12
 * draw under 10 nA at VOUT of 1.2 V at ff_hot for the leakage screen while
 * sinking the chain's few uA at -12 dBm under 1.9 V at ss_cold. A plain stack
 * mirrored into a shunt was too soft for both, so its copy is turned into a
-* gate voltage on 20 Mohm, which sets a knee of about 25 mV from 1 to 20 uA.
+* gate voltage on 5 Mohm, which sets a knee of about 25 mV from 1 to 20 uA.
 * stack: pfet_01v8 and nfet_01v8 diodes at W 0.42 um, L 16 um, 0.35 nA at ss_cold
-* and 3.7 nA at ff_hot at 1.2 V (DC sweep, schematic)
+* and under 2 nA at ff_hot at 1.2 V (DC sweep, schematic)
 xmwp wsense wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmwn wsense wsense wstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmwa wstack DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* copy at 1:1, since a larger copy adds to the draw under the knee
-xmwm wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrwg wgate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20000
+* copy: four devices of the stack's own size, since W 1.68 um copies less than
+* four times through the narrow-width shift. On 20 Mohm at 1:1 the resistor's
+* own capacitance made the clamp a few microseconds slow, and VOUT passed 2.0 V
+* on a 4 uA step at ss_cold.
+xmwm1 wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwm2 wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwm3 wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwm4 wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrwg wgate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5000
+* proportional path: without it the clamp relaxed between 1.2 and 1.92 V on a
+* 20 uA step at ss_cold
+xcwg VOUT wgate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1
+* hold the gate at VSS while DIS is low, so that the coupling cannot lift it in
+* a start-up
+xmwdp wdisb DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwdn wdisb DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwh wgate wdisb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * shunt: 20 uA near 0.8 V of gate (nfet_01v8, ss_cold table, L 0.15)
 xmws VOUT wgate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
