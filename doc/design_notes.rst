@@ -1084,3 +1084,168 @@ Efficiency bench started too high
    shares at 1.108 V, it settled in eight windows with 0.048% (19.34%, 10.9
    minutes of CPU). The efficiency bench also no longer carries the bias and
    rectifier replicas, whose figures no row reads.
+
+Handover and the precise loop
+-----------------------------
+
+Dead start at +10 dBm-class current overshoots past REF_OK
+   The handover bench (reference, detector, limiter, port shunt and
+   decoupling on the schematic, fed from zero through 300 ohm) reached
+   2.306 V at tt, 2.303 V at ss_cold and 2.135 V at ff_hot at 5 mA, and 2.079,
+   2.098 and 1.971 V at 1 mA (commit 7ca3b34). REF_OK rises on its timer at
+   4.7 to 5.8 us and disarms the clamp while the precise shunt's gate is
+   still at VSS, so VOUT stays above 1.9 V until 15 to 22 us, and past the
+   50 us of the run at ss_cold. READY itself rose at 4.1 to 6.0 us with VOUT
+   at 1.44 to 1.73 V. The fix is a REF_OK that waits for a settled VREF and a
+   clamp that stays armed until the precise loop carries the current. It is
+   not built yet.
+
+Push stage on the precise gate wound the gate up
+   The boost comparator was turned into a push stage: its pair on a tap 2.5%
+   under the amplifier's drove a pfet straight into the precise shunt's
+   gate. The limiter_loop bench kept 50.8 degrees at tt, since the push is
+   idle at every operating point of that bench. In a plain ngspice step at
+   tt (the chain's Thevenin source stepped from 1.5 V to 3.3 V behind 300
+   ohm in 1 us, 20 kohm on VOUT, REF_OK high) the peak was 1.79 V with 1 nF
+   and 1.81 V with 10 pF, but the push charged the gate to 0.84 V, so VOUT
+   then fell to 1.20 and 1.42 V and stayed there. Only the amplifier's 12 nA
+   discharges that gate, about 5 mV/us. The push was not kept.
+
+Push and pull with a dead band relaxed
+   A pull stage was added, an nfet on the same gate driven by a pair on a tap
+   1.5% above the amplifier's, with the push's tap moved to 1.5% under it,
+   so that both stages are idle within the band. In the same step with 1 nF
+   the push peaked at 112 uA and VOUT at 2.01 V (2.46 V with 10 pF), and VOUT
+   swung down to 1.08 V. With both drivers cut to about 14 uA the peak was
+   1.97 V, and VOUT still swung between 1.56 and 1.88 V at the end of the
+   run. The two stages act as relays around the gate's charge and the
+   storage capacitor, and the pull's tap lags VOUT through the divider. Note that a linear
+   integrator cannot help: the margin at 1 uA into 1 nF needs its unity gain
+   near 3 kHz, which limits the slew to about 5 mV/us however the
+   amplifier's current and capacitance are chosen. A driver whose current
+   rises with the error must therefore add no gain of its own inside the
+   loop's band, and must give back what it pushes. Neither stage was kept.
+
+Weak clamp for test mode, first sizing
+   A clamp that DIS does not open must hold VOUT under 1.9 V at ss_cold and
+   draw under 10 nA at 1.2 V at ff_hot. DC sweeps of candidates from VOUT
+   (plain ngspice, schematic) gave the following. A pfet_01v8 and nfet_01v8
+   diode sense at L 1 mirrored 1:1 into 1 Mohm and a 4 um shunt sank 10 uA at
+   1.802 V at ss_cold, 1.706 V at tt and 1.577 V at ff_hot, but drew 68 nA at
+   1.2 V at ff_hot and 0.21 mA at the 1.664 V that -12 dBm gives there. A
+   third diode (nfet_01v8_lvt) with a ten times mirror and a 10 um shunt drew
+   5.4 nA at 1.2 V at ff_hot and sank 10 uA at 1.897 V there, but needed over
+   2.1 V at tt and ss_cold. The 0.22 V spread of a threshold stack from
+   ss_cold to ff_hot leaves no room between the two bounds, so the clamp
+   needs a steeper knee than two diodes give. It is not built yet.
+
+Clamp disarmed before the precise shunt carried the current
+   The clamp's level lies under the precise level at every corner (5 mA at
+   1.44 to 1.69 V against 1.74 to 1.87 V), so a precise loop waiting beside an
+   armed clamp never conducts, and its amplifier alone would take about
+   100 us to raise the gate. The clamp now stays armed after REF_OK, and its
+   sense stack also charges the precise shunt's gate at ten times its stack
+   current. The precise shunt takes the clamp's current at the clamp's level
+   within a few microseconds, and a check of the clamp's replica against the
+   precise shunt's sets a latch that disarms the clamp and is cleared only by
+   REF_OK low. With one NBIAS unit as the check's offset, the handover bench
+   (tt, schematic) peaked at 1.597 V. The offset is 16 units, so that below
+   about 20 uA of clamp current, as at -12 dBm, the handover happens at REF_OK
+   as before. The handover bench (schematic, commit a60cc11) then peaks at
+   1.626, 1.692 and 1.549 V at 5 mA and 1.602, 1.674 and 1.523 V at 1 mA at
+   tt, ss_cold and ff_hot, with READY at 4.1 to 6.1 us. The latch sets 8 to
+   12 us into the run, and VOUT then climbs at 1 to 3 mV/us towards the
+   precise level (1.63 V at 50 us at tt), because only the amplifier's 12 nA
+   lowers the gate. An undisabled 'clamped' node floated under DIS and drew
+   1.6 nA at tt, so it is held low by DIS.
+
+REF_OK still rises with VREF high
+   The kick pulls pgate and pcas to VSS on a fast VOUT edge, and the core
+   then recovers with a time constant near 3.5 us (about 5 pF of mirror gates
+   on the degenerated diode), so in the handover bench at tt VREF peaks at
+   1.21 V at 2 us and is still 0.748 V when the timer raises REF_OK at
+   4.7 us. The clamp's handover hides this at +10 dBm-class current, but a
+   softer source (2.2 V behind 30 kohm at tt, plain ngspice) that is handed
+   over at REF_OK reached 1.915 V while the precise level came down with VREF.
+   Two kicks were tried. Kick pull-downs of W 0.42 um and L 8 um only delayed
+   the kick, because kick follows VOUT to 1.3 V, and VREF still peaked at
+   1.11 V. A floor for the kick (an lvt pfet diode from VOUT at about 1 uA)
+   under the kick's nfets left the core dead, because the nfets' sources sat
+   at 1.1 V and body effect turned them off. A third kick was released as
+   soon as pgate came down, through an lvt pfet on pgate into 5 Mohm and an
+   nfet on kick. With the kick's pull-downs as built, VREF peaked at 0.92 V
+   and was 0.60 V at REF_OK (4.46 us). With pull-downs of W 0.42 um and L 2 um
+   as well, VREF peaked at only 0.50 V, but then sank to 0.37 V by REF_OK
+   (4.54 us) and was still 0.449 V at 20 us, because NBIAS, with its 3 to
+   4 pF of gates, is the core's slow variable either way. The release also
+   drew 140 nA at rest. None of these was kept. A timer is therefore not
+   enough with this core, and a check of VREF's own settling (its rate, or
+   the core's two branch currents against each other) is still to be built.
+   Open.
+
+Test-mode clamp drew too much under its knee
+   The weak clamp is armed by DIS and needs no reference. A stack of a
+   pfet_01v8 and an nfet_01v8 diode at W 0.42 um, L 4 um, copied ten times
+   into 10 Mohm and a 1 um shunt, sank 5 uA at 1.69 V at ss_cold but drew
+   16 nA at 1.2 V at ff_hot (DC sweep, schematic): 7 nA in the stack and
+   9 nA in its copy. At L 16 um with a larger copy the draw was still 9 to
+   12 nA, because the copy multiplies whatever the stack draws under the
+   knee. The copy is now 1:1 into 20 Mohm with a 4 um shunt, and the gain
+   comes from the resistor. The testclamp bench (schematic, commit cb3cbeb)
+   puts 5 uA at 1.699, 1.771 and 1.580 V and 20 uA at 1.720, 1.790 and
+   1.606 V at tt, ss_cold and ff_hot. The quiescent bench's disabled draw at
+   ff_hot rose from 18.3 to 24.4 nA, and the leakage screen reads 44.0 nA at
+   ff_hot (37.7 nA before). It has not been run in the test-mode bench with
+   RF on.
+
+Class AB amplifier on the precise gate
+   This was the third attempt at a precise driver whose current rises with
+   the error. The boost comparator was removed, and the amplifier was made
+   symmetrical (a diode load on each side, the output pushed by a copy of
+   one side and pulled through an nfet mirror of the other) with a tail that
+   adds A times the difference of the two sides, so its current stays at
+   12 nA at balance and grows with the error. The step bench (plain ngspice,
+   schematic, tt: the chain's Thevenin source stepped from 1.5 to 3.3 V
+   behind 300 ohm in 1 us at 40 us, 20 kohm on VOUT, REF_OK high and VREF
+   settled) gave these peaks of VOUT from 1.477 V:
+
+   =====================================  ========  =========
+   Limiter                                1 nF      10 pF
+   =====================================  ========  =========
+   Boost comparator (commit cb3cbeb)      1.877 V   1.889 V
+   Comparator removed, plain amplifier    2.161 V   2.160 V
+   Class AB, A = 0.8                      2.245 V
+   Class AB, A = 1.2                      2.246 V
+   Class AB, A = 2                        2.250 V   2.245 V
+   =====================================  ========  =========
+
+   With A = 1.2 the limiter_loop bench kept 52.3 degrees at tt. The
+   amplifier's output reached about 2 uA only once the tap was 100 mV
+   above VREF, with VOUT already at 2.07 V, and VREF itself rose 45 mV
+   with the step. With A = 2 the offsets between the copies ran the tail
+   away while VOUT sat under the precise level, and the pull-down it then
+   held on the gate slowed the start of the step. A driver that keeps the
+   amplifier's 0.32 uS at balance reaches 10 uA only with about 275 mV at
+   the tap, about 1 V at VOUT, so a soft characteristic cannot meet the
+   step. The boost comparator stays.
+
+Test-mode clamp too slow on 20 Mohm
+   In the testmode_rf bench at ss_cold (schematic housekeeping, commit
+   cb3cbeb) VOUT reached 1.900 V 3.2 us after DIS rose and was still rising
+   26 mV in its last 0.5 us, because the 20 Mohm resistor's own capacitance
+   held the clamp's gate to a few microseconds. A plain ngspice step (4 uA
+   into 66 pF from 1.74 V, DIS rising at 0.3 us) peaked at 2.00 V there. The
+   copy is now four devices of the stack's size into 5 Mohm, which keeps the
+   DC knee, and the same step peaked at 1.79 V. At 20 uA it then relaxed
+   between 1.20 and 1.92 V, so 0.1 pF from VOUT to the gate adds a
+   proportional path, and an nfet held by DIS low keeps that coupling from
+   lifting the gate in a start-up. The 4 and 20 uA steps then peak at 1.786
+   and 1.881 V at ss_cold and settle at 1.76 and 1.78 V, and stay at the
+   starting 1.74 V at tt and ff_hot. The testclamp bench puts 5 uA at 1.693,
+   1.763 and 1.576 V at tt, ss_cold and ff_hot. In the testmode_rf bench at
+   ss_cold VOUT peaked at 1.841 V and rang down to 1.75 V by 8 us. The copy
+   costs draw: the quiescent bench's disabled draw at ff_hot is 30.0 nA
+   against 18.3 nA without the clamp, so the clamp takes 11.7 nA at 1.2 V,
+   over its budget of 10 nA, and the leakage screen reads 47.8 nA at ff_hot.
+   Three copies into 6.7 Mohm would draw about 9.8 nA but peaked at 2.01 V
+   on the 20 uA step.

@@ -85,11 +85,11 @@ xmbhold fire REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as
 * disable
 xmdis gate DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference-free clamp, armed while REF_OK and DIS are both low
-* arm: NOR of REF_OK and DIS from VOUT, nothing static
-xmpa1 armp REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reference-free clamp, armed until the precise loop has taken its current
+* arm: NOR of handed and DIS from VOUT, nothing static
+xmpa1 armp handed VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpa2 arm DIS armp VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmna1 arm REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmna1 arm handed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmna2 arm DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * sense stack: a pfet_01v8 and an nfet_01v8 diode at L 1, 1.38, 1.53 and 1.63 V
@@ -106,6 +106,75 @@ xrcg cgate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xccff VOUT cgate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
 * clamp shunt: same device as the precise loop's shunt
 xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
+
+* handover to the precise loop
+* Once REF_OK is high, the clamp's sense also charges the precise shunt's gate,
+* ten times its stack current, so the precise shunt takes the clamp's current
+* at the clamp's level and the clamp's own gate drains. The clamp is disarmed
+* only then. Disarming it at REF_OK left the precise gate at VSS and VOUT ran
+* to 2.3 V. The amplifier then walks VOUT up to the precise level at about
+* 5 mV/us, the rate at which its 12 nA pulls the gate against 2.3 pF.
+xmtsw tietop notready VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtie gate sense tietop VOUT sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* handover check: the clamp's replica at 1/100 against the precise shunt's at
+* 1/200 and 16 NBIAS units, so the check passes once the precise shunt carries
+* twice the clamp's current, or at once if the clamp carries under about 20 uA.
+* The chain's spare current at -12 dBm is a few uA, and there the handover stays
+* as quick as a plain REF_OK, which the precise loop follows.
+xmqc cmirror cgate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqd cmirror cmirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqm clamped cmirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqp clamped gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqe clamped NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* held low under DIS, where NBIAS is down and clamped would float
+xmqx clamped DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* inverter: long channels limit the crowbar current while clamped is midway
+xmqip taken clamped VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmqin taken clamped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* handed latch: set by REF_OK and the check, cleared while REF_OK is low, so
+* the clamp does not re-arm when the precise shunt goes idle. Weak lvt pfets
+* at L 4 let the set and clear devices overpower the latch.
+xmhs1 handedb REF_OK hset VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhs2 hset taken VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhc handed notready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp1 handed handedb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhn1 handed handedb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp2 handedb handed VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhn2 handedb handed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* test-mode clamp
+* DIS opens the precise loop and the clamp, and a tester may leave RF on, so
+* this weak clamp is armed by DIS itself. It needs no reference, and it must
+* draw under 10 nA at VOUT of 1.2 V at ff_hot for the leakage screen while
+* sinking the chain's few uA at -12 dBm under 1.9 V at ss_cold. A plain stack
+* mirrored into a shunt was too soft for both, so its copy is turned into a
+* gate voltage on 5 Mohm, which sets a knee of about 25 mV from 1 to 20 uA.
+* stack: pfet_01v8 and nfet_01v8 diodes at W 0.42 um, L 16 um, 0.35 nA at ss_cold
+* and under 2 nA at ff_hot at 1.2 V (DC sweep, schematic)
+xmwp wsense wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwn wsense wsense wstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwa wstack DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* copy: four devices of the stack's own size, since W 1.68 um copies less than
+* four times through the narrow-width shift. On 20 Mohm at 1:1 the resistor's
+* own capacitance made the clamp a few microseconds slow, and VOUT passed 2.0 V
+* on a 4 uA step at ss_cold.
+xmwm1 wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwm2 wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwm3 wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwm4 wgate wsense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrwg wgate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5000
+* proportional path: without it the clamp relaxed between 1.2 and 1.92 V on a
+* 20 uA step at ss_cold
+xcwg VOUT wgate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1
+* hold the gate at VSS while DIS is low, so that the coupling cannot lift it in
+* a start-up
+xmwdp wdisb DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwdn wdisb DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmwh wgate wdisb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* shunt: 20 uA near 0.8 V of gate (nfet_01v8, ss_cold table, L 0.15)
+xmws VOUT wgate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * port shunt driver: replicas of both shunts at 1/200 of their current, mirrored
 * four times into 3 Mohm, so the port shunt starts to conduct once the shunts
