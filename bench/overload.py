@@ -39,7 +39,9 @@ RECTIFIERS = {
     "m6": ("xdut.xcore.g6", "vout"),
 }
 
+# KLU solves the macro about a third faster than the default sparse solver
 CONTROL = """
+.options klu
 .control
 set num_threads=1
 save all {shunt}

@@ -40,10 +40,14 @@ iload vout 0 {il}
 rload vout 0 {rl}
 cready ready 0 20f
 
-* precharge: chain nodes in proportion to VOUT, gates on their sources
+* precharge: chain nodes in proportion to VOUT, gates on their sources. The
+* precise shunt's gate starts near its idle level, where the sensitivity
+* bench starts it, and the clamp starts handed over (disarmed), as in a tag
+* whose precise loop has once carried the current.
 .ic v(vout)={vpre} v(xdut.xcore.n1)={0.1*vpre} v(xdut.s1)={0.3*vpre} v(xdut.mid)={0.5*vpre}
 + v(xdut.s2)={0.7*vpre} v(xdut.xcore.n5)={0.9*vpre} v(xdut.xcore.g1)={0.1*vpre} v(xdut.xcore.g2)={0.3*vpre}
 + v(xdut.xcore.g3)={0.5*vpre} v(xdut.xcore.g4)={0.7*vpre} v(xdut.xcore.g5)={0.9*vpre} v(xdut.xcore.g6)={0.9*vpre}
 + v(xdut.gp)={0.5*vpre} v(xdut.gn)={0.5*vpre} v(xdut.ct)={0.5*vpre} v(rfp)={0.5*vpre} v(rfn)={0.5*vpre}
++ v(xdut.xlimit.gate)=0.3 v(xdut.xlimit.handed)={vpre} v(xdut.xlimit.handedb)=0
 
 .end

@@ -32,15 +32,20 @@ iload vout 0 2u
 cready ready 0 20f
 catest atest 0 10p
 
-* start near the -12 dBm level: chain nodes and gates at shares of VOUT. The
-* operating point solves the housekeeping around them, so REF_OK starts high.
+* start near the -12 dBm level: chain nodes and gates at shares of VOUT, the
+* precise shunt's gate near its idle level. The operating point solves the
+* housekeeping around them, so REF_OK starts high.
 .ic v(vout)={vpre} v(xdut.xcore.n1)={0.1*vpre} v(xdut.s1)={0.3*vpre}
 + v(xdut.mid)={0.5*vpre} v(xdut.s2)={0.7*vpre} v(xdut.xcore.n5)={0.9*vpre}
 + v(xdut.xcore.g1)={0.1*vpre} v(xdut.xcore.g2)={0.3*vpre} v(xdut.xcore.g3)={0.5*vpre}
 + v(xdut.xcore.g4)={0.7*vpre} v(xdut.xcore.g5)={0.9*vpre} v(xdut.xcore.g6)={0.9*vpre}
 + v(xdut.gp)={0.5*vpre} v(xdut.gn)={0.5*vpre} v(xdut.ct)={0.5*vpre}
-+ v(rfp)={0.5*vpre} v(rfn)={0.5*vpre}
++ v(rfp)={0.5*vpre} v(rfn)={0.5*vpre} v(xdut.xlimit.gate)=0.3
 
+
+* KLU solves the macro about a third faster than the default sparse solver, with
+* the same waveforms to seven digits in a 1 us test-mode run at tt
+.options klu
 .control
 set num_threads=1
 save v(vout) v(dis) v(ready) v(xdut.ref_ok)
@@ -51,11 +56,12 @@ meas tran refok_start find v(xdut.ref_ok) at=0
 meas tran vout_start find v(vout) at=0
 print refok_start vout_start
 
-* VOUT with DIS high, and its rise over the last 0.5 us
+* VOUT with DIS high, and its rise over the last 0.5 us (zero when it falls)
 meas tran vout_peak max v(vout)
 meas tran vout_late_start find v(vout) at=3u
 meas tran vout_late_end find v(vout) at=3.5u
 let vout_rise_mv = 1000*(vout_late_end - vout_late_start)
+let vout_rise_mv = vout_rise_mv*(vout_rise_mv gt 0)
 print vout_peak vout_rise_mv
 .endc
 .end
