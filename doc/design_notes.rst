@@ -936,8 +936,9 @@ Top rectifier's well over 1.95 V
 Forward bias of a p-well in the start-up
    In the -12 dBm start-up at tt the well stress is 1.577 V (m4's deep n-well
    on S2), but m3's p-well (S1) passes its deep n-well (MID) by 0.735 V
-   while the chain charges, so that junction conducts from S1 to MID for a
-   while. It feeds no current into the substrate and is not held by a row.
+   while the chain charges (0.826 V at ss_cold, where the figure is 1.585
+   V), so that junction conducts from S1 to MID for a while. It feeds no
+   current into the substrate and is not held by a row.
 
 Core bench's gates after the top gate moved
    The core bench started gate 6 at 1.44 VOUT, where it sat when its pair
@@ -991,4 +992,8 @@ Efficiency bench started too high
    with its nodes within 0.02 of the core's shares. Started from the same
    shares at 1.108 V, it settled in eight windows with 0.048% (19.34%, 10.9
    minutes of CPU). The efficiency bench also no longer carries the bias and
-   rectifier replicas, whose figures no row reads.
+   rectifier replicas, whose figures no row reads. At ss_cold the same start
+   (the core's 40 us shares at 1.125 V) did not settle: gate 6 fell from 0.794
+   to 0.763 VOUT, still at 0.207% per 200 cycles after twelve windows (19.78%,
+   23 minutes of CPU), so efficiency_gate_drift fails there. Open: a start
+   from that run's end, which the efficiency bench has not been given yet.

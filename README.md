@@ -73,20 +73,20 @@ checks, no failure, no unknown output after reset; no route violation,
 | field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 29.56 % (8884f16) | 34.75 % (8884f16) | 28.36 % (8884f16) |
 | field_loss_bias: bias-pair loss at -12 dBm | at most 2% | 0.08253 % (8884f16) | 0.01407 % (8884f16) | 1.208 % (8884f16) |
 | sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | not run | not run | not run |
-| efficiency at -5 dBm into 20 kohm | at least 12% | 19.34 % (4178073) | 18.25 % | 19.49 % (4178073) |
-| efficiency_stretch | at least 20% | 19.34 % (4178073) | 18.25 % | 19.49 % (4178073) |
-| efficiency_gate_drift | at most 0.1% | 0.04837 % (4178073) | 0.04587 % | 0.03092 % (4178073) |
+| efficiency at -5 dBm into 20 kohm | at least 12% | 19.34 % (4178073) | 19.78 % (4178073) | 19.49 % (4178073) |
+| efficiency_stretch | at least 20% | 19.34 % (4178073) | 19.78 % (4178073) | 19.49 % (4178073) |
+| efficiency_gate_drift | at most 0.1% | 0.04837 % (4178073) | 0.2074 % (4178073) | 0.03092 % (4178073) |
 | core_efficiency: drawn chain alone, -5 dBm into 20 kohm | at least 12% | 21.46 % (8884f16) | 21.81 % (8884f16) | 22.17 % (8884f16) |
 | core_gate_drift | at most 0.1% | 0.05591 % (8884f16) | 0.09207 % (8884f16) | 0.01534 % (8884f16) |
 | overload_vout at +10 dBm, worst of three starts | at most 1.9 V | 1.502 to 1.919 V | 1.543 to 1.986 V | 1.382 to 1.7 V |
 | overload_stress at +10 dBm, worst of three starts | at most 1.95 V | 2.385 V (test mux, before its filters) | 2.255 V | 2.167 V (test mux, before its filters) |
 | overload_gate_cathode at +10 dBm | at most 1.95 V | 2.134 V | 2.255 V | 1.961 V |
 | ready_no_early_overload: VOUT at READY, +10 dBm from zero | at least 0.9 V | 9.996 V | 9.995 V | 9.997 V |
-| startup: -12 dBm from zero to READY | at most 20 us | 9.408 us (8884f16) | 15 us | 7.567 us |
-| ready_no_early_startup: VOUT at READY | at least 0.9 V | 1.337 V (8884f16) | 1.182 V | 1.169 V |
-| startup_vout_peak: VOUT peak, run on past READY | at most 1.9 V | 1.508 V (8884f16) | 1.337 V | 1.545 V |
-| startup_stress | at most 1.95 V | 1.512 V (8884f16) | 1.344 V | 1.545 V |
-| startup_well_stress: any well junction of the drawn core | at most 1.95 V | 1.577 V (8884f16) | not run | not run |
+| startup: -12 dBm from zero to READY | at most 20 us | 9.408 us (8884f16) | 14.47 us (8884f16) | 7.567 us |
+| ready_no_early_startup: VOUT at READY | at least 0.9 V | 1.337 V (8884f16) | 1.233 V (8884f16) | 1.169 V |
+| startup_vout_peak: VOUT peak, run on past READY | at most 1.9 V | 1.508 V (8884f16) | 1.327 V (8884f16) | 1.545 V |
+| startup_stress | at most 1.95 V | 1.512 V (8884f16) | 1.332 V (8884f16) | 1.545 V |
+| startup_well_stress: any well junction of the drawn core | at most 1.95 V | 1.577 V (8884f16) | 1.585 V (8884f16) | not run |
 | sensitivity_well_stress: any well junction of the drawn core | at most 1.95 V | 2.070 V (8884f16) | 1.931 V (8884f16) | 1.892 V (8884f16) |
 | boost_gain against the diode-connected chain (schematic) | at least 1.5 | 0.526 (0eeff1b) | | |
 | chain_leakage, leakage screen | at most 100 nA | | | 37.69 nA (8884f16) |
