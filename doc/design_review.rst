@@ -292,3 +292,173 @@ best figure.
        into 3 Mohm, and swings to VOUT.
      - ``overload`` prints the chain's worst gate-cathode peak and the port
        amplitude.
+
+Review of the corners run
+-------------------------
+
+The run that met every row at every corner with the chain drawn and
+extracted was reviewed in the same way (H1 to H9), and the changes it asked
+for were read a second time (J1 to J5). Where a row is still open its entry
+in ``signoff/pending`` holds the best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - H1
+     - high
+     - In a dead start at +10 dBm-class current (1 to 5 mA), REF_OK rose on
+       its timer at 4.7 us at tt with VREF at 0.75 V against 0.452 V
+       settled. The clamp was disarmed at that moment while the precise
+       loop's divider sat far below VREF, so VOUT ran to 2.315 V and stayed
+       above 1.9 V from 5.5 to 24 us (40 us at ss_cold). The overload bench
+       stopped at 3 us, before REF_OK.
+     - After REF_OK the clamp's sense stack also charges the precise
+       shunt's gate, and a replica check (the clamp's shunt against the
+       precise shunt's) sets a latch that disarms the clamp only once the
+       precise shunt carries the current. Only REF_OK low clears the latch,
+       so an idle precise shunt does not re-arm the clamp. The handover
+       bench peaks at 1.55 to 1.69 V at 5 mA over the corners. REF_OK itself
+       still rises on its timer with VREF high (0.748 V against 0.452 V at
+       tt); that check stays open as ``refok_check``.
+     - ``handover`` bench at every corner (rows ``handover_vout_peak`` and
+       ``handover_ready_time``), and ``make overload-start``.
+   * - H2
+     - high
+     - In a step from -5 dBm into 20 kohm to +10 dBm at ss_cold the port
+       shunt's gate followed the shunts' replica current, so the port swung
+       1.56 V differential and m4 saw 2.255 V from drain to gate.
+     - A port detector (``port_det``), a five-diode pump from MID clocked
+       by RFP and RFN with its bleed to MID, drives the port shunt's gate,
+       wired-OR with the replica driver. It needs no VOUT, VREF, NBIAS,
+       REF_OK or DIS. At ss_cold it holds the port near 1.31 to 1.33 V
+       differential at +10 dBm, against 1.56 V before, and the gate-cathode
+       peak falls to 1.914 V. Two devices still pass 1.95 V there
+       (``overload_stress``, open with its attempts).
+     - Each overload start prints the port's differential peak and the
+       port shunt's current, beside the worst gate-cathode peak.
+   * - H3
+     - high
+     - The boost comparator tripped near 1.85 V, inside the precise loop's
+       range at 5 mA, shared the steady current and relaxed against the
+       clamp.
+     - Three recorded attempts at a driver whose current rises with the
+       error failed (a push stage wound the gate up, push and pull relaxed,
+       a class AB stage peaked at 2.25 V at tt). The boost comparator stays,
+       and ``overload_vout`` stays open with these attempts.
+     - ``limiter_loop`` and the third overload start at every corner.
+   * - H4
+     - medium
+     - m6's p+ to n-well junction, with the well on VOUT, was forward biased
+       on every cycle (n5 up to 0.5 V above VOUT at ff_hot).
+     - m6 stays a pfet, and its n-well follows the higher of n5 and VOUT
+       through two cross-coupled pfets. m5's deep n-well moved to VOUT. The
+       well then follows n5's peak, so it reaches 2.070 V against the
+       substrate at tt (``sensitivity_well_stress``, open).
+     - Sensitivity and efficiency at every corner, and the leakage screen.
+   * - H5
+     - medium
+     - With VDDT at 1.98 V at ff_hot the level shifters' pull-downs, the
+       mux and sink gates and the mux inverters saw 1.98 V.
+     - VDDT spans 1.62 to 1.95 V, and the fast corner runs at 1.95 V. The
+       test-mode bench prints the largest voltage across any device of the
+       test path, held for 5 ns, against 1.95 V (row ``test_path_stress``).
+     - ``testmode`` at every corner.
+   * - H6
+     - high
+     - ready_no_early_overload printed 10 V when READY never rose, and it
+       never rose in the overload bench's 3 us dead start, so the row
+       passed while measuring nothing.
+     - A run in which READY does not rise prints no figure, so its row
+       fails. The row takes its figure from the handover bench, which runs
+       through REF_OK and READY, and the whole macro's dead start prints
+       VOUT at READY only from a READY that rose.
+     - ``tests/test_handover.py`` (a trace whose READY never rises gives no
+       figure), the ``handover`` bench and ``make overload-start``.
+   * - H7
+     - medium
+     - The extraction holds no well diodes, so no row saw the drawn core's
+       wells (startup_stress fell from 2.33 V on the schematic to 1.693 V
+       extracted).
+     - The start-up, sensitivity and overload benches read each well of
+       the drawn core from the extracted run's nets (``wharfrect.measure``
+       ``core_wells`` and ``well_stress``) and hold it to 1.95 V with a row
+       each.
+     - ``well_stress`` in the start-up and sensitivity benches.
+   * - H8
+     - high
+     - Test mode entered with RF on at -12 dBm at tt let VOUT climb from
+       1.55 to 2.02 V in 7 us once the sequence raised DIS, because DIS
+       opens the precise loop and the clamp alike.
+     - The port detector needs no DIS and stays armed in every step. A
+       test-mode clamp in the limiter, armed by DIS itself and needing no
+       reference, sinks 5 uA at 1.693, 1.763 and 1.576 V at tt, ss_cold and
+       ff_hot (``testclamp`` bench). It draws 11.7 nA at 1.2 V at ff_hot, over
+       the plan's 10 nA budget, and the leakage screen reads 47.8 nA there.
+     - ``testmode_rf`` (RF on through the step that raises DIS) and the
+       leakage screen at ff_hot.
+   * - H9
+     - high
+     - With TMODE rising together with VDDT the sequencer never saw a
+       reset. Its flip-flops came up high, all four mux channels closed at
+       once and DIS latched.
+     - A power-on reset on VDDT (``por``) holds the sequencer's reset until
+       VDDT passes about 1.2 V (1.18 to 1.30 V over the corners), and the
+       reset is TMODE and POR_N together, whatever order the tester uses.
+     - The Icarus reset test with TMODE high from power-up, and
+       ``testmode_rf`` (row ``testmode_power_reset``), whose sequencer
+       lines must stay low before the first clock.
+   * - J1
+     - high
+     - A port pump referenced to VSS would give the port shunt an onset
+       that follows VOUT, because the port rides at MID.
+     - The pump's bottom and its bleed are on MID. The knee (3 uA in the
+       port shunt) lies at 0.80 to 1.05 V over the corners and VOUT, 0.10 V
+       above the -12 dBm swing at ff_hot with VOUT at 0.3 V. In the -12 dBm
+       start-up at ff_hot the port shunt's largest one-cycle mean was
+       0.034 uA.
+     - The -12 dBm start-up at ff_hot prints the port shunt's current;
+       efficiency at every corner.
+   * - J2
+     - high
+     - An nfet top rectifier would have VOUT, which carries no RF, as its
+       source and would lose the cathode's half of the boost.
+     - m6 stays a pfet, with a well that follows the higher of n5 and VOUT.
+     - Sensitivity at ss_cold.
+   * - J3
+     - high
+     - Without the boost comparator, a step to +10 dBm from a true steady
+       state at -5 dBm leaves only the feed-forward capacitor to lift the
+       shunt gate. The third start began with REF_OK low, so the case was
+       never seen.
+     - The third overload start begins from the operating point at
+       -5 dBm into 20 kohm with REF_OK high, the reference settled, the
+       clamp handed over and the precise gate idle, and steps to +10 dBm in
+       1 us. The driver of H3 was not built, so ``overload_vout`` stays
+       open.
+     - The third overload start at every corner.
+   * - J4
+     - high
+     - The dead start to READY at +10 dBm costs about 60 CPU minutes at
+       40 ps, and CI would have needed about 450 CPU minutes.
+     - The whole macro's dead start is a make target outside CI (``make
+       overload-start``). Each overload start runs as its own ngspice
+       process, the start-up run stops 2 us past READY, the efficiency bench
+       lost the replicas that no row reads, the core bench starts from each
+       corner's own end state, the onset bench lets the solver choose its
+       step, the RF test-mode case runs the analog macro alone, and the
+       whole-macro decks use the KLU solver. The gates' slow settling was not
+       cured: the bias pairs' floating n-wells move by femtoamps.
+     - CI's CPU time on a clean clone (README, Bench CPU time).
+   * - J5
+     - medium
+     - m5's deep n-well was tied to n5, which peaks 2.2 to 2.3 V above the
+       substrate at -12 dBm.
+     - m5's deep n-well is on VOUT, and the wells of the drawn core are held
+       to 1.95 V.
+     - ``well_stress`` in the sensitivity and overload benches.

@@ -367,6 +367,9 @@ def ic_lines(channel):
 def control(channels, first_step_tau, ceiling, nudge_quiet=NUDGE_QUIET):
     """One transient of up to MAX_WINDOWS windows, with VOUT nudged at each window's end."""
     out = [
+        "* KLU solves the macro about a third faster than the default sparse solver",
+        ".options klu",
+        "",
         ".control",
         "set num_threads=1",
         "let period = 1/915e6",
