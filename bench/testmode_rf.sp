@@ -33,14 +33,15 @@ cready ready 0 20f
 catest atest 0 10p
 
 * start near the -12 dBm level: chain nodes and gates at shares of VOUT, the
-* precise shunt's gate near its idle level. The operating point solves the
-* housekeeping around them, so REF_OK starts high.
+* precise shunt's gate near its idle level and the clamp handed over. The
+* operating point solves the housekeeping around them, so REF_OK starts high.
 .ic v(vout)={vpre} v(xdut.xcore.n1)={0.1*vpre} v(xdut.s1)={0.3*vpre}
 + v(xdut.mid)={0.5*vpre} v(xdut.s2)={0.7*vpre} v(xdut.xcore.n5)={0.9*vpre}
 + v(xdut.xcore.g1)={0.1*vpre} v(xdut.xcore.g2)={0.3*vpre} v(xdut.xcore.g3)={0.5*vpre}
 + v(xdut.xcore.g4)={0.7*vpre} v(xdut.xcore.g5)={0.9*vpre} v(xdut.xcore.g6)={0.9*vpre}
 + v(xdut.gp)={0.5*vpre} v(xdut.gn)={0.5*vpre} v(xdut.ct)={0.5*vpre}
 + v(rfp)={0.5*vpre} v(rfn)={0.5*vpre} v(xdut.xlimit.gate)=0.3
++ v(xdut.xlimit.handed)={vpre} v(xdut.xlimit.handedb)=0
 
 
 * KLU solves the macro about a third faster than the default sparse solver, with

@@ -68,6 +68,10 @@ WELL_NODES = ["xcore.well6", "xcore.xb1_well", "xcore.xb2_well", "xcore.xb3_well
 # slow nodes started at a level, not a share: the limiter's shunt gate near its
 # idle level
 IGR_LEVELS = {"xlimit.gate": 0.3}
+
+# the limiter's handover latch, started set (clamp disarmed), as in a tag whose
+# precise loop has carried the current: its high side at VOUT, its low side at 0
+HANDOVER_LATCH = ("xlimit.handed", "xlimit.handedb")
 DIODE_NODES = {"n1": 0.1, "n2": 0.3, "n3": 0.5, "n4": 0.7, "n5": 0.9}
 
 # boost bench: levels and shares of each bare chain where find_match settled
@@ -357,6 +361,9 @@ def ic_lines(channel):
         entries.append(f"v({channel.node(name)})={{vpre_{channel.tag}*{channel.param(name)}}}")
     for name in channel.levels:
         entries.append(f"v({channel.node(name)})={{{channel.param(name)}}}")
+    if channel.levels:
+        high, low = HANDOVER_LATCH
+        entries += [f"v({channel.node(high)})={{vpre_{channel.tag}}}", f"v({channel.node(low)})=0"]
     rf_source = "mid" if "mid" in channel.nodes else "n3"
     for port in channel.port:
         entries.append(f"v({port})={{vpre_{channel.tag}*{channel.param(rf_source)}}}")

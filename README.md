@@ -40,86 +40,24 @@ synthesised to sky130_fd_sc_hd cells.
 
 ## Results
 
-The figures below come from `signoff sim` runs, one bench at one corner, on
-2026-12-21. igr_core is drawn, and its extraction stands behind igr_core in
-every bench; the other blocks are schematics, and the boost row compares two
-schematics by its definition. The runs were made on the product board of
-`spice/board.spice` as the design moved through these commits:
+The table below holds every row of `signoff/wharfrect.toml` and
+`signoff/igr_core.toml` at each corner, as the clean-clone CI run named under
+Bench CPU time left them in `build/signoff/*/spec/values.csv`
+(`tools/ci_tables.py --write` copies them here). igr_core is drawn, and its
+extraction stands behind igr_core in every bench; the other blocks are
+schematics, and the boost row compares two schematics by its definition.
+A range is the spread over a row's mismatch samples or runs, and an empty
+cell is a corner that the row does not name. The rows not met are listed with
+their best figure, their reason and their attempts in `signoff/pending`, which
+`signoff run` prints.
 
-| Commit | Benches |
-|---|---|
-| 4909700 (the merged reference, detector and limiter) | sensitivity at tt and ss_cold, startup, onset, quiescent, limiter_loop at tt, detector's nominal at tt |
-| ca8be92 (the reference's mirror gates held under DIS) | leakage |
-| d22a249 | efficiency, core (signoff/igr_core.toml) |
-| 52f0a72 (the test mux's stage filters) | overload at ss_cold |
-| 839dc60 | testmode at ss_cold and ff_hot |
-| 362300a (the detector's own branch) | detector with its 30 samples, detector_events, vref |
-| 55ea6d6 (the board matched again) | sensitivity at ff_hot, overload at tt and ff_hot |
+<!-- results: written by tools/ci_tables.py -->
+<!-- end of results -->
 
-A figure in parentheses with a commit comes from that commit instead. An
-empty cell is a corner that the row does not name; quiescent is judged at tt
-alone, and its ff_hot figure is shown in parentheses. Mismatch rows use 30
-fixed-seed samples. `signoff run` in CI judges every row again. The model is
-not built yet (model_m12 and model_m5). The logic and flow rows were not run
-again, because the sequencer has not changed since the last CI run (55451
-checks, no failure, no unknown output after reset; no route violation,
-13.10 ns of setup and 0.10 ns of hold slack).
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt: VOUT at -12 dBm into 2 uA, whole macro | at least 1.0 V | 1.746 V (8884f16) | 1.799 V (8884f16) | 1.661 V (8884f16) |
-| sensitivity: VOUT at -12 dBm into 2 uA | at least 1.0 V | 1.746 V (8884f16) | 1.799 V (8884f16) | 1.661 V (8884f16) |
-| sensitivity_ready: V(READY)/VOUT | at least 0.9 | 1 (8884f16) | 0.99995 (8884f16) | 0.99994 (8884f16) |
-| sensitivity_gate_drift: worst gate drift | at most 0.1% | 0.2393 % (8884f16) | 0.1799 % (8884f16) | 0.005457 % (8884f16) |
-| field_loss_ipvm: IPVM winding loss at -12 dBm | at most 12% | 29.56 % (8884f16) | 34.75 % (8884f16) | 28.36 % (8884f16) |
-| field_loss_bias: bias-pair loss at -12 dBm | at most 2% | 0.08253 % (8884f16) | 0.01407 % (8884f16) | 1.208 % (8884f16) |
-| sensitivity_m15 (stretch): VOUT at -15 dBm | at least 1.0 V | not run | not run | not run |
-| efficiency at -5 dBm into 20 kohm | at least 12% | 19.34 % (4178073) | 19.78 % (4178073) | 19.49 % (4178073) |
-| efficiency_stretch | at least 20% | 19.34 % (4178073) | 19.78 % (4178073) | 19.49 % (4178073) |
-| efficiency_gate_drift | at most 0.1% | 0.04837 % (4178073) | 0.2074 % (4178073) | 0.03092 % (4178073) |
-| core_efficiency: drawn chain alone, -5 dBm into 20 kohm | at least 12% | 21.46 % (8884f16) | 21.81 % (8884f16) | 22.17 % (8884f16) |
-| core_gate_drift | at most 0.1% | 0.05591 % (8884f16) | 0.09207 % (8884f16) | 0.01534 % (8884f16) |
-| overload_vout at +10 dBm, worst of three starts | at most 1.9 V | 1.502 to 1.919 V | 1.543 to 1.986 V | 1.382 to 1.7 V |
-| overload_stress at +10 dBm, worst of three starts | at most 1.95 V | 2.385 V (test mux, before its filters) | 2.255 V | 2.167 V (test mux, before its filters) |
-| overload_gate_cathode at +10 dBm | at most 1.95 V | 2.134 V | 2.255 V | 1.961 V |
-| ready_no_early_overload: VOUT at READY, +10 dBm from zero | at least 0.9 V | 9.996 V | 9.995 V | 9.997 V |
-| startup: -12 dBm from zero to READY | at most 20 us | 9.408 us (8884f16) | 14.47 us (8884f16) | 7.567 us |
-| ready_no_early_startup: VOUT at READY | at least 0.9 V | 1.337 V (8884f16) | 1.233 V (8884f16) | 1.169 V |
-| startup_vout_peak: VOUT peak, run on past READY | at most 1.9 V | 1.508 V (8884f16) | 1.327 V (8884f16) | 1.545 V |
-| startup_stress | at most 1.95 V | 1.512 V (8884f16) | 1.332 V (8884f16) | 1.545 V |
-| startup_well_stress: any well junction of the drawn core | at most 1.95 V | 1.577 V (8884f16) | 1.585 V (8884f16) | not run |
-| sensitivity_well_stress: any well junction of the drawn core | at most 1.95 V | 2.070 V (8884f16) | 1.931 V (8884f16) | 1.892 V (8884f16) |
-| boost_gain against the diode-connected chain (schematic) | at least 1.5 | 0.526 (0eeff1b) | | |
-| chain_leakage, leakage screen | at most 100 nA | | | 37.69 nA (8884f16) |
-| leakage_screen_state | at least 1 | | | 1 |
-| quiescent at VOUT of 1.2 V | at most 3 uA | 2.28 uA | | (3.17 uA) |
-| quiescent_disabled, DIS high | at most 40 nA | 0.445 nA | | 18.4 nA |
-| vref_spread | at most 4% | 1.34 % | 1.42 % | 1.21 % |
-| ready_threshold, rising | 0.9 to 1.0 V | 0.9439 V | 0.962 V | 0.941 V |
-| ready_threshold_mismatch, 30 samples | 0.9 to 1.0 V | 0.920 to 0.970 V | 0.938 to 0.989 V | 0.914 to 0.970 V |
-| ready_hysteresis | at least 0.02 V | 0.02736 V | 0.0271 V | 0.0228 V |
-| ready_no_early_ramp: VOUT at READY on 70 ns and 1 us ramps | at least 0.9 V | 1.899 V | 1.899 V | 1.899 V |
-| ready_down: lowest VOUT with READY high on a fall | at least 0.85 V | 0.828 V | 0.788 V | 0.848 V |
-| ready_down_mismatch, 30 samples | at least 0.85 V | | 0.744 to 0.823 V | |
-| ready_held_low: V(READY)/VOUT held at 0.3 to 0.85 V | at most 0.1 | 0.034 | 0.034 | 0.052 |
-| limiter_phase_margin, 10 pF to 1 nF | at least 45 deg | 51.07 deg | 52.5 deg (e8b6feb) | 54.7 deg (e8b6feb) |
-| limiter_clamp_onset: VOUT at 1 uA, REF_OK low | at least 1.1 V | 1.432 V | 1.575 V | 1.217 V |
-| limiter_clamp_onset_mismatch, 30 samples | at least 1.1 V | 1.424 to 1.443 V (e8b6feb) | 1.569 to 1.586 V | 1.209 to 1.225 V |
-| limiter_full_current: VOUT at 5 mA, DC | at most 1.9 V | 1.806 V | 1.865 V | 1.739 V |
-| limiter_full_current_mismatch, 30 samples | at most 1.9 V | 1.745 to 1.845 V (e8b6feb) | 1.825 to 1.896 V | 1.704 to 1.773 V |
-
-The macro starts from zero at every corner now that the board is matched
-on the drawn core's extraction (see The board), and the leakage screen holds
-since the detector's bias and the reference's mirror gates are held at
-VOUT under DIS. The rows that remain
-open are listed with their best figure, their reason and their attempts in
-`signoff/pending`, which `signoff run` prints: the IPVM's winding loss, the
-gates' settling in the sensitivity and core benches, the +10 dBm rows (the
-port swings 1.4 to 1.6 V before the limiter's shunts take the chain's
-current), the gate-boost gain, the detector's brown-out edge and the model.
-Note that a start near the precise level with much spare power, as the
-sensitivity bench saw from a precharge of 1.74 V, can set off a relaxation
-between the boost comparator and the clamp (design notes).
+The whole macro's dead start at +10 dBm through REF_OK and READY is too long
+for CI (30 us at 40 ps). `make overload-start` runs it at the three corners
+outside CI and writes `doc/overload_start_results.rst`, with the commit and
+the CPU time of its run.
 
 ## Ports
 
@@ -130,7 +68,7 @@ between the boost comparator and the clamp (design notes).
 | READY | output | VOUT | High once VOUT has risen through 0.9 to 1.0 V, with hysteresis, and never before the reference has settled. |
 | ATEST | analog output | VOUT | Test mux output, open in the field. |
 | TCLK | input | VDDT | Tester clock, 50 MHz at most. |
-| TMODE | input | VDDT | Low is field operation and holds the sequencer in reset. High runs the test sequence. |
+| TMODE | input | VDDT | Low is field operation and holds the sequencer in reset. High runs the test sequence. A power-on reset on VDDT also holds the sequencer until VDDT passes about 1.2 V, so TMODE may rise together with VDDT. |
 | VDDT | supply | 1.8 V +-10% | Test-logic supply, 0 V in the field. |
 | VSS | ground | | Substrate and chain ground. |
 
@@ -153,6 +91,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make layout-png` | Draws `doc/igr_core.png` from that GDS. |
 | `make pair-sweep` | Prints the loss, restoring conductance and end capacitance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
 | `make vout-cap` | Prints the small-signal capacitance on the macro's VOUT at 0.5 to 1.8 V and every corner (`tools/vout_cap.py`). |
+| `make overload-start` | Runs the whole macro's dead start at +10 dBm through REF_OK and READY at tt, ss_cold and ff_hot, each corner in its own copy of the project, and writes `doc/overload_start_results.rst` (`tools/overload_start.py`, outside CI, about an hour and a half of wall time). |
 | `make crossings` | Runs each block's own bench at the five crossings of the ranges in `crossings/wharfrect.toml` and writes `doc/crossings_results.rst` (`tools/crossings.py`, outside CI, about an hour). |
 
 ## The board
@@ -250,7 +189,10 @@ negative anode current).
 ## Test mode
 
 The sequencer counts TCLK rising edges while TMODE is high and holds its last
-step. TMODE low resets it, which is field operation.
+step. TMODE low resets it, which is field operation. A power-on reset on VDDT
+holds it in reset until VDDT passes about 1.2 V (1.18 to 1.30 V over the
+corners) and for about 1 us after a fast VDDT edge, so you may raise TMODE
+before, with or after VDDT.
 
 | Step | ATEST | Load sink | DIS | Use |
 |---|---|---|---|---|
@@ -261,35 +203,31 @@ step. TMODE low resets it, which is field operation.
 | 36 | open | off | 0 | Park: remove RF and force 1.2 V on VOUT before the next edge |
 | 37 (held) | open | off | 1 | Leakage screen: RF off, 1.2 V forced on VOUT |
 
-You must remove RF and force VOUT in step 36. The next edge disables the
-limiter, so with RF still on VOUT would rise past its stress limit.
+You must remove RF and force VOUT in step 36, because the leakage screen
+reads the chain with no RF. DIS opens the precise loop and the clamp, but the
+port detector needs no DIS, and a weak test-mode clamp, armed by DIS, holds
+VOUT under 1.9 V if RF at -12 dBm is left on (the testmode_rf bench peaks at
+1.80 to 1.84 V over the corners). VOUT does not hold one level, though. It
+falls back after its peak, and 3.2 us after DIS it was at 1.67 V at tt and
+1.58 V at ff_hot and rising again (row testmode_rf_held in `signoff/pending`).
 
 ## Bench CPU time
 
-CPU time of one run of each bench at one corner, from `time` around `signoff
-sim` in the runs that gave the results above. Eight to thirteen runs shared
-the machine's eight cores, which stretches wall time and adds a little CPU
-time. A bench with 30-sample rows runs its samples in the same command. Each
+CI's whole run (`.ci/run` on a clean clone with an empty HOME) took the CPU
+time given here, user plus system from `time`, and it must stay under 200
+CPU minutes so that it ends within 120 minutes on two cores.
+
+<!-- bench times: written by tools/ci_tables.py -->
+<!-- end of bench times -->
+
+The table gives each bench's minutes at each corner, summed over its runs
+(mismatch samples included), from that run's folders: the time from each
+run's command file to its last output. Every run is one single-threaded
+ngspice process (the overload bench runs three), so a run's time is its CPU
+time where it had a core of its own, and more where the machine was busy. The
+logic, flow, DRC, LVS and extraction checks are in the total only. Each
 bench's `minutes` in `signoff/wharfrect.toml` is a wall-time limit and leaves
 room for a machine whose every core is busy.
-
-| Bench | CPU time per corner (tt, ss_cold, ff_hot) | minutes |
-|---|---|---|
-| sensitivity (twelve windows at most) | 26, 26 and 5 min | 60 |
-| efficiency | 9, 6 and 9 min | 60 |
-| overload (three starts) | 23, 26 and 21 min | 90 |
-| startup (to READY, then 10 us on) | 22, 25 and 21 min | 90 |
-| onset, with its 30 samples | 11 and 9 min at ss_cold and ff_hot | 4 a run |
-| detector with its 30 samples | about 20 min at ss_cold and ff_hot in earlier runs | 3 |
-| leakage (ff_hot) | 4.5 min | 15 |
-| testmode | 2 min at ss_cold and ff_hot | 8 |
-| limiter_loop | 49 s at tt | 3 |
-| vref, quiescent | 7 to 17 s | 2 |
-| core (signoff/igr_core.toml) | 35 s, 1.7 min and 27 s | 20 |
-| boost (tt) | about 1 min in an earlier run | 10 |
-
-sensitivity15, detector_events, logic, logic_gates and flow were not timed
-again.
 
 ## Repository
 
