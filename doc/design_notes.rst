@@ -1254,3 +1254,42 @@ Test-mode clamp too slow on 20 Mohm
    over its budget of 10 nA, and the leakage screen reads 47.8 nA at ff_hot.
    Three copies into 6.7 Mohm would draw about 9.8 nA but peaked at 2.01 V
    on the 20 uA step.
+
+Integration of the corners run's repairs
+----------------------------------------
+
+Start states after the handover latch
+   Once the clamp's handover latch was in, a bench that starts from shares of
+   VOUT left the latch to the operating point, which could leave the clamp
+   armed above its level. In the RF test-mode case (analog macro, VOUT
+   precharged to 1.75 V) VOUT fell to about 1.0 V within 0.2 us, before DIS
+   rose, at every corner. The field benches, the overload starts from a
+   precharge and the RF test-mode case now start the latch set (clamp
+   handed over) and the precise shunt's gate at 0.3 V, as in a tag whose
+   precise loop has carried the current.
+
+Test-mode clamp does not hold one level
+   With that start the RF test-mode case peaked at 1.835, 1.829 and 1.801 V
+   at tt, ss_cold and ff_hot after DIS (commit 090b914), under the 1.9 V row,
+   but at tt and ff_hot VOUT then fell back and was climbing again 3.2 us
+   after DIS (51 and 62 mV in the last 0.5 us). The clamp's gate hold and its
+   0.1 pF path from VOUT set a slow swing of its own. Row testmode_rf_held
+   stays open.
+
+Overload with every repair in
+   With the port detector, the handover latch and the redrawn core together
+   (overload bench, commit 53a6d23), the gate-cathode peak is 1.822, 1.743 and
+   1.614 V at ss_cold, tt and ff_hot, all under 1.95 V. VOUT still reaches
+   1.977 V at ss_cold and 1.912 V at tt, 0.4 us into the step from just under
+   the precise level, where the boost comparator and the 12 nA amplifier are
+   still the only fast path. At ss_cold m6's gate to source reaches 2.045 V
+   in the dead start, and m6's well reaches 2.35 V against the substrate,
+   because it follows n5's peak.
+
+Solver
+   The sparse solver was the default. KLU (``.options klu``) gave the same
+   VOUT to seven digits in a 1 us run of the RF test-mode case at tt in 41 s
+   against 60 s, and the core bench's efficiency and gate drift at tt to four
+   digits in 27 s against 35 s. Every deck of the whole macro and every field
+   deck now uses it. It is left out of benches with ``.noise``, which KLU
+   breaks.
