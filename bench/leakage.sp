@@ -51,6 +51,9 @@ xdut rfp rfn vout ready atest tclk tmode vddt 0 wharfrect
 * the default reltol lets a flip-flop miss its capture on a 1 ns clock edge at ff_hot
 .options reltol=1e-4
 
+
+* KLU solves the macro about a third faster than the default sparse solver
+.options klu
 .control
 set num_threads=1
 save v(vout) v(vddt) v(xdut.dis) v(xdut.code0) v(xdut.sel_vout) i(vforce)

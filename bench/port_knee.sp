@@ -47,6 +47,9 @@ cready ready 0 20f
 + v(xdut.xcore.g3)={0.5*vpre} v(xdut.xcore.g4)={0.7*vpre} v(xdut.xcore.g5)={0.9*vpre} v(xdut.xcore.g6)={0.9*vpre}
 + v(xdut.gp)={0.5*vpre} v(xdut.gn)={0.5*vpre} v(xdut.ct)={0.5*vpre} v(rfp)={0.5*vpre} v(rfn)={0.5*vpre}
 
+
+* KLU solves the macro about a third faster than the default sparse solver
+.options klu
 .control
 set num_threads=1
 save v(rfp) v(rfn) v(vout) v(xdut.mid) v(xdut.port_gate) v(xdut.xdet.p1) v(xdut.xdet.p2) v(xdut.xdet.p3) v(xdut.xdet.p4) @m.xdut.xport.xmport.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdet.xd5.msky130_fd_pr__nfet_01v8[id] @r.xdut.xdet.xrb.rbody[i] @r.xdut.xlimit.xrpg.rbody[i]
