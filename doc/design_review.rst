@@ -418,10 +418,11 @@ in ``signoff/pending`` holds the best figure.
      - A port pump referenced to VSS would give the port shunt an onset
        that follows VOUT, because the port rides at MID.
      - The pump's bottom and its bleed are on MID. The knee (3 uA in the
-       port shunt) lies at 0.80 to 1.05 V over the corners and VOUT, 0.10 V
-       above the -12 dBm swing at ff_hot with VOUT at 0.3 V. In the -12 dBm
-       start-up at ff_hot the port shunt's largest one-cycle mean was
-       0.034 uA.
+       port shunt) lies at 0.79 to 1.04 V over the corners and VOUT
+       (``port_knee`` bench). At ff_hot it sits 0.20 V above the port's own
+       -12 dBm peak (0.59 V) with VOUT at 0.3 V, and 0.31 V with VOUT at
+       1.5 V. In the -12 dBm start-up at ff_hot the port shunt's largest
+       one-cycle mean was 0.029 uA.
      - The -12 dBm start-up at ff_hot prints the port shunt's current;
        efficiency at every corner.
    * - J2
