@@ -22,21 +22,24 @@ VOUT on one analog pin and load VOUT with a binary-weighted sink.
                                               |                  | GP, GN, CT
                                               +-- igr_core (drawn): 3-stage differential Dickson
                                                   (5 nfet_01v8_lvt in own deep n-wells,
-                                                   top pfet_01v8), C_A/C_B 0.7 pF,
+                                                   top pfet_01v8 whose n-well follows
+                                                   the higher of n5 and VOUT), C_A/C_B 0.7 pF,
                                                    C_C 25 fF, pseudo-resistor gate bias
                                                     | S1 S2             | VOUT --> storage C (off macro)
    vref --> ready_det --> READY                     |                   |   + 60 pF decap
      +----> limiter: precise shunt on VREF, <-------+-------------------+
-            reference-free clamp, boost comparator
+            reference-free clamp with its handover latch,
+            boost comparator, test-mode clamp armed by DIS
             +--> PORT_GATE --> port_shunt across RFP, RFN
    port_det: pump on RFP, RFN from MID --> PORT_GATE (wired-OR)
-   VDDT, TMODE, TCLK --> sequencer --> level_shift --> test_mux --> ATEST
+   VDDT --> por --> POR_N
+   VDDT, TMODE, TCLK, POR_N --> sequencer --> level_shift --> test_mux --> ATEST
                                       vref_buffer (VDDT) --+  +--> load_sink (on VOUT)
                                                   +--> DIS (vref, ready_det, limiter)
 ```
 
-The top cell `wharfrect` holds `wharfrect_analog` and the `sequencer`, which is
-synthesised to sky130_fd_sc_hd cells.
+The top cell `wharfrect` holds `wharfrect_analog`, the power-on reset `por` and
+the `sequencer`, which is synthesised to sky130_fd_sc_hd cells.
 
 ## Results
 
@@ -155,8 +158,11 @@ add at most about 10 fF of its own capacitance across the secondary.
 ngspice has no harmonic balance, so every field figure comes from a transient
 with VOUT precharged. The chain's nodes, gates and secondary start from shares
 of VOUT (in the core and efficiency benches, the shares where the core bench
-settled at each corner, the drawn core's floating wells included, and in the
-boost bench, the shares where that bench settled at tt). One transient runs in
+settled at each corner, the drawn core's floating wells included, except the
+efficiency bench at ss_cold, which starts where its own last run ended, and in
+the boost bench, the shares where that bench settled at tt). The limiter's
+handover latch starts set and its precise shunt's gate at 0.3 V, as in a tag
+whose precise loop has carried the current. One transient runs in
 windows of 400 RF cycles. At the end of each window the bench judges the
 drift of VOUT and of every gate's mean level over the last 200 cycles, the
 gates' as a share of VOUT. While VOUT drifts by more than 0.3% (0.1% in the
@@ -167,7 +173,9 @@ secant across windows). The charge is sized for 66 pF, the storage and the
 VOUT from 0.9 to 1.8 V. Every other node settles by itself, so the limiter
 and the gate bias keep their real dynamics. The bench stops once VOUT and
 every gate drift by less than 0.7 of the limit of 0.1% per 200 cycles and
-gives up after twelve windows. The run is written to a raw file, and
+gives up after twelve windows. The benches step at 20 ps, because at 40 ps the
+core bench's gates no longer settled, except the -15 dBm bench, whose only
+row is a stretch figure of VOUT, at 40 ps. The run is written to a raw file, and
 `bench/field_post.py` computes the figures from its last 200 cycles with
 `wharfrect.measure`, which refuses a record whose VOUT drifts by more than
 the limit. The worst gate drift is a figure of its own, judged by its own
