@@ -1293,3 +1293,22 @@ Solver
    digits in 27 s against 35 s. Every deck of the whole macro and every field
    deck now uses it. It is left out of benches with ``.noise``, which KLU
    breaks.
+
+Precise level over mismatch at ss_cold
+   A ``signoff sim`` of the onset bench at ss_cold with its 30 samples
+   (commit 090b914) put the limiter's 5 mA level at 1.825 to 1.905 V, two
+   samples over the 1.9 V of limiter_full_current_mismatch. The precise
+   level itself spreads 1.766 to 1.838 V there (sigma 18 mV). ``signoff
+   run`` judges that row's samples at tt only (1.769 to 1.845 V in CI), so
+   it passes there. The same samples at ss_cold read 1.825 to 1.896 V before
+   the clamp's handover devices were added, which changes each sample's
+   draws. It is left open as a finding, with no fix built.
+
+CI's cost
+   The clean-clone CI run of commit 1ac0fce took 315.8 CPU minutes and 55
+   minutes of wall time on eight cores, with the three-corner dead start
+   sharing the machine throughout, against 424 CPU minutes before. The field
+   benches still run their twelve windows at tt and ss_cold, because the
+   bias pairs' floating n-wells settle over tens of microseconds, and the
+   three overload starts and the port benches are new. A two-core machine
+   would need well over 120 minutes.

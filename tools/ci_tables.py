@@ -107,7 +107,7 @@ def times_table(build):
         total += sum(seconds[bench].values())
         runs = sum(counts[bench].values())
         lines.append(f"| {bench} | " + " | ".join(cells) + f" | {runs} |")
-    lines.append(f"| all benches | | | | {total / 60:.0f} minutes |")
+    lines.append(f"| sum of the runs' wall times | | | | {total / 60:.0f} minutes |")
     return lines
 
 
