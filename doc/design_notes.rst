@@ -1087,9 +1087,9 @@ Efficiency bench started too high
    rectifier replicas, whose figures no row reads. At ss_cold the same start
    (the core's 40 us shares at 1.125 V) did not settle: gate 6 fell from
    0.794 to 0.763 VOUT, still at 0.207% per 200 cycles after twelve windows
-   (19.78%, 23 minutes of CPU), so efficiency_gate_drift fails there. Open:
-   a start from that run's end, which the efficiency bench has not been
-   given yet.
+   (19.78%, 23 minutes of CPU), so efficiency_gate_drift fails there.
+   Started from that run's end (commit e9400bb), it still read 0.195% after
+   twelve windows in the CI run of commit 1ac0fce.
 
 Handover and the precise loop
 -----------------------------

@@ -257,7 +257,7 @@ best figure.
      - Hysteresis near 23 mV, 0.48 uA in the comparator, and a speed-up
        capacitor that makes the tap lead VOUT's share on a fast fall. The
        path from the crossing to READY still takes about 150 ns.
-     - ``ready_down_mismatch`` over 30 samples at every corner.
+     - ``ready_down_mismatch`` over 30 samples at ss_cold.
    * - G2
      - medium
      - A bias-free low-VOUT detector cannot cover 0.85 to 1.0 V over the
