@@ -141,7 +141,18 @@ their best figure, their reason and their attempts in `signoff/pending`, which
 The whole macro's dead start at +10 dBm through REF_OK and READY is too long
 for CI (30 us at 40 ps). `make overload-start` runs it at the three corners
 outside CI and writes `doc/overload_start_results.rst`, with the commit and
-the CPU time of its run.
+the CPU time of its run. Its run at commit 773bddb (extracted core, 221 CPU
+minutes for the three corners) gave:
+
+| Corner | REF_OK | READY | VOUT at READY | VOUT peak in 30 us | Stress |
+|---|---|---|---|---|---|
+| tt | 5.32 us | 5.54 us | 1.547 V | 1.565 V | 1.914 V |
+| ss_cold | 6.25 us | 6.58 us | 1.657 V | 1.659 V | 2.106 V (over 1.95 V) |
+| ff_hot | 4.55 us | 4.69 us | 1.417 V | 1.856 V | 1.856 V |
+
+READY rises at every corner with VOUT under 1.9 V throughout. The stress at
+ss_cold passes 1.95 V, as in the overload bench's dead start
+(overload_stress).
 
 ## Ports
 
