@@ -323,7 +323,9 @@ in ``signoff/pending`` holds the best figure.
        precise shunt's) sets a latch that disarms the clamp only once the
        precise shunt carries the current. Only REF_OK low clears the latch,
        so an idle precise shunt does not re-arm the clamp. The handover
-       bench peaks at 1.55 to 1.69 V at 5 mA over the corners. REF_OK itself
+       bench peaks at 1.55 to 1.69 V at 5 mA over the corners, and the whole
+       macro's dead start at +10 dBm reaches READY at 4.7 to 6.6 us with VOUT
+       under 1.86 V at every corner (``make overload-start``). REF_OK itself
        still rises on its timer with VREF high (0.748 V against 0.452 V at
        tt); that check stays open as ``refok_check``.
      - ``handover`` bench at every corner (rows ``handover_vout_peak`` and
