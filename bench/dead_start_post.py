@@ -9,20 +9,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wharfrect import measure  # noqa: E402
+from wharfrect import handover, measure  # noqa: E402
 
 # VOUT after READY is judged only if the run goes on this long past it
 HOLD_AFTER_READY = 2e-6
 
 
-# VOUT under which a logic line's level means nothing
+# VOUT under which REF_OK's level means nothing
 VOUT_LOGIC = 0.3
-
-
-def rise(time, line, vout):
-    """First time a logic line is above half of VOUT with VOUT above VOUT_LOGIC, or None."""
-    high = np.flatnonzero((line > 0.5 * vout) & (vout > VOUT_LOGIC))
-    return float(time[high[0]]) if len(high) else None
 
 
 def last_rise(time, line, vout):
@@ -54,7 +48,7 @@ def main():
         print("dead_start_post: REF_OK is low at the end, so it has no figure", flush=True)
     else:
         print(f"t_ref_ok_us = {ref_ok * 1e6:.6g}", flush=True)
-    ready = rise(time, waves["ready"], vout)
+    ready = handover.handover(time, vout, waves["ready"]).ready_time
     if ready is None:
         print("dead_start_post: READY never rose, so it has no figure", flush=True)
         return 0

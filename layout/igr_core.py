@@ -234,12 +234,8 @@ def rectifier(x, width, kind, well_on_cathode=True):
     return gate_y, None
 
 
-def pair(px, py):
-    """Back-to-back pfet_01v8_lvt pair on a shared n-well; returns pads of ends A and B.
-
-    The shared source is tied to the n-well by a butted n-tap below it, and
-    each gate to its own drain.
-    """
+def pair_body(px, py):
+    """Two pfet_01v8_lvt on a shared n-well, the shared middle diffusion tied to the well by a butted n-tap."""
     rect(NWELL, px - PAIR_WELL_W / 2, py - PAIR_WELL_H / 2, px + PAIR_WELL_W / 2, py + PAIR_WELL_H / 2)
     rect(DIFF, px - 0.82, py - 0.6, px + 0.82, py - 0.18)
     rect(PSDM, px - 0.945, py - 0.745, px + 0.945, py + 0.55)
@@ -250,6 +246,15 @@ def pair(px, py):
     rect(LICON, px - 0.085, py - 0.475, px + 0.085, py - 0.305)
     rect(LI, px - 0.085, py - 1.26, px + 0.085, py - 0.225)
     rect(NPC, px - 0.65, py + 0.1, px + 0.65, py + 0.47)
+
+
+def pair(px, py):
+    """Back-to-back pfet_01v8_lvt pair on a shared n-well; returns pads of ends A and B.
+
+    The shared source is tied to the n-well by a butted n-tap below it, and
+    each gate to its own drain.
+    """
+    pair_body(px, py)
     pads = []
     for side in (-1, 1):
         gate = sorted((px + side * 0.15, px + side * 0.55))
@@ -273,16 +278,7 @@ def well_switch(px, py):
     Returns the met1 pads of the well tap, of each gate and of each outer
     diffusion.
     """
-    rect(NWELL, px - PAIR_WELL_W / 2, py - PAIR_WELL_H / 2, px + PAIR_WELL_W / 2, py + PAIR_WELL_H / 2)
-    rect(DIFF, px - 0.82, py - 0.6, px + 0.82, py - 0.18)
-    rect(PSDM, px - 0.945, py - 0.745, px + 0.945, py + 0.55)
-    rect(LVTN, px - 0.945, py - 0.8, px + 0.945, py + 0.05)
-    rect(TAP, px - 0.3, py - 1.3, px + 0.3, py - 0.89)
-    rect(NSDM, px - 0.425, py - 1.425, px + 0.425, py - 0.745)
-    rect(LICON, px - 0.085, py - 1.18, px + 0.085, py - 1.01)
-    rect(LICON, px - 0.085, py - 0.475, px + 0.085, py - 0.305)
-    rect(LI, px - 0.085, py - 1.26, px + 0.085, py - 0.225)
-    rect(NPC, px - 0.65, py + 0.1, px + 0.65, py + 0.47)
+    pair_body(px, py)
 
     # met1 on the tap, where the well's name is placed
     rect(MCON, px - 0.085, py - 1.18, px + 0.085, py - 1.01)
