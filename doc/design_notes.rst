@@ -762,12 +762,15 @@ Sequencer came up high with TMODE and VDDT together
    so its flip-flops powered up high, every mux channel closed at once and
    DIS latched. A power-on reset block on VDDT (``por``) now holds the
    sequencer's asynchronous reset until VDDT passes 1.23 V at tt (1.30 V at
-   ss_cold, 1.18 V at ff_hot, DC), and the reset is TMODE and POR_N together.
+   ss_cold, 1.18 V at ff_hot, a DC sweep of the schematic at commit d1fab9b),
+   and the reset is TMODE and POR_N together. On a 1 us ramp the testmode_power
+   bench releases it at 1.62 to 1.64 V of VDDT (schematic, commit 6736fa4).
    The Icarus reset test powers up with TMODE high and POR_N low.
 
 Test path stress at 1.95 V
    At ff_hot with VDDT at 1.95 V the test path's worst device reached
-   1.958 V for about 0.1 ns at the mux gates, a Miller kick from the level
+   1.958 V for about 0.1 ns at the mux gates (testmode bench, schematic,
+   commit 8d62cc6), a Miller kick from the level
    shifters' edges that the gate capacitance carries straight across. The
    test-path row judges each terminal pair held for 5 ns, which gives
    1.950 V there. The sequencer's standard cells are left out of the row,
@@ -1262,8 +1265,8 @@ Start states after the handover latch
    Once the clamp's handover latch was in, a bench that starts from shares of
    VOUT left the latch to the operating point, which could leave the clamp
    armed above its level. In the RF test-mode case (analog macro, VOUT
-   precharged to 1.75 V) VOUT fell to about 1.0 V within 0.2 us, before DIS
-   rose, at every corner. The field benches, the overload starts from a
+   precharged to 1.75 V, commit 53a6d23, extracted core) VOUT fell to about
+   1.0 V within 0.2 us, before DIS rose, at every corner. The field benches, the overload starts from a
    precharge and the RF test-mode case now start the latch set (clamp
    handed over) and the precise shunt's gate at 0.3 V, as in a tag whose
    precise loop has carried the current.
@@ -1312,3 +1315,21 @@ CI's cost
    bias pairs' floating n-wells settle over tens of microseconds, and the
    three overload starts and the port benches are new. A two-core machine
    would need well over 120 minutes.
+
+REF_OK timed at the first microsecond of the dead start
+   The first dead-start post took REF_OK's first rise above half of VOUT,
+   and read 35 ns, where REF_OK floats with VOUT under 0.5 V. It now takes
+   the start of the high stretch that REF_OK ends the run in, with VOUT over
+   0.3 V, and READY's first rise through the handover bench's own measure.
+
+Runs on a stale drawn core
+   The first overload runs after the redrawn core was merged started from a
+   GDS built before the merge. They were stopped, the core was built again
+   (``make layout``) and every run after it copies the fresh GDS.
+
+Port shunt's idle current read as a wrong prefix
+   In the start-up at ss_cold the port shunt's largest one-cycle mean was
+   0.0023 uA, over a thousand times under its 10 uA row, and signoff took it
+   for a figure without its unit's prefix and left the row unmeasured. The
+   start-up bench now names it in ``as_printed``, as the port_knee bench does
+   for its idle current.

@@ -299,7 +299,9 @@ Review of the corners run
 The run that met every row at every corner with the chain drawn and
 extracted was reviewed in the same way (H1 to H9), and the changes it asked
 for were read a second time (J1 to J5). Where a row is still open its entry
-in ``signoff/pending`` holds the best figure.
+in ``signoff/pending`` holds the best figure. The figures in these rows come
+from the clean-clone CI run of commit 1ac0fce, with the drawn core extracted
+and the other blocks on the schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -325,9 +327,11 @@ in ``signoff/pending`` holds the best figure.
        so an idle precise shunt does not re-arm the clamp. The handover
        bench peaks at 1.55 to 1.69 V at 5 mA over the corners, and the whole
        macro's dead start at +10 dBm reaches READY at 4.7 to 6.6 us with VOUT
-       under 1.86 V at every corner (``make overload-start``). REF_OK itself
+       under 1.86 V at every corner (``make overload-start`` at commit
+       773bddb). REF_OK itself
        still rises on its timer with VREF high (0.748 V against 0.452 V at
-       tt); that check stays open as ``refok_check``.
+       tt, handover bench, schematic, commit 6754385); that check stays open
+       as ``refok_check``.
      - ``handover`` bench at every corner (rows ``handover_vout_peak`` and
        ``handover_ready_time``), and ``make overload-start``.
    * - H2
@@ -338,9 +342,9 @@ in ``signoff/pending`` holds the best figure.
      - A port detector (``port_det``), a five-diode pump from MID clocked
        by RFP and RFN with its bleed to MID, drives the port shunt's gate,
        wired-OR with the replica driver. It needs no VOUT, VREF, NBIAS,
-       REF_OK or DIS. At ss_cold it holds the port near 1.31 to 1.33 V
-       differential at +10 dBm, against 1.56 V before, and the gate-cathode
-       peak falls to 1.914 V. Two devices still pass 1.95 V there
+       REF_OK or DIS. At ss_cold it holds the port near 1.25 to 1.28 V
+       differential at +10 dBm (overload bench, commit 53a6d23), against
+       1.56 V before, and the gate-cathode peak falls to 1.822 V. Two devices still pass 1.95 V there
        (``overload_stress``, open with its attempts).
      - Each overload start prints the port's differential peak and the
        port shunt's current, beside the worst gate-cathode peak.
@@ -351,7 +355,8 @@ in ``signoff/pending`` holds the best figure.
        clamp.
      - Three recorded attempts at a driver whose current rises with the
        error failed (a push stage wound the gate up, push and pull relaxed,
-       a class AB stage peaked at 2.25 V at tt). The boost comparator stays,
+       a class AB stage peaked at 2.25 V at tt, in plain ngspice step runs of
+       the schematic). The boost comparator stays,
        and ``overload_vout`` stays open with these attempts.
      - ``limiter_loop`` and the third overload start at every corner.
    * - H4
@@ -360,7 +365,7 @@ in ``signoff/pending`` holds the best figure.
        on every cycle (n5 up to 0.5 V above VOUT at ff_hot).
      - m6 stays a pfet, and its n-well follows the higher of n5 and VOUT
        through two cross-coupled pfets. m5's deep n-well moved to VOUT. The
-       well then follows n5's peak, so it reaches 2.070 V against the
+       well then follows n5's peak, so it reaches 2.066 V against the
        substrate at tt (``sensitivity_well_stress``, open).
      - Sensitivity and efficiency at every corner, and the leakage screen.
    * - H5
@@ -401,7 +406,8 @@ in ``signoff/pending`` holds the best figure.
        test-mode clamp in the limiter, armed by DIS itself and needing no
        reference, sinks 5 uA at 1.693, 1.763 and 1.576 V at tt, ss_cold and
        ff_hot (``testclamp`` bench). It draws 11.7 nA at 1.2 V at ff_hot, over
-       the plan's 10 nA budget, and the leakage screen reads 47.8 nA there.
+       the plan's 10 nA budget (quiescent bench, schematic, commit 6754385),
+       and the leakage screen reads 67.6 nA there.
      - ``testmode_rf`` (RF on through the step that raises DIS) and the
        leakage screen at ff_hot.
    * - H9
@@ -410,7 +416,8 @@ in ``signoff/pending`` holds the best figure.
        reset. Its flip-flops came up high, all four mux channels closed at
        once and DIS latched.
      - A power-on reset on VDDT (``por``) holds the sequencer's reset until
-       VDDT passes about 1.2 V (1.18 to 1.30 V over the corners), and the
+       VDDT passes about 1.2 V (1.18 to 1.30 V over the corners, DC sweep of
+       the schematic at commit d1fab9b), and the
        reset is TMODE and POR_N together, whatever order the tester uses.
      - The Icarus reset test with TMODE high from power-up, and
        ``testmode_rf`` (row ``testmode_power_reset``), whose sequencer

@@ -291,7 +291,8 @@ negative anode current).
 The sequencer counts TCLK rising edges while TMODE is high and holds its last
 step. TMODE low resets it, which is field operation. A power-on reset on VDDT
 holds it in reset until VDDT passes about 1.2 V (1.18 to 1.30 V over the
-corners) and for about 1 us after a fast VDDT edge, so you may raise TMODE
+corners, DC sweep of the schematic at commit d1fab9b) and for about 1 us after
+a fast VDDT edge, so you may raise TMODE
 before, with or after VDDT.
 
 | Step | ATEST | Load sink | DIS | Use |
@@ -307,9 +308,10 @@ You must remove RF and force VOUT in step 36, because the leakage screen
 reads the chain with no RF. DIS opens the precise loop and the clamp, but the
 port detector needs no DIS, and a weak test-mode clamp, armed by DIS, holds
 VOUT under 1.9 V if RF at -12 dBm is left on (the testmode_rf bench peaks at
-1.80 to 1.84 V over the corners). VOUT does not hold one level, though. It
-falls back after its peak, and 3.2 us after DIS it was at 1.67 V at tt and
-1.58 V at ff_hot and rising again (row testmode_rf_held in `signoff/pending`).
+1.80 to 1.84 V over the corners in the CI run of commit 1ac0fce, extracted
+core). VOUT does not hold one level, though. It falls back after its peak, and
+3.2 us after DIS it was at 1.67 V at tt and 1.58 V at ff_hot and rising again
+(commit 090b914) (row testmode_rf_held in `signoff/pending`).
 
 ## Bench CPU time
 
