@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sensitivity gmid benches benches-fresh match match-board pair-sweep vout-cap crossings overload-start rtl layout layout-png logic flow test check signoff clean
+.PHONY: all sensitivity gmid benches benches-fresh match match-board pair-sweep vout-cap crossings overload-start mid-start rtl layout layout-png logic flow test check signoff clean
 
 all: sensitivity
 
@@ -44,6 +44,10 @@ crossings: rtl layout
 # the whole macro's dead start at +10 dBm at every corner, outside CI; writes doc/overload_start_results.rst
 overload-start: rtl layout
 	$(PYTHON) tools/overload_start.py
+
+# the same start at -5 dBm at ss_cold, outside CI; writes doc/dead_start_m5dbm_results.rst
+mid-start: rtl layout
+	$(PYTHON) tools/overload_start.py --dbm -5 --stop 40u --corner ss_cold
 
 rtl: build/rtl/sequencer.spice
 

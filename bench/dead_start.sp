@@ -1,12 +1,14 @@
-* dead_start: whole macro from zero at +10 dBm, through REF_OK and READY
+* dead_start: whole macro from zero at +10 dBm, through REF_OK, READY and the handover
 
 .include $ROOT/spice/board.spice
 .include $ROOT/spice/wharfrect_analog.spice
 
 .param freq=915e6
-.param a_high={0.5*sqrt(8*50*1e-3*pwr(10, 10/10))}
+* available power; tools/overload_start.py --dbm runs the same start at another level
+.param dbm=10
+.param a_high={0.5*sqrt(8*50*1e-3*pwr(10, dbm/10))}
 
-* source: floating 50 ohm at +10 dBm, ramped over 20 cycles, and the product
+* source: floating 50 ohm at dbm, ramped over 20 cycles, and the product
 * board's L-section
 bsrcp sp cm v = {a_high*min(1, time*freq/20)*sin(2*3.14159265*freq*time)}
 bsrcn cm sn v = {a_high*min(1, time*freq/20)*sin(2*3.14159265*freq*time)}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Dead start at +10 dBm: VOUT, stress, REF_OK and READY"""
+"""Dead start of the whole macro: VOUT, stress, REF_OK, the handover and READY"""
 
 import os
 import sys
@@ -13,19 +13,6 @@ from wharfrect import handover, measure  # noqa: E402
 
 # VOUT after READY is judged only if the run goes on this long past it
 HOLD_AFTER_READY = 2e-6
-
-
-# VOUT under which REF_OK's level means nothing
-VOUT_LOGIC = 0.3
-
-
-def last_rise(time, line, vout):
-    """Start of the high stretch that a logic line ends the run in, or None if it ends low."""
-    high = (line > 0.5 * vout) & (vout > VOUT_LOGIC)
-    if not high[-1]:
-        return None
-    low = np.flatnonzero(~high)
-    return float(time[low[-1] + 1]) if len(low) else float(time[0])
 
 
 def main():
@@ -43,11 +30,16 @@ def main():
     print(f"worst device: {result.device} ({'-'.join(result.terminals)})", flush=True)
 
     # Time REF_OK's lasting rise and READY's first, each only if it rose
-    ref_ok = last_rise(time, waves["xdut.ref_ok"], vout)
+    ref_ok = handover.last_rise(time, waves["xdut.ref_ok"], vout)
     if ref_ok is None:
         print("dead_start_post: REF_OK is low at the end, so it has no figure", flush=True)
     else:
         print(f"t_ref_ok_us = {ref_ok * 1e6:.6g}", flush=True)
+    handed = handover.last_rise(time, waves["xdut.xlimit.handed"], vout)
+    if handed is None:
+        print("dead_start_post: the clamp is armed at the end, so the handover has no figure", flush=True)
+    else:
+        print(f"t_handover_us = {handed * 1e6:.6g}", flush=True)
     ready = handover.handover(time, vout, waves["ready"]).ready_time
     if ready is None:
         print("dead_start_post: READY never rose, so it has no figure", flush=True)

@@ -1,8 +1,10 @@
-* handover: housekeeping from zero at +10 dBm-class current
+* handover: housekeeping from zero, through REF_OK, READY and the clamp's handover
 
-* The chain is a Thevenin source behind its output resistance, the limiter
-* loop bench's 300 ohm, with the open-circuit level that drives isrc into
-* VOUT at 1.8 V. It ramps from zero in 1 us, the overload bench's envelope.
+* The chain is a Thevenin source behind its output resistance, with the
+* open-circuit level that drives isrc into VOUT at 1.8 V. It ramps from zero in
+* 1 us, the overload bench's envelope. Two runs are at +10 dBm-class current
+* behind the limiter loop bench's 300 ohm, and one is a light load: 25 uA behind
+* 20 kohm, 2.3 V open, where the clamp carries under 20 uA at REF_OK.
 .param isrc=5m rsrc=300
 vchain src 0 pwl(0 0 1u {1.8 + isrc*rsrc})
 rchain src vout {rsrc}
@@ -23,20 +25,37 @@ xport rfp rfn port_gate 0 port_shunt
 
 .control
 set num_threads=1
-save v(vout) v(ready) v(refok)
+save v(vout) v(ready) v(refok) v(vref) v(xlim.handed)
 
-* run each current through REF_OK and READY, past the slowest corner's handover
-foreach current 1m 5m
-  alterparam isrc=$current
+* run each source through REF_OK, READY and the clamp's handover, which waits
+* for VREF to settle, past the slowest corner's handover
+* cases: 1 for 1 mA, 2 for 5 mA, 3 for the light load (ngspice compares numbers only)
+foreach case 1 2 3
+  if $case eq 1
+    alterparam isrc=1m
+    alterparam rsrc=300
+  end
+  if $case eq 2
+    alterparam isrc=5m
+    alterparam rsrc=300
+  end
+  if $case eq 3
+    alterparam isrc=25u
+    alterparam rsrc=20k
+  end
   reset
-  tran 2n 50u 0 5n uic
+  tran 2n 80u 0 5n uic
   meas tran vout_top max v(vout)
   meas tran t_refok when v(refok)=0.5 rise=1
-  echo handover at $current: VOUT peak $&vout_top V, REF_OK at $&t_refok s
-  if $current eq 1m
-    write handover_1ma.raw v(vout) v(ready) v(refok)
-  else
-    write handover_5ma.raw v(vout) v(ready) v(refok)
+  echo handover case $case: VOUT peak $&vout_top V, REF_OK at $&t_refok s
+  if $case eq 1
+    write handover_1ma.raw v(vout) v(ready) v(refok) v(vref) v(xlim.handed)
+  end
+  if $case eq 2
+    write handover_5ma.raw v(vout) v(ready) v(refok) v(vref) v(xlim.handed)
+  end
+  if $case eq 3
+    write handover_light.raw v(vout) v(ready) v(refok) v(vref) v(xlim.handed)
   end
 end
 .endc

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wharfrect.handover import Handover, figure_lines, handover, worst
+from wharfrect.handover import Handover, figure_lines, handover, last_rise, vref_error, worst
 from wharfrect.measure import MeasureError
 
 T = np.linspace(0, 50e-6, 5001)
@@ -61,3 +61,55 @@ def test_no_runs_is_an_error():
     with pytest.raises(MeasureError):
         worst([])
     assert Handover(1.0, None, None).ready_time is None
+
+
+def settling_reference(handed_at=None, overshoot=0.2):
+    """VREF falling to 0.45 V from 0.45 V plus overshoot, the latch following VOUT from handed_at."""
+    vout = np.full_like(T, 1.6)
+    vref = 0.45 * (1 + overshoot * np.exp(-T / 5e-6))
+    handed = np.zeros_like(T)
+    if handed_at is not None:
+        handed = np.where(T >= handed_at, vout, 0.0)
+    return vref, handed, vout
+
+
+def test_vref_error_at_the_handover():
+    print("handover: latch set at 10 us on a VREF 20% high at the start")
+    vref, handed, vout = settling_reference(handed_at=10e-6)
+    expected = 0.2 * np.exp(-2) / (1 + 0.2 * np.exp(-10))
+    assert vref_error(T, vref, handed, vout) == pytest.approx(expected, rel=1e-2)
+
+    print("handover: the same VREF rising from 20% low gives a negative error")
+    low = settling_reference(handed_at=10e-6, overshoot=-0.2)
+    assert vref_error(T, *low) == pytest.approx(-0.2 * np.exp(-2) / (1 - 0.2 * np.exp(-10)), rel=1e-2)
+
+    print("handover: a later handover gives a smaller error")
+    later = settling_reference(handed_at=30e-6)
+    assert abs(vref_error(T, *later)) < abs(vref_error(T, vref, handed, vout)) / 10
+
+
+def test_vref_error_without_a_handover_gives_no_figure():
+    print("handover: latch never set")
+    assert vref_error(T, *settling_reference()) is None
+
+
+def test_vref_error_of_bad_inputs_is_an_error():
+    print("handover: vectors of different lengths")
+    vref, handed, vout = settling_reference(handed_at=10e-6)
+    with pytest.raises(MeasureError):
+        vref_error(T, vref[:-5], handed, vout)
+    with pytest.raises(MeasureError):
+        vref_error(T, vref, handed, vout[:-5])
+
+
+def test_last_rise_skips_an_early_glitch():
+    print("handover: latch glitching high at 1 us, low, then set at 20 us")
+    vout = np.minimum(T / 2e-6, 1.0) * 1.6
+    line = np.where((T > 1e-6) & (T < 1.5e-6), vout, 0.0) + np.where(T >= 20e-6, vout, 0.0)
+    assert last_rise(T, line, vout) == pytest.approx(20e-6, abs=2e-8)
+
+    print("handover: a line that ends low has no rise")
+    assert last_rise(T, np.where(T < 30e-6, vout, 0.0), vout) is None
+
+    print("handover: a line high from the start rises where VOUT passes the logic level")
+    assert last_rise(T, vout, vout) == pytest.approx(0.3 / 1.6 * 2e-6, abs=2e-8)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole macro's dead start at +10 dBm at every corner, outside CI"""
+"""Whole macro's dead start at +10 dBm, or another level, at every corner, outside CI"""
 
 import argparse
 import re
@@ -17,10 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "overload_start/wharfrect.toml"
 BENCH = "dead_start"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-RESULTS = ROOT / "doc" / "overload_start_results.rst"
-LOGS = ROOT / "build" / "overload_start"
+LEVEL = 10
+STOP = "30u"
 
-# the deck's save line and its run
+# the deck's level, its save line and its run
+LEVEL_LINE = re.compile(r"^\.param dbm=10$", re.M)
 SAVE_LINE = re.compile(r"^save v\(vout\) .*$", re.M)
 TRAN_LINE = re.compile(r"^tran 40p 30u 0 40p uic$", re.M)
 EXTRA_SAVES = ("vout", "ready", "xdut.ref_ok", "xdut.vref", "rfp", "rfn")
@@ -37,9 +38,20 @@ def device_nodes(run_deck):
     return sorted(nodes | set(EXTRA_SAVES))
 
 
-def run_corner(corner):
+def results_path(dbm):
+    """The results file of a level: the +10 dBm start keeps its own name."""
+    if dbm == LEVEL:
+        return ROOT / "doc" / "overload_start_results.rst"
+    return ROOT / "doc" / f"dead_start_{'m' if dbm < 0 else 'p'}{abs(dbm):g}dbm_results.rst"
+
+
+def logs_path(dbm):
+    return ROOT / "build" / ("overload_start" if dbm == LEVEL else f"dead_start_{dbm:g}dbm")
+
+
+def run_corner(corner, dbm, stop):
     """One corner in a copy of the project of its own, since signoff sim runs share a folder per bench."""
-    log = LOGS / f"{corner}.log"
+    log = logs_path(dbm) / f"{corner}.log"
     with tempfile.TemporaryDirectory(prefix=f"wharfrect-overload-start-{corner}-") as scratch:
         copy = Path(scratch) / "wharfrect"
         shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__"))
@@ -47,8 +59,9 @@ def run_corner(corner):
         shutil.copytree(ROOT / "build" / "gds", copy / "build" / "gds")
         deck = copy / "bench" / "dead_start.sp"
         text = deck.read_text()
-        if not SAVE_LINE.search(text) or not TRAN_LINE.search(text):
-            raise SystemExit("overload-start: the dead start deck lacks its save or tran line")
+        if not LEVEL_LINE.search(text) or not SAVE_LINE.search(text) or not TRAN_LINE.search(text):
+            raise SystemExit("overload-start: the dead start deck lacks its level, save or tran line")
+        text = LEVEL_LINE.sub(f".param dbm={dbm:g}", text)
 
         # Take the device nodes from a run of one step
         print(f"overload-start: {corner}: listing device nodes in {copy}", flush=True)
@@ -59,7 +72,8 @@ def run_corner(corner):
                              corner / "run.sp")
         lines = ["save " + " ".join(f"v({node})" for node in nodes[start:start + 8])
                  for start in range(0, len(nodes), 8)]
-        deck.write_text(SAVE_LINE.sub(lambda _: "\n".join(lines), text))
+        text = SAVE_LINE.sub(lambda _: "\n".join(lines), text)
+        deck.write_text(TRAN_LINE.sub(f"tran 40p {stop} 0 40p uic", text))
         print(f"overload-start: {corner}: {len(nodes)} nodes saved", flush=True)
 
         # Run the dead start
@@ -70,26 +84,28 @@ def run_corner(corner):
     return corner, result.returncode
 
 
-def rows_of(corner, returncode):
+def rows_of(corner, returncode, logs):
     """Rows and timing figures that one corner's run printed."""
-    text = (LOGS / f"{corner}.log").read_text() if (LOGS / f"{corner}.log").exists() else ""
+    text = (logs / f"{corner}.log").read_text() if (logs / f"{corner}.log").exists() else ""
     rows = [(corner,) + row for row in results_file.log_rows(text)]
     times = {}
     for line in text.splitlines():
-        for key, value in re.findall(r"(t_ref_ok_us|t_ready_us|t_vout_max_us)=(\S+?),?(?=\s|$)", line):
+        for key, value in re.findall(r"(t_ref_ok_us|t_handover_us|t_ready_us|t_vout_max_us)=(\S+?),?(?=\s|$)", line):
             times[key] = value
     if not rows:
         rows.append((corner, "(no row printed)", "", "", f"exit {returncode}, see {corner}.log"))
-    for key in ("t_ref_ok_us", "t_ready_us", "t_vout_max_us"):
+    for key in ("t_ref_ok_us", "t_handover_us", "t_ready_us", "t_vout_max_us"):
         rows.append((corner, key, f"{times[key]} us" if key in times else "not printed", "", ""))
     return rows
 
 
-def write_results(rows, cpu_minutes, commit):
+def write_results(rows, cpu_minutes, commit, dbm, stop, corners):
     header = ["Corner", "Row", "Figure", "Limit", "Status"]
-    results_file.write(RESULTS, "tools/overload_start.py (make overload-start)",
-                       f"at commit {commit}, whole macro with the drawn core extracted, {cpu_minutes} CPU minutes "
-                       "for the three corners.", header, rows)
+    target = "make overload-start" if dbm == LEVEL else f"tools/overload_start.py --dbm {dbm:g} --stop {stop}"
+    results_file.write(results_path(dbm), f"tools/overload_start.py ({target})",
+                       f"at commit {commit}, whole macro from zero at {dbm:+g} dBm for {stop}s, with the drawn core "
+                       f"extracted, {cpu_minutes} CPU minutes for {', '.join(corners)}. The row names are those of "
+                       "the +10 dBm start.", header, rows)
 
 
 def main():
@@ -98,23 +114,26 @@ def main():
     parser.add_argument("--logs", action="store_true", help="write the table from the logs of the last runs")
     parser.add_argument("--commit", help="with --logs, the commit that the logged runs were made at")
     parser.add_argument("--cpu", help="with --logs, the CPU minutes that the logged runs took")
+    parser.add_argument("--dbm", type=float, default=LEVEL, help="available power of the start")
+    parser.add_argument("--stop", default=STOP, help="length of the run, as ngspice writes it")
     args = parser.parse_args()
+    logs = logs_path(args.dbm)
     commit = args.commit if args.logs and args.commit else results_file.head_commit()
 
-    LOGS.mkdir(parents=True, exist_ok=True)
+    logs.mkdir(parents=True, exist_ok=True)
     corners = args.corner or list(CORNERS)
     if args.logs:
         codes = {corner: "unknown" for corner in corners}
     else:
         with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            codes = dict(pool.map(run_corner, corners))
+            codes = dict(pool.map(lambda corner: run_corner(corner, args.dbm, args.stop), corners))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     if args.logs:
         cpu_minutes = args.cpu or "not measured (table from logs)"
     else:
         cpu_minutes = f"{(usage.ru_utime + usage.ru_stime) / 60:.0f}"
-    rows = [row for corner in corners for row in rows_of(corner, codes[corner])]
-    write_results(rows, cpu_minutes, commit)
+    rows = [row for corner in corners for row in rows_of(corner, codes[corner], logs)]
+    write_results(rows, cpu_minutes, commit, args.dbm, args.stop, corners)
     missed = [row for row in rows if row[4] and not row[4].startswith("met")]
     for row in missed:
         print(f"overload-start: {row[0]}: {row[1]} {row[2]} {row[4]}", flush=True)

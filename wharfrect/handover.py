@@ -8,6 +8,9 @@ from wharfrect.measure import MeasureError, as_pair, crossing, value_at
 
 READY_LEVEL = 0.5
 
+# VOUT under which a logic line's level means nothing
+VOUT_LOGIC = 0.3
+
 
 class Handover(NamedTuple):
     vout_peak: float
@@ -35,6 +38,41 @@ def handover(t, vout, ready, level=READY_LEVEL):
     except MeasureError:
         return Handover(peak, None, None)
     return Handover(peak, rise, value_at(t, vout, rise))
+
+
+def last_rise(t, line, vout, level=READY_LEVEL, vout_logic=VOUT_LOGIC):
+    """Start of the high stretch that a logic line ends the run in, or None if it ends low.
+
+    The line is high above level times VOUT, and only while VOUT is over
+    vout_logic, under which its level means nothing.
+    """
+    t, line = as_pair(t, line)
+    _, vout = as_pair(t, vout)
+    if len(line) != len(vout):
+        raise MeasureError("the line and VOUT have different lengths")
+    high = (line > level * vout) & (vout > vout_logic)
+    if not high[-1]:
+        return None
+    low = np.flatnonzero(~high)
+    return float(t[low[-1] + 1]) if len(low) else float(t[0])
+
+
+def vref_error(t, vref, handed, vout):
+    """VREF's deviation where the handed latch last rose, as a share of its last value.
+
+    A latch that is low at the end gives None, so that a row reading the figure
+    fails rather than passes.
+    """
+    t, vref = as_pair(t, vref)
+    if len(vref) != len(handed):
+        raise MeasureError("VREF and the latch have different lengths")
+    final = vref[-1]
+    if final <= 0:
+        raise MeasureError(f"VREF ends at {final:.4g} V")
+    rise = last_rise(t, handed, vout)
+    if rise is None:
+        return None
+    return value_at(t, vref, rise) / final - 1
 
 
 def worst(results):
