@@ -1188,9 +1188,81 @@ REF_OK still rises with VREF high
    (4.54 us) and was still 0.449 V at 20 us, because NBIAS, with its 3 to
    4 pF of gates, is the core's slow variable either way. The release also
    drew 140 nA at rest. None of these was kept. A timer is therefore not
-   enough with this core, and a check of VREF's own settling (its rate, or
-   the core's two branch currents against each other) is still to be built.
-   Open.
+   enough with this core. REF_OK still rises on its timer, and the limiter's
+   handover now waits for VREF itself (the entries below).
+
+Handover on an unsettled VREF under a light load
+   The handover bench's light-load run (2.3 V behind 20 kohm, schematic,
+   ``signoff sim`` at commit 69a2607) peaked at 2.096 V at ss_cold and
+   1.959 V at tt. REF_OK rose with VREF 40 to 56% high, the clamp carried
+   under the check's 20 uA, so the latch disarmed it at once, and the
+   precise loop regulated to 3.8 times that VREF. The limiter now holds its
+   handover (the precise gate's hold, the tie and the latch) until VREF and
+   a copy lagged through 5 Mohm and 1 pF have stayed within 13 to 18 mV of
+   each other for 6 to 8 us, whatever the clamp carries. The light-load run
+   then peaks at 1.884, 1.851 and 1.757 V at ss_cold, tt and ff_hot, and
+   VREF is within 1.5% of its final value where the clamp is handed over
+   (handover bench, schematic, ``signoff sim`` of the commit that added the
+   check). The handover comes 17 to 45 us into a dead start, against 5 to
+   12 us before, and the clamp holds VOUT meanwhile. Under the light load
+   VOUT then relaxes between about 1.74 and 1.885 V at ss_cold, as it did
+   before the check once VREF had settled (1.71 to 1.877 V): the boost
+   comparator fires 5% over the precise level until the amplifier has
+   charged the precise gate.
+
+Faster reference, not kept
+   Twice the core's current with the same mirrors cut the reference's
+   small-signal settling time constant from 5.3 to 2.6 us at tt and from
+   6.1 to 3.0 us at ss_cold, for 0.45 uA more draw at 1.2 V (plain ngspice,
+   schematic). A kick limited to about 100 nA through res_high_po removed
+   the overshoot, but the core then came up from below over 20 to 30 us.
+   With the settle check the reference's speed no longer sets the
+   handover's safety, so neither was kept.
+
+Settle check on a capacitor's return current
+   The first check returned the boost comparator's 1.25 pF low-pass
+   capacitor through a diode fed with 12 nA and compared the diode's
+   current with its feed. After each large step of VREF the return node
+   had to swing 0.2 V at about 10 mV/us, so the check read falling for
+   20 us after REF_OK, and meanwhile the tie dragged VOUT to 1.18 V at tt
+   (handover bench, light load, plain ngspice). It was replaced by the
+   lagged window comparator.
+
+Window comparator on the pair's drains
+   With each output on a drain of the pair, against a 4:3 mirror of the
+   other side, the output devices saw up to 0.5 V more drain voltage than
+   the diode side, and channel-length modulation at L 0.5 um cancelled the
+   designed offset, so both outputs rose together. Every pair device now
+   drives a diode and the outputs compare copies. With a pair of W 16 um,
+   L 1 um the trips spread by 4 to 6 mV at one sigma over 24 mismatch
+   samples at tt, and one came within 2.5 mV of zero; the pair is W 32 um,
+   L 4 um. With loads of W 4 um, L 8 um the comparator took about 8 us to
+   bias up at ss_cold, and it flagged the falling VREF only 3.5 us after
+   REF_OK, while the timer had nearly tripped. The loads are at L 4 um.
+
+Settle check's draw taken from the precise shunt
+   Left running, the comparator drew 0.13 uA from VOUT. The limiter_loop
+   bench takes that from the precise shunt's 1 uA, and the margin at 1 uA
+   and 1 nF fell from 51.2 to 44.3 deg at tt (a fixed 40 nA gave 49.4 deg
+   and 72 nA gave 48.0 deg). Cut off outright once the timer tripped, the
+   pair's gate charge pulled vlag down by 17 mV and, through the lag
+   resistor, held VREF about 1% low for over 10 us at tt. A switch that
+   opened the lag at that moment left vlag without a DC path, and the
+   limiter_loop bench's operating point at ss_cold then needed source
+   stepping in 15 cases and landed at VOUT 0.95 V in one of them, which read
+   -56 deg. The comparator now drops to a trickle bias of about a fifth of
+   an NBIAS unit and the lag stays connected, which gives 50.2, 52.2 and
+   54.4 deg at tt, ss_cold and ff_hot. Because the comparator runs
+   at full bias while REF_OK is low, the clamp path of the onset bench,
+   which holds REF_OK low, now reads its 1 uA onset at 1.383 V at tt
+   against 1.432 V.
+
+Leakage screen read the comparator's diodes
+   With the settle check in, the leakage screen at ff_hot read 105.6 nA
+   against 67.6 nA (leakage bench, drawn core extracted). It reads the
+   force 3.6 us after DIS rises, and the comparator's two pfet diodes were
+   still charging towards VOUT on their own falling current. Both are now
+   held at VOUT under DIS, and the screen reads 72.3 nA.
 
 Test-mode clamp drew too much under its knee
    The weak clamp is armed by DIS and needs no reference. A stack of a

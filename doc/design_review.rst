@@ -297,7 +297,7 @@ Review of the corners run
 -------------------------
 
 The run that met every row at every corner with the chain drawn and
-extracted was reviewed in the same way (H1 to H9), and the changes it asked
+extracted was reviewed in the same way (H1 to H10), and the changes it asked
 for were read a second time (J1 to J5). Where a row is still open its entry
 in ``signoff/pending`` holds the best figure. The figures in these rows come
 from the clean-clone CI run of commit 1ac0fce, with the drawn core extracted
@@ -422,6 +422,12 @@ and the other blocks on the schematic, unless a row names another run.
      - The Icarus reset test with TMODE high from power-up, and
        ``testmode_rf`` (row ``testmode_power_reset``), whose sequencer
        lines must stay low before the first clock.
+   * - H10
+     - high
+     - Under a light load (2.3 V behind 20 kohm) the clamp was handed over at
+       REF_OK with VREF 40% high, and VOUT reached 2.096 V at ss_cold.
+     - The handover waits for a settle check of VREF.
+     - ``handover_light_vout_peak``, ``handover_vref_error``.
    * - J1
      - high
      - A port pump referenced to VSS would give the port shunt an onset

@@ -38,17 +38,17 @@ xmshunt VOUT gate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=40
 * reference's bias rose (limiter_loop bench)
 xcff VOUT gate sky130_fd_pr__cap_mim_m3_1 w=34 l=34 m=1
 
-* start-up hold: until the reference has settled, an inverter of REF_OK turns on
-* a pull-down of the shunt gate. Without it the coupling from VOUT lifts the gate
-* while NBIAS is still at VSS, and the shunt held VOUT near 0.6 V at -12 dBm.
-* The clamp below protects VOUT meanwhile.
+* start-up hold: until REF_OK is high and VREF has settled (waiting low, see the
+* settle check below), a pull-down holds the shunt gate. Without it the coupling
+* from VOUT lifts the gate while NBIAS is still at VSS, and the shunt held VOUT
+* near 0.6 V at -12 dBm. The clamp below protects VOUT meanwhile.
 * inverter: lvt pfet at L 2, as every pfet here that is off in normal use, nothing static
 xmpnr notready REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnnr notready REF_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pull-down: nfet_01v8_lvt, 10 nA/um at VGS 0.35 V and 1 uA/um at 0.56 V (tt table,
 * L 1), so it holds the gate near VSS against the 0.7 uA that 2.3 pF couples from
 * a 0.3 V/us start-up while VOUT is still near 0.5 V
-xmhold gate notready VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmhold gate waiting VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * boost: once VOUT passes the precise level by about 60 mV, a comparator drives
 * about 10 uA into the clamp's gate. The amplifier alone slews its own gate at
@@ -107,21 +107,120 @@ xccff VOUT cgate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
 * clamp shunt: same device as the precise loop's shunt
 xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 
+* settle check
+* REF_OK rises on a timer, and after a fast start VREF is then still up to 56%
+* high and settles over 15 to 25 us. A precise loop handed over on that VREF
+* regulates to 3.8 times it, and under a light load VOUT ran to 2.1 V. So the
+* handover waits until VREF and a copy of it lagged by about 6 us have stayed
+* within about 15 mV of each other for 6 to 8 us. Once that has happened it
+* holds until REF_OK falls, so a later step of VREF leaves the loop alone.
+* lag: 5 Mohm of res_high_po into 1 pF and the pair's gate, near the
+* reference's own settling time constant (5 to 6 us)
+xrkl VREF vlag VSS sky130_fd_pr__res_high_po w=0.35 l=5000
+xckl vlag VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+* bias: two NBIAS units into a pfet diode until the timer below has tripped,
+* and then a trickle of about a fifth of a unit, so that the comparator adds
+* under 20 nA to the quiescent draw. Left at full bias it drew 0.13 uA, which
+* the precise shunt gives up, and the margin at 1 uA and 1 nF fell from 51 to
+* 44 deg at tt (limiter_loop bench).
+* Cutting the tail outright pulled VREF 1% low at the handover through the
+* pair's gates. DIS turns it off.
+xmkdp disb DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkdn disb DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkbn sbias NBIAS kbias VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkbw kbias quietb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkbt sbias NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkbp sbias sbias VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkbo sbias disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tail: twice the diode, 48 nA at tt
+xmkt stail sbias VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair: pfet_01v8_lvt at 0.75 nA/um, gm/ID 21 (tt table, L 4), which keeps the
+* tail in saturation with VOUT near 0.9 V at ss_cold. 128 um2 each, and wells
+* on the common source as in the READY comparator.
+xmka fa VREF stail stail sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmkb fb vlag stail stail sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* loads: diodes on both sides, so that both pair devices see the same drain
+* voltage. nfet_01v8_lvt at 3 nA/um, gm/ID 28 (tt table, L 4).
+xmkfa1 fa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkfa2 fa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkfb1 fb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkfb2 fb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* copies of each side into pfet diodes, L 8 for output resistance
+xmkca1 pa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkca2 pa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkcb1 pb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkcb2 pb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkpa pa pa VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkpb pb pb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* both diodes held at VOUT under DIS: left to their own falling current they still
+* drew about 38 nA from VOUT 3.6 us after DIS at ff_hot (leakage bench)
+xmkpu pa disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkpv pb disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* window: each output sets one side against 1.5 times the other, so it rises
+* once VREF and vlag differ by n VT ln 1.5, 13 to 18 mV over the corners (DC
+* sweep, schematic). Over 24 mismatch samples at each of tt (VOUT 1.2 V),
+* ss_cold (0.9 V) and ff_hot (1.9 V) every trip stayed 6 mV or more from zero.
+xmkup up pb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkua1 up fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkua2 up fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkua3 up fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkdo down pa VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkdb1 down fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkdb2 down fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkdb3 down fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* outputs held low while the comparator is off, so that calm draws nothing
+xmkus up steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkux up DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkds down steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkdx down DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* calm: NOR of up and down
+xmkcp1 calmp up VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkcp2 calm down calmp VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkcn1 calm up VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkcn2 calm down VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* settling: NAND of REF_OK and calm
+xmkhp1 settling REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkhp2 settling calm VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkhn1 settling REF_OK shmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkhn2 shmid calm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* timer: quiet charges through 8 Mohm into 1.15 pF while settling is low, 5.7
+* to 7.9 us to the inverter's trip over the corners (handover bench), and is
+* cleared while settling is high until it has tripped. REF_OK low clears it at
+* any time. Both switches are off while it is cleared, so it draws nothing then.
+xmkqs quiettop settling VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkqk quiettop quietb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrkq quiettop quiet VSS sky130_fd_pr__res_high_po w=0.35 l=8000
+xckq quiet VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=1
+xmkqc quiet settling qclear VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkqg qclear quietb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkqn quiet notready VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* inverters: long channels limit the crowbar current while quiet crosses the trip
+xmkip quietb quiet VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkin quietb quiet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmksp steady quietb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmksn steady quietb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* waiting: NAND of REF_OK and steady; it holds the precise gate, the tie and the
+* latch below
+xmkwp1 waiting REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkwp2 waiting steady VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkwn1 waiting REF_OK wmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkwn2 wmid steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * handover to the precise loop
-* Once REF_OK is high, the clamp's sense also charges the precise shunt's gate,
+* Once waiting is low, the clamp's sense also charges the precise shunt's gate,
 * ten times its stack current, so the precise shunt takes the clamp's current
 * at the clamp's level and the clamp's own gate drains. The clamp is disarmed
-* only then. Disarming it at REF_OK left the precise gate at VSS and VOUT ran
+* only then. Disarming it at once left the precise gate at VSS and VOUT ran
 * to 2.3 V. The amplifier then walks VOUT up to the precise level at about
 * 5 mV/us, the rate at which its 12 nA pulls the gate against 2.3 pF.
-xmtsw tietop notready VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtsw tietop waiting VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtie gate sense tietop VOUT sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * handover check: the clamp's replica at 1/100 against the precise shunt's at
 * 1/200 and 16 NBIAS units, so the check passes once the precise shunt carries
 * twice the clamp's current, or at once if the clamp carries under about 20 uA.
-* The chain's spare current at -12 dBm is a few uA, and there the handover stays
-* as quick as a plain REF_OK, which the precise loop follows.
+* The chain's spare current at -12 dBm is a few uA, and there the handover
+* follows the settle check at once.
 xmqc cmirror cgate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmqd cmirror cmirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqm clamped cmirror VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -133,12 +232,13 @@ xmqx clamped DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 
 xmqip taken clamped VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmqin taken clamped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* handed latch: set by REF_OK and the check, cleared while REF_OK is low, so
-* the clamp does not re-arm when the precise shunt goes idle. Weak lvt pfets
-* at L 4 let the set and clear devices overpower the latch.
+* handed latch: set by REF_OK, steady and the check, cleared while waiting is
+* high, so the clamp does not re-arm when the precise shunt goes idle. Weak lvt
+* pfets at L 4 let the set and clear devices overpower the latch.
 xmhs1 handedb REF_OK hset VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhs2 hset taken VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhc handed notready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhs2 hset taken hsteady VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhs3 hsteady steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhc handed waiting VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhp1 handed handedb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhn1 handed handedb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhp2 handedb handed VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -29,6 +29,7 @@ VOUT on one analog pin and load VOUT with a binary-weighted sink.
    vref --> ready_det --> READY                     |                   |   + 60 pF decap
      +----> limiter: precise shunt on VREF, <-------+-------------------+
             reference-free clamp with its handover latch,
+            VREF settle check that holds the handover,
             boost comparator, test-mode clamp armed by DIS
             +--> PORT_GATE --> port_shunt across RFP, RFN
    port_det: pump on RFP, RFN from MID --> PORT_GATE (wired-OR)
@@ -142,7 +143,8 @@ The whole macro's dead start at +10 dBm through REF_OK and READY is too long
 for CI (30 us at 40 ps). `make overload-start` runs it at the three corners
 outside CI and writes `doc/overload_start_results.rst`, with the commit and
 the CPU time of its run. Its run at commit 773bddb (extracted core, 221 CPU
-minutes for the three corners) gave:
+minutes for the three corners), before the limiter's handover waited for
+VREF to settle, gave:
 
 | Corner | REF_OK | READY | VOUT at READY | VOUT peak in 30 us | Stress |
 |---|---|---|---|---|---|
@@ -159,8 +161,8 @@ ss_cold passes 1.95 V, as in the overload bench's dead start
 | Port | Type | Domain | Function |
 |---|---|---|---|
 | RFP, RFN | RF input | floating | Differential input from the off-chip L-section. The common mode is set on chip from the chain's mid node. |
-| VOUT | supply output | harvested | 0.9 to 1.8 V. The storage capacitor is off the macro and may be 10 pF to 1 nF. |
-| READY | output | VOUT | High once VOUT has risen through 0.9 to 1.0 V, with hysteresis, and never before the reference has settled. |
+| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and the overload step's peak (overload_vout) is open. The storage capacitor is off the macro and may be 10 pF to 1 nF. |
+| READY | output | VOUT | High once VOUT has risen through 0.9 to 1.0 V, with hysteresis, and never before REF_OK, the reference's start-up timer. While VREF is still settling the threshold lies higher, by about 3.5% at READY in the -12 dBm start-up at ss_cold (startup bench, extracted core). |
 | ATEST | analog output | VOUT | Test mux output, open in the field. |
 | TCLK | input | VDDT | Tester clock, 50 MHz at most. |
 | TMODE | input | VDDT | Low is field operation and holds the sequencer in reset. High runs the test sequence. A power-on reset on VDDT also holds the sequencer until VDDT passes about 1.2 V, so TMODE may rise together with VDDT. |
@@ -187,6 +189,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make pair-sweep` | Prints the loss, restoring conductance and end capacitance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
 | `make vout-cap` | Prints the small-signal capacitance on the macro's VOUT at 0.5 to 1.8 V and every corner (`tools/vout_cap.py`). |
 | `make overload-start` | Runs the whole macro's dead start at +10 dBm through REF_OK and READY at tt, ss_cold and ff_hot, each corner in its own copy of the project, and writes `doc/overload_start_results.rst` (`tools/overload_start.py`, outside CI, about an hour and a half of wall time). |
+| `make mid-start` | Runs the same start at -5 dBm for 40 us at ss_cold, through the limiter's handover, and writes `doc/dead_start_m5dbm_results.rst` (outside CI). |
 | `make crossings` | Runs each block's own bench at the five crossings of the ranges in `crossings/wharfrect.toml` and writes `doc/crossings_results.rst` (`tools/crossings.py`, outside CI, about an hour). |
 
 ## The board
