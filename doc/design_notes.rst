@@ -1252,10 +1252,17 @@ Settle check's draw taken from the precise shunt
    stepping in 15 cases and landed at VOUT 0.95 V in one of them, which read
    -56 deg. The comparator now drops to a trickle bias of about a fifth of
    an NBIAS unit and the lag stays connected, which gives 50.2, 52.2 and
-   54.4 deg at tt, ss_cold and ff_hot. Because the comparator runs
-   at full bias while REF_OK is low, the clamp path of the onset bench,
-   which holds REF_OK low, now reads its 1 uA onset at 1.383 V at tt
-   against 1.432 V.
+   54.4 deg at tt, ss_cold and ff_hot.
+
+Settle check's draw under the clamp's onset
+   The comparator runs at full bias while REF_OK is low, and the onset bench
+   counts its draw with the clamp's. At two NBIAS units it drew about 0.2 uA
+   at 1.07 V at ff_hot, and the clamp's 1 uA onset read 1.073 V at ff_hot
+   against 1.1 V (CI run of commit a59763b; 1.216 V before the check). The
+   bias is now one unit, and the onset reads 1.156, 1.406 and 1.562 V at
+   ff_hot, tt and ss_cold (onset bench, schematic, ``signoff sim``). The
+   handover bench's light run then peaks at 1.886, 1.851 and 1.757 V at
+   ss_cold, tt and ff_hot, with VREF within 0.8% at the handover.
 
 Leakage screen read the comparator's diodes
    With the settle check in, the leakage screen at ff_hot read 105.6 nA

@@ -118,29 +118,31 @@ xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=4
 * reference's own settling time constant (5 to 6 us)
 xrkl VREF vlag VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 xckl vlag VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
-* bias: two NBIAS units into a pfet diode until the timer below has tripped,
-* and then a trickle of about a fifth of a unit, so that the comparator adds
-* under 20 nA to the quiescent draw. Left at full bias it drew 0.13 uA, which
-* the precise shunt gives up, and the margin at 1 uA and 1 nF fell from 51 to
-* 44 deg at tt (limiter_loop bench).
+* bias: one NBIAS unit into a pfet diode until the timer below has tripped,
+* and then a trickle of about a fifth of a unit. At one unit the check draws
+* about 0.1 uA at ff_hot while REF_OK is low, which the clamp's onset (1 uA at
+* 1.1 V or more) has room for; two units left it none. The trickle adds under
+* 20 nA to the quiescent draw and takes that little from the precise shunt,
+* whose phase margin at 1 uA and 1 nF falls with every nA it gives up
+* (limiter_loop bench).
 * Cutting the tail outright pulled VREF 1% low at the handover through the
 * pair's gates. DIS turns it off.
 xmkdp disb DIS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkdn disb DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkbn sbias NBIAS kbias VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkbn sbias NBIAS kbias VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkbw kbias quietb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkbt sbias NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkbp sbias sbias VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkbo sbias disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* tail: twice the diode, 48 nA at tt
+* tail: twice the diode, 24 nA at tt
 xmkt stail sbias VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pair: pfet_01v8_lvt at 0.75 nA/um, gm/ID 21 (tt table, L 4), which keeps the
+* pair: pfet_01v8_lvt at 0.38 nA/um, gm/ID 23 (tt table, L 4), which keeps the
 * tail in saturation with VOUT near 0.9 V at ss_cold. 128 um2 each, and wells
 * on the common source as in the READY comparator.
 xmka fa VREF stail stail sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmkb fb vlag stail stail sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * loads: diodes on both sides, so that both pair devices see the same drain
-* voltage. nfet_01v8_lvt at 3 nA/um, gm/ID 28 (tt table, L 4).
+* voltage. nfet_01v8_lvt at 1.5 nA/um, gm/ID 29 (tt table, L 4).
 xmkfa1 fa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkfa2 fa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkfb1 fb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -158,8 +160,10 @@ xmkpu pa disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122
 xmkpv pb disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * window: each output sets one side against 1.5 times the other, so it rises
 * once VREF and vlag differ by n VT ln 1.5, 13 to 18 mV over the corners (DC
-* sweep, schematic). Over 24 mismatch samples at each of tt (VOUT 1.2 V),
-* ss_cold (0.9 V) and ff_hot (1.9 V) every trip stayed 6 mV or more from zero.
+* sweep, schematic, with the bias at two NBIAS units; in weak inversion the
+* trip does not depend on the bias). Over 24 mismatch samples at each of tt
+* (VOUT 1.2 V), ss_cold (0.9 V) and ff_hot (1.9 V) at that bias every trip
+* stayed 6 mV or more from zero.
 xmkup up pb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkua1 up fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkua2 up fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
