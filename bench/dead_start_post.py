@@ -40,6 +40,8 @@ def main():
         print("dead_start_post: the clamp is armed at the end, so the handover has no figure", flush=True)
     else:
         print(f"t_handover_us = {handed * 1e6:.6g}", flush=True)
+        error = handover.vref_error(time, waves["xdut.vref"], waves["xdut.xlimit.handed"], vout)
+        print(f"vref_error_pct = {100 * error:.6g}", flush=True)
     ready = handover.handover(time, vout, waves["ready"]).ready_time
     if ready is None:
         print("dead_start_post: READY never rose, so it has no figure", flush=True)

@@ -1194,7 +1194,7 @@ REF_OK still rises with VREF high
 Handover on an unsettled VREF under a light load
    The handover bench's light-load run (2.3 V behind 20 kohm, schematic,
    ``signoff sim`` at commit 69a2607) peaked at 2.096 V at ss_cold and
-   1.959 V at tt. REF_OK rose with VREF 40 to 56% high, the clamp carried
+   1.959 V at tt. REF_OK rose with VREF 41 to 56% high, the clamp carried
    under the check's 20 uA, so the latch disarmed it at once, and the
    precise loop regulated to 3.8 times that VREF. The limiter now holds its
    handover (the precise gate's hold, the tie and the latch) until VREF and
@@ -1260,9 +1260,21 @@ Settle check's draw under the clamp's onset
    at 1.07 V at ff_hot, and the clamp's 1 uA onset read 1.073 V at ff_hot
    against 1.1 V (CI run of commit a59763b; 1.216 V before the check). The
    bias is now one unit, and the onset reads 1.156, 1.406 and 1.562 V at
-   ff_hot, tt and ss_cold (onset bench, schematic, ``signoff sim``). The
-   handover bench's light run then peaks at 1.886, 1.851 and 1.757 V at
-   ss_cold, tt and ff_hot, with VREF within 0.8% at the handover.
+   ff_hot, tt and ss_cold (onset bench, schematic, CI run of commit
+   bac21d7). The handover bench's light run then peaks at 1.886, 1.851 and
+   1.757 V at ss_cold, tt and ff_hot, with VREF within 0.8% at the handover
+   (same run).
+
+Settle check's load on VREF
+   The pair's gate (128 um2) and the lag's 1 pF behind 5 Mohm load VREF.
+   With 1.1 pF more on
+   VREF the vref bench's settling to 1% took 14.6 us against 13.5 us at tt,
+   and with 2.2 pF 17.4 us (plain ngspice with the sign-off start-up file).
+   In the handover bench VREF is 35 to 75% high at REF_OK over the corners
+   and loads (CI run of commit bac21d7), against 41 to 83% without the check
+   (``signoff sim`` of commit 69a2607), because the load slows its overshoot.
+   When READY rises in the -12 dBm start-up (extracted core) it is 16% and
+   20% high at tt and ff_hot, against 22% and 28% at commit 69a2607.
 
 Leakage screen read the comparator's diodes
    With the settle check in, the leakage screen at ff_hot read 105.6 nA

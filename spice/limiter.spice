@@ -108,12 +108,13 @@ xccff VOUT cgate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1
 xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 
 * settle check
-* REF_OK rises on a timer, and after a fast start VREF is then still up to 56%
-* high and settles over 15 to 25 us. A precise loop handed over on that VREF
-* regulates to 3.8 times it, and under a light load VOUT ran to 2.1 V. So the
-* handover waits until VREF and a copy of it lagged by about 6 us have stayed
-* within about 15 mV of each other for 6 to 8 us. Once that has happened it
-* holds until REF_OK falls, so a later step of VREF leaves the loop alone.
+* REF_OK rises on a timer, and after a fast start VREF is then still up to 75%
+* high (handover bench) and settles over 15 to 25 us. A precise loop handed
+* over on that VREF regulates to 3.8 times it, and under a light load VOUT ran
+* to 2.1 V. So the handover waits until VREF and a copy of it lagged by about
+* 6 us have stayed within about 15 mV of each other for 6 to 8 us. Once that
+* has happened it holds until REF_OK falls, so a later step of VREF leaves the
+* loop alone.
 * lag: 5 Mohm of res_high_po into 1 pF and the pair's gate, near the
 * reference's own settling time constant (5 to 6 us)
 xrkl VREF vlag VSS sky130_fd_pr__res_high_po w=0.35 l=5000

@@ -90,12 +90,13 @@ def rows_of(corner, returncode, logs):
     rows = [(corner,) + row for row in results_file.log_rows(text)]
     times = {}
     for line in text.splitlines():
-        for key, value in re.findall(r"(t_ref_ok_us|t_handover_us|t_ready_us|t_vout_max_us)=(\S+?),?(?=\s|$)", line):
+        for key, value in re.findall(r"(t_ref_ok_us|t_handover_us|vref_error_pct|t_ready_us|t_vout_max_us)=(\S+?),?(?=\s|$)", line):
             times[key] = value
     if not rows:
         rows.append((corner, "(no row printed)", "", "", f"exit {returncode}, see {corner}.log"))
-    for key in ("t_ref_ok_us", "t_handover_us", "t_ready_us", "t_vout_max_us"):
-        rows.append((corner, key, f"{times[key]} us" if key in times else "not printed", "", ""))
+    for key in ("t_ref_ok_us", "t_handover_us", "vref_error_pct", "t_ready_us", "t_vout_max_us"):
+        unit = "%" if key.endswith("_pct") else "us"
+        rows.append((corner, key, f"{times[key]} {unit}" if key in times else "not printed", "", ""))
     return rows
 
 
