@@ -1276,6 +1276,24 @@ Settle check's load on VREF
    When READY rises in the -12 dBm start-up (extracted core) it is 16% and
    20% high at tt and ff_hot, against 22% and 28% at commit 69a2607.
 
+Whole macro at -5 dBm after the settle check
+   ``make mid-start`` (whole macro from zero at -5 dBm into 2 uA, ss_cold,
+   extracted core, commit c1aecb6) handed over at 16.9 us with VREF 4.76%
+   above its value at 40 us, and VOUT peaked at 1.916 V 8.8 us later. The
+   lag of 5 Mohm and 1 pF lets any slope of VREF under about 3 mV/us pass,
+   and here VREF's last few percent fall slower than that. The same start
+   with the check at two NBIAS units (commit a59763b) handed over at
+   30.6 us and peaked at 1.712 V by the end of its 40 us; that run printed
+   no VREF error. After the handover the clamp's gate drains through its
+   1 Mohm while the precise shunt's gate is still near 0.15 V, so VOUT climbs
+   to the boost comparator's level, and the comparator pumps the clamp's
+   gate again. In the handover bench's deck with 2.6 V behind 20 kohm and
+   2 uA at ss_cold (plain ngspice with the sign-off start-up file,
+   schematic) this fired about every 0.9 us from the handover at 25 us to
+   100 us, VOUT swung between 1.749 and 1.892 V, and the precise gate's low
+   point climbed under 1 mV/us. Open in ``signoff/pending`` (settle_tail,
+   precise_driver).
+
 Leakage screen read the comparator's diodes
    With the settle check in, the leakage screen at ff_hot read 105.6 nA
    against 67.6 nA (leakage bench, drawn core extracted). It reads the

@@ -158,12 +158,21 @@ READY rises at every corner with VOUT under 1.9 V throughout. The stress at
 ss_cold passes 1.95 V, as in the overload bench's dead start
 (overload_stress).
 
+`make mid-start` runs the same start at -5 dBm into 2 uA at ss_cold for
+40 us and writes `doc/dead_start_m5dbm_results.rst`. Its run at commit
+c1aecb6 (extracted core, 45 CPU minutes) gave REF_OK at 6.93 us, READY at
+7.11 us with VOUT at 1.648 V, and the handover at 16.9 us with VREF 4.8%
+above its value at 40 us. VOUT peaked at 1.916 V at 25.7 us, over 1.9 V
+but under the devices' 1.95 V (worst stress 1.917 V), while the boost
+comparator and the clamp relaxed against the slow precise driver (rows
+settle_tail and precise_driver in `signoff/pending`).
+
 ## Ports
 
 | Port | Type | Domain | Function |
 |---|---|---|---|
 | RFP, RFN | RF input | floating | Differential input from the off-chip L-section. The common mode is set on chip from the chain's mid node. |
-| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and the overload step's peak (overload_vout) is open. The storage capacitor is off the macro and may be 10 pF to 1 nF. |
+| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and two peaks are open: the overload step's (overload_vout) and 1.916 V in the whole macro's start at -5 dBm (settle_tail). The storage capacitor is off the macro and may be 10 pF to 1 nF. |
 | READY | output | VOUT | High once VOUT has risen through 0.9 to 1.0 V, with hysteresis, and never before REF_OK, the reference's start-up timer. While VREF is still settling the threshold lies higher: VREF was 16%, 1.3% and 20% over its settled level at tt, ss_cold and ff_hot when READY rose in the -12 dBm start-up (startup bench, extracted core, CI run of commit bac21d7). |
 | ATEST | analog output | VOUT | Test mux output, open in the field. |
 | TCLK | input | VDDT | Tester clock, 50 MHz at most. |
