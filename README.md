@@ -177,7 +177,7 @@ settle_tail and precise_driver in `signoff/pending`).
 | ATEST | analog output | VOUT | Test mux output, open in the field. |
 | TCLK | input | VDDT | Tester clock, 50 MHz at most. |
 | TMODE | input | VDDT | Low is field operation and holds the sequencer in reset. High runs the test sequence. A power-on reset on VDDT also holds the sequencer until VDDT passes about 1.2 V, so TMODE may rise together with VDDT. |
-| VDDT | supply | 1.8 V +-10% | Test-logic supply, 0 V in the field. |
+| VDDT | supply | 1.62 to 1.95 V | Test-logic supply, 0 V in the field. |
 | VSS | ground | | Substrate and chain ground. |
 
 ## Using the project
@@ -305,8 +305,7 @@ negative anode current).
 The sequencer counts TCLK rising edges while TMODE is high and holds its last
 step. TMODE low resets it, which is field operation. A power-on reset on VDDT
 holds it in reset until VDDT passes about 1.2 V (1.18 to 1.30 V over the
-corners, DC sweep of the schematic at commit d1fab9b) and for about 1 us after
-a fast VDDT edge, so you may raise TMODE
+corners, DC sweep of the schematic at commit d1fab9b), so you may raise TMODE
 before, with or after VDDT.
 
 | Step | ATEST | Load sink | DIS | Use |
@@ -317,6 +316,11 @@ before, with or after VDDT.
 | 5 to 35 | VOUT | codes 1 to 31 | 0 | Output power screen |
 | 36 | open | off | 0 | Park: remove RF and force 1.2 V on VOUT before the next edge |
 | 37 (held) | open | off | 1 | Leakage screen: RF off, 1.2 V forced on VOUT |
+
+Wait at least 15 us after VOUT reaches its level before step 4, because VREF
+and the sink's units settle with it: the vref bench (100 fF on VREF) puts
+VREF within 1% of its level 14.2 us after VOUT steps to 1 V at ss_cold, its
+slowest corner (schematic, CI run of commit c1aecb6).
 
 You must remove RF and force VOUT in step 36, because the leakage screen
 reads the chain with no RF. DIS opens the precise loop and the clamp, but the
