@@ -1200,15 +1200,13 @@ Handover on an unsettled VREF under a light load
    handover (the precise gate's hold, the tie and the latch) until VREF and
    a copy lagged through 5 Mohm and 1 pF have stayed within 13 to 18 mV of
    each other for 6 to 8 us, whatever the clamp carries. The light-load run
-   then peaks at 1.884, 1.851 and 1.757 V at ss_cold, tt and ff_hot, and
-   VREF is within 1.5% of its final value where the clamp is handed over
-   (handover bench, schematic, ``signoff sim`` of the commit that added the
-   check). The handover comes 17 to 45 us into a dead start, against 5 to
-   12 us before, and the clamp holds VOUT meanwhile. Under the light load
-   VOUT then relaxes between about 1.74 and 1.885 V at ss_cold, as it did
-   before the check once VREF had settled (1.71 to 1.877 V): the boost
-   comparator fires 5% over the precise level until the amplifier has
-   charged the precise gate.
+   then peaks at 1.884, 1.851 and 1.757 V at ss_cold, tt and ff_hot, VREF
+   is within 1.5% of its final value where the clamp is handed over, and the
+   handover comes 17 to 45 us into the dead start, against 5 to 12 us
+   before, while the clamp holds VOUT (handover bench, schematic,
+   ``signoff sim`` of commit a59763b). Under the light load VOUT then
+   relaxes as the boost comparator fires 5% over the precise level (the
+   entry on the whole macro at -5 dBm below).
 
 Faster reference, not kept
    Twice the core's current with the same mirrors cut the reference's
@@ -1235,7 +1233,7 @@ Window comparator on the pair's drains
    designed offset, so both outputs rose together. Every pair device now
    drives a diode and the outputs compare copies. With a pair of W 16 um,
    L 1 um the trips spread by 4 to 6 mV at one sigma over 24 mismatch
-   samples at tt, and one came within 2.5 mV of zero; the pair is W 32 um,
+   samples at tt (DC sweeps, schematic, plain ngspice), and one came within 2.5 mV of zero; the pair is W 32 um,
    L 4 um. With loads of W 4 um, L 8 um the comparator took about 8 us to
    bias up at ss_cold, and it flagged the falling VREF only 3.5 us after
    REF_OK, while the timer had nearly tripped. The loads are at L 4 um.
@@ -1252,7 +1250,8 @@ Settle check's draw taken from the precise shunt
    stepping in 15 cases and landed at VOUT 0.95 V in one of them, which read
    -56 deg. The comparator now drops to a trickle bias of about a fifth of
    an NBIAS unit and the lag stays connected, which gives 50.2, 52.2 and
-   54.4 deg at tt, ss_cold and ff_hot.
+   54.4 deg at tt, ss_cold and ff_hot (limiter_loop bench, schematic, CI run
+   of commit bac21d7; the figures before it from ``signoff sim`` at tt).
 
 Settle check's draw under the clamp's onset
    The comparator runs at full bias while REF_OK is low, and the onset bench
@@ -1267,14 +1266,15 @@ Settle check's draw under the clamp's onset
 
 Settle check's load on VREF
    The pair's gate (128 um2) and the lag's 1 pF behind 5 Mohm load VREF.
-   With 1.1 pF more on
-   VREF the vref bench's settling to 1% took 14.6 us against 13.5 us at tt,
-   and with 2.2 pF 17.4 us (plain ngspice with the sign-off start-up file).
+   With 1.1 pF more on VREF the vref bench's settling to 1% took 14.6 us
+   against 13.5 us at tt, and with 2.2 pF 17.4 us (schematic, plain ngspice
+   with the sign-off start-up file).
    In the handover bench VREF is 35 to 75% high at REF_OK over the corners
    and loads (CI run of commit bac21d7), against 41 to 83% without the check
    (``signoff sim`` of commit 69a2607), because the load slows its overshoot.
-   When READY rises in the -12 dBm start-up (extracted core) it is 16% and
-   20% high at tt and ff_hot, against 22% and 28% at commit 69a2607.
+   When READY rises in the -12 dBm start-up (startup bench, extracted core)
+   it is 16% and 20% high at tt and ff_hot in the CI run of commit bac21d7,
+   against 22% and 28% in ``signoff sim`` of commit 69a2607.
 
 Whole macro at -5 dBm after the settle check
    ``make mid-start`` (whole macro from zero at -5 dBm into 2 uA, ss_cold,
@@ -1299,7 +1299,8 @@ Leakage screen read the comparator's diodes
    against 67.6 nA (leakage bench, drawn core extracted). It reads the
    force 3.6 us after DIS rises, and the comparator's two pfet diodes were
    still charging towards VOUT on their own falling current. Both are now
-   held at VOUT under DIS, and the screen reads 72.3 nA.
+   held at VOUT under DIS, and the screen reads 72.3 nA (CI run of commit
+   bac21d7, extracted core; 105.6 nA from ``signoff sim``).
 
 Test-mode clamp drew too much under its knee
    The weak clamp is armed by DIS and needs no reference. A stack of a

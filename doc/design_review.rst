@@ -425,7 +425,7 @@ and the other blocks on the schematic, unless a row names another run.
    * - H10
      - high
      - Under a light load (2.3 V behind 20 kohm) the clamp was handed over at
-       REF_OK with VREF 40% high, and VOUT reached 2.096 V at ss_cold.
+       REF_OK with VREF 41% high, and VOUT reached 2.096 V at ss_cold.
      - The handover waits for a settle check of VREF.
      - ``handover_light_vout_peak``, ``handover_vref_error``.
    * - J1

@@ -120,9 +120,10 @@ xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=4
 xrkl VREF vlag VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 xckl vlag VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 * bias: one NBIAS unit into a pfet diode until the timer below has tripped,
-* and then a trickle of about a fifth of a unit. At one unit the check draws
-* about 0.1 uA at ff_hot while REF_OK is low, which the clamp's onset (1 uA at
-* 1.1 V or more) has room for; two units left it none. The trickle adds under
+* and then a trickle of about a fifth of a unit. The onset bench counts the
+* check's draw with the clamp's while REF_OK is low: at one unit the clamp's
+* 1 uA onset reads 1.156 V at ff_hot against at least 1.1 V, and two units,
+* which drew about 0.2 uA there, left 1.073 V. The trickle adds under
 * 20 nA to the quiescent draw and takes that little from the precise shunt,
 * whose phase margin at 1 uA and 1 nF falls with every nA it gives up
 * (limiter_loop bench).

@@ -2,8 +2,9 @@
 
 * NBIAS unit: an nfet_01v8 of W = 1 um, L = 4 um with its source at VSS sinks
 * 12 nA at tt, 27 C, rising with temperature (PTAT).
-* REF_OK rises on a timer 4 to 6 us after the core starts, when VREF may still be
-* well above its level. The limiter checks VREF's settling before its handover.
+* REF_OK rises on a timer 4 to 7 us after the core starts (handover bench), when
+* VREF may still be well above its level. The limiter checks VREF's settling
+* before its handover.
 
 .subckt vref VOUT VREF NBIAS DIS REF_OK VSS
 

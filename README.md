@@ -172,7 +172,7 @@ settle_tail and precise_driver in `signoff/pending`).
 | Port | Type | Domain | Function |
 |---|---|---|---|
 | RFP, RFN | RF input | floating | Differential input from the off-chip L-section. The common mode is set on chip from the chain's mid node. |
-| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and two peaks are open: the overload step's (overload_vout) and 1.916 V in the whole macro's start at -5 dBm (settle_tail). The storage capacitor is off the macro and may be 10 pF to 1 nF. |
+| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and two peaks are open: the overload step's (overload_vout) and 1.916 V in the whole macro's start at -5 dBm into 2 uA at ss_cold (settle_tail; `make mid-start`, commit c1aecb6, extracted core). The storage capacitor is off the macro and may be 10 pF to 1 nF. |
 | READY | output | VOUT | High once VOUT has risen through 0.9 to 1.0 V, with hysteresis, and never before REF_OK, the reference's start-up timer. While VREF is still settling the threshold lies higher: VREF was 16%, 1.3% and 20% over its settled level at tt, ss_cold and ff_hot when READY rose in the -12 dBm start-up (startup bench, extracted core, CI run of commit bac21d7). |
 | ATEST | analog output | VOUT | Test mux output, open in the field. |
 | TCLK | input | VDDT | Tester clock, 50 MHz at most. |
