@@ -47,7 +47,7 @@ overload-start: rtl layout
 
 # the same start at -5 dBm at ss_cold, outside CI; writes doc/dead_start_m5dbm_results.rst
 mid-start: rtl layout
-	$(PYTHON) tools/overload_start.py --dbm -5 --stop 40u --corner ss_cold
+	$(PYTHON) tools/overload_start.py --dbm -5 --stop 60u --corner ss_cold
 
 rtl: build/rtl/sequencer.spice
 

@@ -111,14 +111,20 @@ xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=4
 * REF_OK rises on a timer, and after a fast start VREF is then still up to 75%
 * high (handover bench) and settles over 15 to 25 us. A precise loop handed
 * over on that VREF regulates to 3.8 times it, and under a light load VOUT ran
-* to 2.1 V. So the handover waits until VREF and a copy of it lagged by about
-* 6 us have stayed within about 15 mV of each other for 6 to 8 us. Once that
-* has happened it holds until REF_OK falls, so a later step of VREF leaves the
+* to 2.1 V. So the handover waits until VREF and a copy of it lagged by 4 to
+* 6.5 us have stayed within 21 to 30 mV of each other for 6 to 8 us, which
+* passes a slope of VREF only under about 3 to 7 mV/us. Once that has
+* happened it holds until REF_OK falls, so a later step of VREF leaves the
 * loop alone.
-* lag: 5 Mohm of res_high_po into 1 pF and the pair's gate, near the
-* reference's own settling time constant (5 to 6 us)
+* lag: 5 Mohm of res_high_po into 1 pF and the pair's gate, 4.1, 5.3 and 6.5 us
+* to 63% of a step at ff_hot, tt and ss_cold (plain ngspice, schematic)
 xrkl VREF vlag VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 xckl vlag VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+* lag reset: vlag is held on VREF until REF_OK, so the check starts from zero
+* difference and reads VREF's slope alone. Left free, vlag lagged VREF's
+* overshoot by 0.3 V and then crossed it, and a slow crossing stays inside the
+* window for longer than the timer.
+xmklr VREF notready vlag VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bias: one NBIAS unit into a pfet diode until the timer below has tripped,
 * and then a trickle of about a fifth of a unit. The onset bench counts the
 * check's draw with the clamp's while REF_OK is low: at one unit the clamp's
@@ -149,46 +155,58 @@ xmkfa1 fa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xmkfa2 fa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkfb1 fb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkfb2 fb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* copies of each side into pfet diodes, L 8 for output resistance
+* copies of each side into pfet diodes, L 8 for output resistance. W 2 um: these
+* gates start at VOUT and charge at the copy's few nA, and at W 8 um they
+* took over 20 us to bias at ss_cold (handover bench, light run, plain ngspice)
 xmkca1 pa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkca2 pa fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkcb1 pb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkcb2 pb fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkpa pa pa VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmkpb pb pb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkpa pa pa VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkpb pb pb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * both diodes held at VOUT under DIS: left to their own falling current they still
 * drew about 38 nA from VOUT 3.6 us after DIS at ff_hot (leakage bench)
 xmkpu pa disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkpv pb disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* window: each output sets one side against 1.5 times the other, so it rises
-* once VREF and vlag differ by n VT ln 1.5, 13 to 18 mV over the corners (DC
-* sweep, schematic, with the bias at two NBIAS units; in weak inversion the
-* trip does not depend on the bias). Over 24 mismatch samples at each of tt
-* (VOUT 1.2 V), ss_cold (0.9 V) and ff_hot (1.9 V) at that bias every trip
-* stayed 6 mV or more from zero.
-xmkup up pb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmkua1 up fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkua2 up fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkua3 up fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkdo down pa VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmkdb1 down fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkdb2 down fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkdb3 down fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* outputs held low while the comparator is off, so that calm draws nothing
-xmkus up steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkux up DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkds down steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkdx down DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* calm: NOR of up and down
-xmkcp1 calmp up VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkcp2 calm down calmp VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkcn1 calm up VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkcn2 calm down VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* settling: NAND of REF_OK and calm
+* window: aok is high while twice side a's current outweighs side b's, and bok
+* while twice b's outweighs a's, so both are high only while VREF and vlag
+* differ by less than n VT ln 2. Each is pulled up by the slow pfet copy and
+* down by the fast nfet copy, so an output whose comparator has not yet biased
+* reads not calm. With NOR outputs that read calm, the unbiased comparator let
+* the timer run with VREF 0.11 V over vlag, and the whole macro's start at
+* -5 dBm handed over with VREF 5% high (make mid-start, ss_cold).
+* Half-widths 21, 24 and 30 mV at ss_cold (VOUT 1.0 V), tt (1.2 V) and ff_hot
+* (1.9 V) with one NBIAS unit of 12 nA (DC sweep, schematic, plain ngspice).
+* Over 24 mismatch samples at each of these and at ss_cold with VOUT 1.6 V, the
+* window's centre spread by 3.1 mV (1 sigma) and every trip stayed 11.7 mV or
+* more from zero.
+xmkoap aok pa VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkoan1 aok fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkoan2 aok fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkobp bok pb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkobn1 bok fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkobn2 bok fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* floor: under 1 nA from NBIAS through two L 16 devices holds each output low
+* while both copies are still off. Left floating, both sat near 0.85 V at
+* REF_OK, which the NAND below read as calm. At one L 16 device the floor took
+* half of the window at ss_cold.
+xmkoat aok NBIAS aokt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkoau aokt NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkobt bok NBIAS bokt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkobu bokt NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* outputs held low once the timer has tripped and under DIS, so that the NAND
+* and the copies draw nothing then
+xmkus aok steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkux aok DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkds bok steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkdx bok DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* settling: NAND of REF_OK, aok and bok
 xmkhp1 settling REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkhp2 settling calm VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkhn1 settling REF_OK shmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkhn2 shmid calm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkhp2 settling aok VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkhp3 settling bok VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkhn1 settling REF_OK sh1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkhn2 sh1 aok sh2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkhn3 sh2 bok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * timer: quiet charges through 8 Mohm into 1.15 pF while settling is low, 5.7
 * to 7.9 us to the inverter's trip over the corners (handover bench), and is
 * cleared while settling is high until it has tripped. REF_OK low clears it at

@@ -200,7 +200,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make pair-sweep` | Prints the loss, restoring conductance and end capacitance of the gate-bias pair over L, RF swing and corner (`tools/pair_sweep.py`). |
 | `make vout-cap` | Prints the small-signal capacitance on the macro's VOUT at 0.5 to 1.8 V and every corner (`tools/vout_cap.py`). |
 | `make overload-start` | Runs the whole macro's dead start at +10 dBm through REF_OK and READY at tt, ss_cold and ff_hot, each corner in its own copy of the project, and writes `doc/overload_start_results.rst` (`tools/overload_start.py`, outside CI, about an hour and a half of wall time). |
-| `make mid-start` | Runs the same start at -5 dBm for 40 us at ss_cold, through the limiter's handover, and writes `doc/dead_start_m5dbm_results.rst` (outside CI). |
+| `make mid-start` | Runs the same start at -5 dBm for 60 us at ss_cold, through the limiter's handover, and writes `doc/dead_start_m5dbm_results.rst` (outside CI). |
 | `make crossings` | Runs each block's own bench at the five crossings of the ranges in `crossings/wharfrect.toml` and writes `doc/crossings_results.rst` (`tools/crossings.py`, outside CI, about an hour). |
 
 ## The board
