@@ -22,6 +22,12 @@ xlim vlim vref nbias dis refok port_gate 0 limiter
 
 .control
 set num_threads=1
+* operating point by a 1 ms transient from zero (optran), the state that the
+* limiter powers up into. Newton's iteration with gmin and source stepping
+* ended at ss_cold on points that break KCL at the settle check's lag (VREF
+* 0.59 V and vlag 0.10 V across its 5 Mohm), from which a transient jumps at
+* once.
+optran 0 0 0 2u 1m 0
 set pm_min = 1000
 set fc_at = 0
 set case_at = 0
@@ -39,6 +45,12 @@ foreach path 1 0
         reset
         op
         echo case $case: VOUT $&v(vout) V at shunt $current, REF_OK $path
+        * no DC current flows in the lag, so a gap there marks a point not reached
+        let lag_gap = abs(v(vref) - v(xlim.vlag))
+        if lag_gap > 1m
+          echo case $case: no operating point, VREF and vlag $&lag_gap V apart
+          set pm_min = -1000
+        end
         ac dec 20 1 10g
         let ilim = i(vsense)
         let loop = ilim/(1 - ilim)

@@ -1280,8 +1280,7 @@ Whole macro at -5 dBm after the settle check
    ``make mid-start`` (whole macro from zero at -5 dBm into 2 uA, ss_cold,
    extracted core, commit c1aecb6) handed over at 16.9 us with VREF 4.76%
    above its value at 40 us, and VOUT peaked at 1.916 V 8.8 us later. The
-   lag of 5 Mohm and 1 pF lets any slope of VREF under about 3 mV/us pass,
-   and here VREF's last few percent fall slower than that. The same start
+   check had read calm before its comparator had biased (next entry). The same start
    with the check at two NBIAS units (commit a59763b) handed over at
    30.6 us and peaked at 1.712 V by the end of its 40 us; that run printed
    no VREF error. After the handover the clamp's gate drains through its
@@ -1293,6 +1292,50 @@ Whole macro at -5 dBm after the settle check
    100 us, VOUT swung between 1.749 and 1.892 V, and the precise gate's low
    point climbed under 1 mV/us. Open in ``signoff/pending`` (settle_tail,
    precise_driver).
+
+Settle check read calm before it had biased
+   The same start at commit eb2c43c, with the check's nodes saved
+   (``signoff sim`` of the dead-start deck at -5 dBm for 50 us, ss_cold,
+   extracted core), showed the cause. REF_OK rose at 6.9 us, and by 9 us
+   calm was high with VREF at 0.563 V and vlag at 0.451 V. The comparator's
+   pfet copies (W 8 um, L 8 um, two gates each) start at VOUT and charge at
+   the copies' few nA, so they took over 10 us to bias, and meanwhile the
+   NOR's inputs sat at 0.6 to 0.7 V and read calm. Three attempts, each in
+   the handover bench's light run at ss_cold (plain ngspice, schematic):
+
+   - A longer lag (10 Mohm, or 2 pF): the handover came sooner, at 15.2 us,
+     with VREF 3.6% high (10 Mohm), from the same unbiased comparator.
+   - vlag held on VREF until REF_OK, with the NOR outputs: at 5 Mohm the
+     handover came at 20.1 us with VREF 4.3% high, for the same reason; at
+     10 Mohm at 79.9 us.
+   - Outputs that read calm only when both are pulled high by the slow pfet
+     copies, with the NOR outputs' sizes: 45.3 us and VREF within 0.1%, but
+     the outputs floated near 0.85 V at REF_OK until the nfet copies had
+     biased. A floor from NBIAS fixes that; at one W 0.42 um, L 16 um device
+     it narrowed the half-width at ss_cold (VOUT 1.0 V) from 13.8 to 6.8 mV,
+     and at two in series, with the copies at 1.5 times, one of 24 mismatch
+     samples there tripped 1.0 mV from zero (DC sweeps, plain ngspice).
+
+   Built: aok and bok compare twice one side against the other, so the
+   window is n VT ln 2 (21 to 30 mV), with the two-device floor and pfet
+   copies of W 2 um, and vlag is held on VREF until REF_OK. Over 24 mismatch
+   samples at each of four corners and levels every trip stayed 11.7 mV or
+   more from zero. The light run then handed over at 47.9, 36.2 and 30.0 us
+   at ss_cold, tt and ff_hot, with VREF 0.5% low, within 0.1% and 0.2% low
+   (plain ngspice, schematic).
+
+Settle check's timer stopped half tripped
+   At first steady held aok and bok low once the timer had tripped, and the
+   gate read only them, so the trip cut its own charging. The onset bench's
+   operating point at ff_hot stopped with the timer half tripped and the
+   clamp armed (``signoff sim`` of commit 7f715cb). With steady added to the
+   gate, the same stall came in a transient: 100 uA into 1 nF with the chain
+   open at ff_hot, 1 ms from zero (the limiter_loop deck, plain ngspice).
+   Steady no longer holds the outputs, and the gate holds on steady alone.
+   The limiter_loop bench's operating points at ss_cold meanwhile broke KCL
+   at the lag (VREF 0.59 V, vlag 0.10 V, after source stepping), so the
+   bench now takes each point from a 1 ms transient from zero and fails a
+   case whose VREF and vlag differ by over 1 mV.
 
 Leakage screen read the comparator's diodes
    With the settle check in, the leakage screen at ff_hot read 105.6 nA

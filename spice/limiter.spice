@@ -194,15 +194,14 @@ xmkoat aok NBIAS aokt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 
 xmkoau aokt NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkobt bok NBIAS bokt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkobu bokt NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* outputs held low once the timer has tripped and under DIS, so that the NAND
-* and the copies draw nothing then
-xmkus aok steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* outputs held low under DIS
 xmkux aok DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkds bok steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkdx bok DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * settling: low while REF_OK is high and either both outputs are or the timer
-* has tripped. Without steady here, the onset bench's operating point at
-* ff_hot stopped with the timer half tripped and the clamp armed.
+* has tripped, so the tripped timer holds itself whatever the outputs do.
+* Outputs that steady held low fed back against the timer, and with 100 uA
+* into 1 nF at ff_hot (limiter_loop's deck, 1 ms from zero) the timer stopped
+* half tripped with the clamp armed.
 xmkhp1 settling REF_OK VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkhp2 hpok aok VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkhp3 hpok bok VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
