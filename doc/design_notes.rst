@@ -1337,6 +1337,18 @@ Settle check's timer stopped half tripped
    bench now takes each point from a 1 ms transient from zero and fails a
    case whose VREF and vlag differ by over 1 mV.
 
+Settle check's floor pumped over VOUT
+   The first floor under aok and bok was two W 0.42 um, L 16 um devices in
+   series. Before NBIAS was up their middle node floated, with only the
+   junction to VSS, and RF ripple on VOUT pumped it: 2.51 V from source to
+   body in the start-up at tt and 3.03 V in the overload's start from zero at
+   ss_cold (CI run of commit 2b56699), where the rows had read 1.42 and
+   2.05 V. The floor is now one such device, about a tenth of an NBIAS unit.
+   The window's half-width at ss_cold (VOUT 1.0 V) drops from 21 to 18 mV,
+   and over 24 mismatch samples the closest trip there is 8.4 mV from zero
+   (DC sweeps, plain ngspice). The light run hands over at 48.1 us at
+   ss_cold with VREF 0.3% low (plain ngspice, schematic).
+
 Leakage screen read the comparator's diodes
    With the settle check in, the leakage screen at ff_hot read 105.6 nA
    against 67.6 nA (leakage bench, drawn core extracted). It reads the

@@ -112,7 +112,7 @@ xmclamp VOUT cgate VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=4
 * high (handover bench) and settles over 15 to 25 us. A precise loop handed
 * over on that VREF regulates to 3.8 times it, and under a light load VOUT ran
 * to 2.1 V. So the handover waits until VREF and a copy of it lagged by 4 to
-* 6.5 us have stayed within 21 to 30 mV of each other for 6 to 8 us, which
+* 6.5 us have stayed within 18 to 27 mV of each other for 6 to 8 us, which
 * passes a slope of VREF only under about 3 to 7 mV/us. Once that has
 * happened it holds until REF_OK falls, so a later step of VREF leaves the
 * loop alone.
@@ -173,27 +173,27 @@ xmkpv pb disb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122
 * differ by less than n VT ln 2. Each is pulled up by the slow pfet copy and
 * down by the fast nfet copy, so an output whose comparator has not yet biased
 * reads not calm. With NOR outputs that read calm, the unbiased comparator let
-* the timer run with VREF 0.11 V over vlag, and the whole macro's start at
-* -5 dBm handed over with VREF 5% high (make mid-start, ss_cold).
-* Half-widths 21, 24 and 30 mV at ss_cold (VOUT 1.0 V), tt (1.2 V) and ff_hot
+* the timer run with VREF 0.11 V over vlag in the whole macro's start at -5 dBm
+* (ss_cold, extracted core, signoff sim at commit eb2c43c), which handed over
+* with VREF 5% high.
+* Half-widths 18, 21 and 27 mV at ss_cold (VOUT 1.0 V), tt (1.2 V) and ff_hot
 * (1.9 V) with one NBIAS unit of 12 nA (DC sweep, schematic, plain ngspice).
 * Over 24 mismatch samples at each of these and at ss_cold with VOUT 1.6 V, the
-* window's centre spread by 3.1 mV (1 sigma) and every trip stayed 11.7 mV or
-* more from zero.
+* window's centre spread by 3.1 mV (1 sigma) and every trip stayed 8.4 mV or
+* more from zero (12.1 mV or more except at ss_cold with VOUT 1.0 V).
 xmkoap aok pa VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkoan1 aok fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkoan2 aok fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkobp bok pb VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkobn1 bok fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkobn2 bok fa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* floor: under 1 nA from NBIAS through two L 16 devices holds each output low
-* while both copies are still off. Left floating, both sat near 0.85 V at
-* REF_OK, which the NAND below read as calm. At one L 16 device the floor took
-* half of the window at ss_cold.
-xmkoat aok NBIAS aokt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkoau aokt NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkobt bok NBIAS bokt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmkobu bokt NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* floor: about a tenth of an NBIAS unit holds each output low while both
+* copies are still off. Left floating, both sat near 0.85 V at REF_OK, which
+* the NAND below read as calm. Two devices in series left their middle node
+* floating before NBIAS was up, and RF ripple pumped it to 3.0 V over VSS
+* (overload bench, ss_cold, CI run of commit 2b56699).
+xmkoat aok NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkobt bok NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * outputs held low under DIS
 xmkux aok DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkdx bok DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
