@@ -1290,8 +1290,8 @@ Whole macro at -5 dBm after the settle check
    2 uA at ss_cold (plain ngspice with the sign-off start-up file,
    schematic) this fired about every 0.9 us from the handover at 25 us to
    100 us, VOUT swung between 1.749 and 1.892 V, and the precise gate's low
-   point climbed under 1 mV/us. Open in ``signoff/pending`` (settle_tail,
-   precise_driver).
+   point climbed under 1 mV/us. The relaxation is open in ``signoff/pending``
+   (precise_driver); the early handover is mended in the entries below.
 
 Settle check read calm before it had biased
    The same start at commit eb2c43c, with the check's nodes saved
@@ -1348,6 +1348,9 @@ Settle check's floor pumped over VOUT
    and over 24 mismatch samples the closest trip there is 8.4 mV from zero
    (DC sweeps, plain ngspice). The light run hands over at 48.1 us at
    ss_cold with VREF 0.3% low (plain ngspice, schematic).
+   In the whole macro's start at -5 dBm into 2 uA (``make mid-start``,
+   ss_cold, extracted core, commit 1a0d25d) the handover came at 50.5 us
+   with VREF 0.23% above its value at 60 us, and VOUT peaked at 1.710 V.
 
 Leakage screen read the comparator's diodes
    With the settle check in, the leakage screen at ff_hot read 105.6 nA

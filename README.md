@@ -59,71 +59,71 @@ their best figure, their reason and their attempts in `signoff/pending`, which
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | boost_gain | at least 1.5 V/V | 0.526 V/V |  |  |
-| chain_leakage | at most 100 nA |  |  | 72.34 nA |
+| chain_leakage | at most 100 nA |  |  | 69.71 nA |
 | core_efficiency | at least 12 % | 21.46 % | 21.81 % | 22.17 % |
 | core_gate_drift | at most 0.1 % | 0.05591 % | 0.09207 % | 0.01534 % |
-| efficiency | at least 12 % | 18.84 % | 19.23 % | 19.15 % |
-| efficiency_gate_drift | at most 0.1 % | 0.04999 % | 0.1921 % | 0.0455 % |
-| efficiency_stretch | at least 20 % (stretch) | 18.84 % | 19.23 % | 19.15 % |
+| efficiency | at least 12 % | 18.84 % | 19.23 % | 19.14 % |
+| efficiency_gate_drift | at most 0.1 % | 0.05003 % | 0.1924 % | 0.04574 % |
+| efficiency_stretch | at least 20 % (stretch) | 18.84 % | 19.23 % | 19.14 % |
 | field_loss_bias | at most 2 % | 0.08466 % | 0.01446 % | 1.215 % |
 | field_loss_ipvm | at most 12 % | 30.04 % | 35.8 % | 28.54 % |
 | flow_hold_slack | at least 0 ns | 0.106 ns |  |  |
 | flow_setup_slack | at least 0 ns | 13.14 ns |  |  |
 | flow_violations | at most 0 violations | 0 violations |  |  |
 | function_tt | at least 1 V | 1.744 V |  |  |
-| handover_light_vout_peak | at most 1.9 V | 1.851 V | 1.886 V | 1.757 V |
-| handover_ready_time | at most 20 us | 5.123 us | 6.076 us | 4.3 us |
-| handover_vout_peak | at most 1.9 V | 1.637 V | 1.693 V | 1.545 V |
-| handover_vref_error | at most 3 % | 0.2643 % | 0.5221 % | 0.7915 % |
+| handover_light_vout_peak | at most 1.9 V | 1.85 V | 1.883 V | 1.757 V |
+| handover_ready_time | at most 20 us | 5.139 us | 6.092 us | 4.316 us |
+| handover_vout_peak | at most 1.9 V | 1.615 V | 1.687 V | 1.546 V |
+| handover_vref_error | at most 3 % | 0.5192 % | 0.4586 % | 0.7214 % |
 | leakage_screen_state | at least 1 flag |  |  | 1 flag |
-| limiter_clamp_onset | at least 1.1 V | 1.406 V | 1.562 V | 1.156 V |
-| limiter_clamp_onset_mismatch | at least 1.1 V | 1.391 to 1.421 V (30 runs) |  |  |
+| limiter_clamp_onset | at least 1.1 V | 1.405 V | 1.561 V | 1.153 V |
+| limiter_clamp_onset_mismatch | at least 1.1 V | 1.393 to 1.42 V (30 runs) |  |  |
 | limiter_full_current | at most 1.9 V | 1.806 V | 1.865 V | 1.736 V |
-| limiter_full_current_mismatch | at most 1.9 V | 1.751 to 1.857 V (30 runs) |  |  |
-| limiter_phase_margin | at least 45 deg | 50.22 deg | 52.22 deg | 54.36 deg |
+| limiter_full_current_mismatch | at most 1.9 V | 1.767 to 1.848 V (30 runs) |  |  |
+| limiter_phase_margin | at least 45 deg | 50.1 deg | 52.22 deg | 54.36 deg |
 | logic_checks | at least 1 checks | 5.567e+04 checks |  |  |
 | logic_failures | at most 0 failures | 0 failures |  |  |
 | logic_gates_failures | at most 0 failures | 0 failures |  |  |
 | logic_reset_unknown | at most 0 outputs | 0 outputs |  |  |
-| overload_gate_cathode | at most 1.95 V | 1.743 V | 1.822 V | 1.614 V |
+| overload_gate_cathode | at most 1.95 V | 1.742 V | 1.822 V | 1.614 V |
 | overload_steady_start | at least 0.9 V/V | 1 V/V | 1 V/V | 1 V/V |
-| overload_stress | at most 1.95 V | 1.932 V | 2.045 V | 1.867 V |
-| overload_vout | at most 1.9 V | 1.912 V | 1.976 V | 1.842 V |
+| overload_stress | at most 1.95 V | 1.932 V | 2.045 V | 1.868 V |
+| overload_vout | at most 1.9 V | 1.912 V | 1.977 V | 1.842 V |
 | overload_well_stress | at most 1.95 V | 2.296 V | 2.348 V | 2.192 V |
 | port_detector_draw | at most 1 uW | 0.4553 uW | 0.4833 uW | 0.3906 uW |
 | port_knee_high | at most 1.1 V | 0.9746 V | 1.044 V | 0.8991 V |
 | port_knee_low | at least 0.75 V | 0.8853 V | 0.9831 V | 0.7931 V |
 | port_knee_margin | at least 0.1 V | 0.3085 V | 0.3366 V | 0.3069 V |
-| port_loop_overshoot_again | at most 10 % | 7.471 % | 7.683 % | 6.864 % |
-| port_loop_overshoot_down | at most 10 % | 2.559 % | 1.598 % | 5.198 % |
+| port_loop_overshoot_again | at most 10 % | 7.471 % | 7.681 % | 6.864 % |
+| port_loop_overshoot_down | at most 10 % | 2.559 % | 1.6 % | 5.198 % |
 | port_loop_overshoot_up | at most 10 % | 10.01 % | 10.89 % | 10.8 % |
-| port_loop_residual_down | at most 2 % | 0.4161 % | 0.6114 % | 0.4909 % |
-| port_loop_residual_up | at most 2 % | 0.6392 % | 0.7046 % | 0.5514 % |
+| port_loop_residual_down | at most 2 % | 0.4161 % | 0.6116 % | 0.4909 % |
+| port_loop_residual_up | at most 2 % | 0.6392 % | 0.7269 % | 0.5514 % |
 | port_loop_settle_again | at most 50 cycles | 21.2 cycles | 21.2 cycles | 21.2 cycles |
 | port_loop_settle_down | at most 50 cycles | 19.2 cycles | 19.2 cycles | 22.2 cycles |
 | port_loop_settle_up | at most 50 cycles | 21.05 cycles | 22.05 cycles | 21.05 cycles |
 | port_shunt_idle | at most 1 uA | 5.083e-06 uA | 1.165e-06 uA | 7.448e-05 uA |
-| quiescent | at most 3 uA | 2.298 uA |  |  |
-| quiescent_disabled | at most 40 nA |  |  | 32.01 nA |
+| quiescent | at most 3 uA | 2.302 uA |  |  |
+| quiescent_disabled | at most 40 nA |  |  | 31.87 nA |
 | ready_down | at least 0.85 V | 0.8284 V | 0.7885 V | 0.8483 V |
 | ready_down_mismatch | at least 0.85 V |  | 0.7635 to 0.8185 V (30 runs) |  |
 | ready_held_low | at most 0.1 V/V | 0.03423 V/V | 0.03362 V/V | 0.05174 V/V |
 | ready_hysteresis | at least 0.02 V | 0.02736 V | 0.02709 V | 0.02277 V |
 | ready_no_early_overload | at least 0.9 V | 1.568 V | 1.672 V | 1.426 V |
 | ready_no_early_ramp | at least 0.9 V | 1.899 V | 1.899 V | 1.899 V |
-| ready_no_early_startup | at least 0.9 V | 1.292 V | 1.137 V | 1.166 V |
+| ready_no_early_startup | at least 0.9 V | 1.296 V | 1.141 V | 1.172 V |
 | ready_threshold | at least 0.9 and at most 1 V | 0.9439 V | 0.9622 V | 0.9401 V |
 | ready_threshold_mismatch | at least 0.9 and at most 1 V | 0.9305 to 0.9683 V (30 runs) |  |  |
 | sensitivity | at least 1 V | 1.744 V | 1.795 V | 1.66 V |
-| sensitivity_gate_drift | at most 0.1 % | 0.2307 % | 0.1708 % | 0.004961 % |
-| sensitivity_m15 | at least 1 V (stretch) | 1.512 V | 0.918 V | 1.257 V |
+| sensitivity_gate_drift | at most 0.1 % | 0.2307 % | 0.1708 % | 0.004939 % |
+| sensitivity_m15 | at least 1 V (stretch) | 1.512 V | 0.9177 V | 1.318 V |
 | sensitivity_ready | at least 0.9 V/V | 1 V/V | 1 V/V | 0.9999 V/V |
 | sensitivity_well_stress | at most 1.95 V | 2.066 V | 1.94 V | 1.888 V |
-| startup | at most 20 us | 9.705 us | 16.05 us | 7.625 us |
-| startup_port_shunt | at most 10 uA | 0.007453 uA | 0.002358 uA | 0.02887 uA |
-| startup_stress | at most 1.95 V | 1.417 V | 1.26 V | 1.444 V |
-| startup_vout_peak | at most 1.9 V | 1.417 V | 1.192 V | 1.317 V |
-| startup_well_stress | at most 1.95 V | 1.545 V | 1.515 V | 1.563 V |
+| startup | at most 20 us | 9.722 us | 16.13 us | 7.635 us |
+| startup_port_shunt | at most 10 uA | 0.007511 uA | 0.002258 uA | 0.02826 uA |
+| startup_stress | at most 1.95 V | 1.429 V | 1.261 V | 1.439 V |
+| startup_vout_peak | at most 1.9 V | 1.429 V | 1.197 V | 1.319 V |
+| startup_well_stress | at most 1.95 V | 1.52 V | 1.524 V | 1.565 V |
 | test_path_stress | at most 1.95 V | 1.807 V | 1.63 V | 1.95 V |
 | testmode_atest | at most 2 mV | 0.9184 mV | 0.9111 mV | 1.049 mV |
 | testmode_clamp_level | at most 1.9 V | 1.693 V | 1.763 V | 1.576 V |
@@ -131,8 +131,8 @@ their best figure, their reason and their attempts in `signoff/pending`, which
 | testmode_mux_off | at most 5 nA | 0.006556 nA | 0.004909 nA | 0.05666 nA |
 | testmode_power_reset | at most 0 lines | 0 lines | 0 lines | 0 lines |
 | testmode_power_step1 | at most 0 lines | 0 lines | 0 lines | 0 lines |
-| testmode_rf_held | at most 10 mV | 50.97 mV | -0 mV | 61.98 mV |
-| testmode_rf_vout | at most 1.9 V | 1.834 V | 1.827 V | 1.799 V |
+| testmode_rf_held | at most 10 mV | 51.02 mV | -0 mV | 61.97 mV |
+| testmode_rf_vout | at most 1.9 V | 1.834 V | 1.828 V | 1.799 V |
 | testmode_settle | at most 2 us | 0.7866 us | 1.209 us | 0.5895 us |
 | testmode_sink | at most 20 % | 1.628 % | 13.06 % | 13.15 % |
 | testmode_sink_off | at most 10 nA | 0.04022 nA | 0.0376 nA | 0.1027 nA |
@@ -159,20 +159,21 @@ ss_cold passes 1.95 V, as in the overload bench's dead start
 (overload_stress).
 
 `make mid-start` runs the same start at -5 dBm into 2 uA at ss_cold for
-40 us and writes `doc/dead_start_m5dbm_results.rst`. Its run at commit
-c1aecb6 (extracted core, 45 CPU minutes) gave REF_OK at 6.93 us, READY at
-7.11 us with VOUT at 1.648 V, and the handover at 16.9 us with VREF 4.8%
-above its value at 40 us. VOUT peaked at 1.916 V at 25.7 us, over 1.9 V
-but under the devices' 1.95 V (worst stress 1.917 V), while the boost
-comparator and the clamp relaxed against the slow precise driver (rows
-settle_tail and precise_driver in `signoff/pending`).
+60 us and writes `doc/dead_start_m5dbm_results.rst`. Its run at commit
+1a0d25d (extracted core, 59 CPU minutes) gave REF_OK at 6.95 us, READY at
+7.12 us with VOUT at 1.648 V, and the handover at 50.5 us with VREF
+0.23% above its value at 60 us. VOUT peaked at 1.710 V at 51.6 us, with a
+worst stress of 1.770 V. The run ends 9.5 us after the handover. Under a
+light load VOUT then relaxes between the precise level and the boost
+comparator's, up to 1.883 V at ss_cold in the handover bench's light run
+(CI run of commit 1a0d25d; row precise_driver in `signoff/pending`).
 
 ## Ports
 
 | Port | Type | Domain | Function |
 |---|---|---|---|
 | RFP, RFN | RF input | floating | Differential input from the off-chip L-section. The common mode is set on chip from the chain's mid node. |
-| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and two peaks are open: the overload step's (overload_vout) and 1.916 V in the whole macro's start at -5 dBm into 2 uA at ss_cold (settle_tail; `make mid-start`, commit c1aecb6, extracted core). The storage capacitor is off the macro and may be 10 pF to 1 nF. |
+| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and two peaks pass 1.8 V: the overload step's (overload_vout) and the relaxation after the handover under a light load, up to 1.883 V at ss_cold (handover bench, CI run of commit 1a0d25d; precise_driver). The whole macro's start at -5 dBm into 2 uA at ss_cold peaked at 1.710 V (`make mid-start`, commit 1a0d25d, extracted core). The storage capacitor is off the macro and may be 10 pF to 1 nF. |
 | READY | output | VOUT | High once VOUT has risen through 0.9 to 1.0 V, with hysteresis, and never before REF_OK, the reference's start-up timer. While VREF is still settling the threshold lies higher: VREF was 16%, 1.3% and 20% over its settled level at tt, ss_cold and ff_hot when READY rose in the -12 dBm start-up (startup bench, extracted core, CI run of commit bac21d7). |
 | ATEST | analog output | VOUT | Test mux output, open in the field. |
 | TCLK | input | VDDT | Tester clock, 50 MHz at most. |
@@ -333,12 +334,12 @@ core). VOUT does not hold one level, though. It falls back after its peak, and
 
 ## Bench CPU time
 
-CI's whole run, `.ci/run` on a clean clone of commit bac21d7 with an empty
-HOME on this machine's eight cores, took 26.3 minutes of wall time and 170.0
-CPU minutes (167.2 user and 2.8 system, from `time`). That is under the 200
+CI's whole run, `.ci/run` on a clean clone of commit 1a0d25d with an empty
+HOME on this machine's eight cores, took 29.8 minutes of wall time and 180.4
+CPU minutes (177.7 user and 2.6 system, from `time`). That is under the 200
 CPU minutes in which a two-core machine would end within 120 minutes; on two
-cores you can expect about 85 minutes of wall time. `make mid-start` (one
-ngspice process) ran on the same machine for the whole of that CI run.
+cores you can expect about 90 minutes of wall time. Two runs of `make
+mid-start` (one ngspice process each) shared the machine with that CI run.
 
 The table gives, for each bench and corner, the wall minutes of its runs in
 that CI run, summed over mismatch samples, from each run folder's files (the
@@ -351,30 +352,30 @@ and flow commands leave no timed run files, so their rows read near zero.
 | Bench | tt | ss_cold | ff_hot | Runs |
 |---|---|---|---|---|
 | boost | 0.5 |  |  | 1 |
-| core | 0.2 | 0.7 | 0.2 | 3 |
-| detector | 3.0 | 0.1 | 0.1 | 33 |
-| detector_events | 0.3 | 9.1 | 0.3 | 33 |
-| efficiency | 13.8 | 14.3 | 5.0 | 3 |
-| flow | 1.5 |  |  | 1 |
-| handover | 0.9 | 0.9 | 0.9 | 3 |
-| leakage |  |  | 2.3 | 1 |
-| limiter_loop | 1.4 | 1.4 | 1.0 | 3 |
+| core | 0.4 | 0.8 | 0.3 | 3 |
+| detector | 2.7 | 0.1 | 0.1 | 33 |
+| detector_events | 0.4 | 11.2 | 0.3 | 33 |
+| efficiency | 16.6 | 18.2 | 6.0 | 3 |
+| flow | 1.6 |  |  | 1 |
+| handover | 1.0 | 0.9 | 1.0 | 3 |
+| leakage |  |  | 2.6 | 1 |
+| limiter_loop | 1.1 | 1.9 | 1.4 | 3 |
 | logic | 0.0 |  |  | 1 |
 | logic_gates | 0.0 |  |  | 1 |
-| onset | 2.4 | 0.1 | 0.1 | 33 |
-| overload | 7.9 | 8.7 | 7.3 | 3 |
-| port_knee | 3.8 | 3.9 | 3.7 | 3 |
-| port_loop | 1.9 | 1.8 | 1.7 | 3 |
+| onset | 2.5 | 0.1 | 0.1 | 33 |
+| overload | 9.7 | 10.4 | 9.0 | 3 |
+| port_knee | 3.4 | 3.4 | 3.2 | 3 |
+| port_loop | 1.6 | 1.8 | 1.3 | 3 |
 | quiescent | 0.1 |  | 0.1 | 2 |
-| sensitivity | 14.8 | 15.7 | 3.1 | 3 |
-| sensitivity15 | 5.4 | 5.2 | 5.6 | 3 |
-| startup | 6.1 | 12.9 | 5.0 | 3 |
+| sensitivity | 19.3 | 19.7 | 3.4 | 3 |
+| sensitivity15 | 5.9 | 6.2 | 6.2 | 3 |
+| startup | 6.7 | 16.0 | 5.8 | 3 |
 | testclamp | 0.0 | 0.0 | 0.0 | 3 |
-| testmode | 1.2 | 1.2 | 1.3 | 3 |
-| testmode_power | 0.1 | 0.1 | 0.1 | 3 |
-| testmode_rf | 2.2 | 2.3 | 2.3 | 3 |
-| vref | 0.2 | 0.2 | 0.2 | 3 |
-| sum of the runs' wall times | | | | 186 minutes |
+| testmode | 1.2 | 1.0 | 1.0 | 3 |
+| testmode_power | 0.2 | 0.1 | 0.1 | 3 |
+| testmode_rf | 2.2 | 2.0 | 2.2 | 3 |
+| vref | 0.2 | 0.3 | 0.2 | 3 |
+| sum of the runs' wall times | | | | 216 minutes |
 <!-- end of bench times -->
 
 CPU time of single `signoff sim` runs while developing, user plus system
