@@ -166,14 +166,14 @@ ss_cold passes 1.95 V, as in the overload bench's dead start
 worst stress of 1.770 V. The run ends 9.5 us after the handover. Under a
 light load VOUT then relaxes between the precise level and the boost
 comparator's, up to 1.883 V at ss_cold in the handover bench's light run
-(CI run of commit 1a0d25d; row precise_driver in `signoff/pending`).
+(schematic, CI run of commit 1a0d25d; row precise_driver in `signoff/pending`).
 
 ## Ports
 
 | Port | Type | Domain | Function |
 |---|---|---|---|
 | RFP, RFN | RF input | floating | Differential input from the off-chip L-section. The common mode is set on chip from the chain's mid node. |
-| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and two peaks pass 1.8 V: the overload step's (overload_vout) and the relaxation after the handover under a light load, up to 1.883 V at ss_cold (handover bench, CI run of commit 1a0d25d; precise_driver). The whole macro's start at -5 dBm into 2 uA at ss_cold peaked at 1.710 V (`make mid-start`, commit 1a0d25d, extracted core). The storage capacitor is off the macro and may be 10 pF to 1 nF. |
+| VOUT | supply output | harvested | 0.9 to 1.8 V in use. The shunt limiter holds it under 1.9 V, at 1.74 to 1.87 V with 5 mA in its shunt over the corners (row limiter_full_current), and two peaks pass 1.8 V: the overload step's (overload_vout) and the relaxation after the handover under a light load, up to 1.883 V at ss_cold (handover bench, schematic, CI run of commit 1a0d25d; precise_driver). The whole macro's start at -5 dBm into 2 uA at ss_cold peaked at 1.710 V (`make mid-start`, commit 1a0d25d, extracted core). The storage capacitor is off the macro and may be 10 pF to 1 nF. |
 | READY | output | VOUT | High once VOUT has risen through 0.9 to 1.0 V, with hysteresis, and never before REF_OK, the reference's start-up timer. While VREF is still settling the threshold lies higher: VREF was 16%, 1.3% and 20% over its settled level at tt, ss_cold and ff_hot when READY rose in the -12 dBm start-up (startup bench, extracted core, CI run of commit bac21d7). |
 | ATEST | analog output | VOUT | Test mux output, open in the field. |
 | TCLK | input | VDDT | Tester clock, 50 MHz at most. |
