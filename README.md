@@ -318,10 +318,17 @@ before, with or after VDDT.
 | 36 | open | off | 0 | Park: remove RF and force 1.2 V on VOUT before the next edge |
 | 37 (held) | open | off | 1 | Leakage screen: RF off, 1.2 V forced on VOUT |
 
-Wait at least 15 us after VOUT reaches its level before step 4, because VREF
-and the sink's units settle with it: the vref bench (100 fF on VREF) puts
-VREF within 1% of its level 14.2 us after VOUT steps to 1 V at ss_cold, its
-slowest corner (schematic, CI run of commit c1aecb6).
+VREF settles over tens of microseconds after VOUT reaches its level, and the
+sink's units settle with it. So in step 4, wait until ATEST has settled before
+you read the reference or step on to the sink codes. In the handover bench,
+the chain's stand-in source ramps in 1 us, the limiter's clamp then holds VOUT
+at 1.4 to 1.7 V, and VREF carries the reference, the READY detector and the
+limiter's settle check. There VREF first came within 1% of its value at 80 us
+21 to 22 us after VOUT passed 1.2 V at ff_hot, 26 to 27 us at tt and 33 to
+34 us at ss_cold (1 mA and 5 mA runs, schematic, `signoff sim` at commit
+eed2868). That bench leaves out vref_buffer's input, and its VOUT is higher
+than the 1.2 V of the leakage screen, so these times are not a bound for your
+wait.
 
 You must remove RF and force VOUT in step 36, because the leakage screen
 reads the chain with no RF. DIS opens the precise loop and the clamp, but the
